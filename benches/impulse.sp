@@ -1,0 +1,65 @@
+* benlat impulse bench body: the core, its bench sources and one 100 mV input sample
+.include ../cells/benlat_core.sp
+
+* the including deck gives the code levels b6v..b0v, a3v..a0v and the step time tstep
+.param tclear=8u
+
+Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd 0 benlat_core
+
+* supply and mid-rail reference, each through its source impedance
+Vsupply vsupply 0 {vdd}
+Rsupply vsupply vdd 2
+Csupply vdd 0 10n
+Vref vrefs 0 {vdd/2}
+Rref vrefs vref 20
+Cref vref 0 2n
+
+* bench clock: 1 MHz, first rising edge (sample 0) at 1 us
+Vclk clks 0 PULSE(0 {vdd} 1u 5n 5n 495n 1u)
+Rclk clks clk 1k
+
+* input: one sample of 100 mV, raised at mid phi2 before the sample and lowered a period later
+Vin vins 0 PULSE({vdd/2} {vdd/2+0.1} {tstep} 5n 5n 995n 1)
+Rin vins vin 1k
+
+* clr held for the first samples; codes as static levels
+Vclr clrs 0 PWL(0 {vdd} {tclear} {vdd} {tclear+5n} 0)
+Rclr clrs clr 1k
+Vb6 b6s 0 {b6v}
+Vb5 b5s 0 {b5v}
+Vb4 b4s 0 {b4v}
+Vb3 b3s 0 {b3v}
+Vb2 b2s 0 {b2v}
+Vb1 b1s 0 {b1v}
+Vb0 b0s 0 {b0v}
+Va3 a3s 0 {a3v}
+Va2 a2s 0 {a2v}
+Va1 a1s 0 {a1v}
+Va0 a0s 0 {a0v}
+Rb6 b6s b6 1k
+Rb5 b5s b5 1k
+Rb4 b4s b4 1k
+Rb3 b3s b3 1k
+Rb2 b2s b2 1k
+Rb1 b1s b1 1k
+Rb0 b0s b0 1k
+Ra3 a3s a3 1k
+Ra2 a2s a2 1k
+Ra1 a1s a1 1k
+Ra0 a0s a0 1k
+
+* next-stage loads: 1 pF on each output
+XLband vband 0 cap_cmim w=25.8u l=25.8u
+XLnotch vnotch 0 cap_cmim w=25.8u l=25.8u
+
+.tran 5n 250u
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xcore.p1) v(xcore.p2) vband vnotch vin vref
+run
+let p1 = v(xcore.p1)
+let p2 = v(xcore.p2)
+wrdata wave.txt p1 p2 vband vnotch vin vref
+.endc

@@ -1,0 +1,83 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by arithmetic on its ideal charge
+equations and by working concrete cases through it. A second set of cases was found later
+by reading the plan. Each finding below has its failing case, its severity, the fix (or the
+reason for none) and the test or run that covers it. Where that test or run is not built yet,
+the finding stands in ``signoff/pending`` under the key named here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - beta = -0.5, alpha = 15/16, a 20 mV carrier at w0: Q swings 1.07 V and G 1.64 V
+       against vref +- 0.8 V; a 100 mV impulse at code -63 puts G at 1.9 V.
+     - serious
+     - G carries g/2 over a 128-unit feedback cap. The largest input of each code is given
+       in the datasheet, and code sweeps scale their stimulus by it.
+     - recorded carrier run at beta = -32, alpha = 15 and the datasheet code sweep:
+       not built yet (pending key ``sweeps``).
+   * - DR2
+     - Code +63 with the seven-stage plan: one 0.07% weight error moved the centre 1.9%,
+       because Q integrated G + D.
+     - serious
+     - The negator I = -D, so that G = g and S = 2q + g + I (0.34% for the same error).
+       The inner loop still multiplies an offset of Q or G by about 2/gamma at S; see the
+       second review, case 1.
+     - lattice bench (every corner); codes +56 and +63 in the datasheet sweep: not built
+       yet (pending key ``sweeps``).
+   * - DR3
+     - A notch output that only drifts gave 44.9 dB and a settling tail with no signal
+       49.6 dB, both passing 35 dB.
+     - serious
+     - A response counts only if abs(H_n(0)) is within 1 dB of unity and abs(H_bp(f0))
+       within 3 dB; otherwise its figure prints as nan and fails its row.
+     - ``tests/run.tcl``: dead, flat, drifting and reset-level notch cases, each of which
+       must fail.
+   * - DR4
+     - A bias stuck at zero current read 0 us against 20 us; a deck with both ramps could
+       print the first ramp's time after the second failed.
+     - serious
+     - One ngspice run per ramp; a start counts only if the final current lies in a window
+       around the design value of the corner, else time_us prints 1000.
+     - startup bench at every corner; planted fault ``weak_startup``.
+   * - DR5
+     - The 256-clock runs would have taken 77 min each at the first estimate of time points.
+     - serious
+     - A 20-clock run of the whole core was priced before the benches were sized; static code
+       switches and single devices on vref plates keep the switching device count low.
+     - the measured run times in the README.
+   * - DR6
+     - tau <= 15 ns into 4 pF needs 0.78 mS; sizing every OTA to that costs 3.85 mW.
+     - serious
+     - Settling budgeted by sensitivity; V's load cut to about 1.6 pF with 5 fF gamma units;
+       slew from the real steps.
+     - lattice and carrier benches (waveforms read at tt), ota bench.
+   * - DR7
+     - The bias spread of 0.85x to 1.2x left out mobility: a constant-gm current goes as
+       1/(mu R^2), 0.55x at slow_cold and 1.7x at fast_hot.
+     - minor
+     - Budget restated; slew and settling sized at 0.55x.
+     - carrier bench prints power_mw at every corner.
+   * - DR8
+     - A weight is a ratio of two caps: 400 um2 caps give 0.071% per weight, and the worst
+       of 6 seeds is about 40 dB with 75 dB OTAs.
+     - minor
+     - Budget per ratio; 75 dB of gain on Q and S is a requirement. A trim of S's 2q weight
+       is the way past the 50 dB stretch row.
+     - notch bench over 6 fixed seeds.
+   * - DR9
+     - vbp named both the bandpass output and a PMOS bias net.
+     - minor
+     - Outputs vband and vnotch; bias nets nbias, pbias, ncas, pcas.
+     - the netlists (``cells/benlat_core.sp``).
