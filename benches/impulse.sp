@@ -1,7 +1,7 @@
 * benlat impulse bench body: the core, its bench sources and one 100 mV input sample
 .include ../cells/benlat_core.sp
 
-* the including deck gives the code levels b6v..b0v, a3v..a0v and the step time tstep
+* the including deck gives the code levels b6v..b0v, a3v..a0v, the step time tstep and tstop
 .param tclear=8u
 
 Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd 0 benlat_core
@@ -14,8 +14,8 @@ Vref vrefs 0 {vdd/2}
 Rref vrefs vref 20
 Cref vref 0 2n
 
-* bench clock: 1 MHz, first rising edge (sample 0) at 1 us
-Vclk clks 0 PULSE(0 {vdd} 1u 5n 5n 495n 1u)
+* bench clock: 1 MHz, rising edge of sample n at n us
+Vclk clks 0 PULSE(0 {vdd} 0 5n 5n 495n 1u)
 Rclk clks clk 1k
 
 * input: one sample of 100 mV, raised at mid phi2 before the sample and lowered a period later
@@ -52,7 +52,7 @@ Ra0 a0s a0 1k
 XLband vband 0 cap_cmim w=25.8u l=25.8u
 XLnotch vnotch 0 cap_cmim w=25.8u l=25.8u
 
-.tran 5n 250u
+.tran 5n {tstop}
 
 .control
 set wr_singlescale

@@ -1,0 +1,174 @@
+# The lattice bench: its decks, its figures, and its parallel runs on a test stand-in.
+
+test code_bits {
+    foreach {beta alpha want} {
+        -32 12 {1 1 0 0 0 0 0 1 1 0 0}
+        0 12 {0 0 0 0 0 0 0 1 1 0 0}
+        48 12 {0 1 1 0 0 0 0 1 1 0 0}
+        0 8 {0 0 0 0 0 0 0 1 0 0 0}
+        0 15 {0 0 0 0 0 0 0 1 1 1 1}
+        -64 0 {1 0 0 0 0 0 0 0 0 0 0}
+        63 1 {0 1 1 1 1 1 1 0 0 0 1}
+        -1 3 {1 1 1 1 1 1 1 0 0 1 1}
+    } {
+        set line [::lattice::bits $beta $alpha]
+        set names {b6v b5v b4v b3v b2v b1v b0v a3v a2v a1v a0v}
+        set expected {}
+        foreach name $names bit $want { lappend expected "$name=[expr {$bit ? {{vdd}} : 0}]" }
+        check {$line eq ".param [join $expected]"} "codes $beta $alpha: $line"
+    }
+    check_error {::lattice::bits 64 0} {} {outside}
+    check_error {::lattice::bits 0 16} {} {outside}
+}
+
+test deck_text {
+    set text [::lattice::deck -32 12 /h/header.spice /h/cells.spice /p tt]
+    set lines [split [string trim $text] \n]
+    check {[llength $lines] == 8} "deck has [llength $lines] lines"
+    check {[string match {\* *} [lindex $lines 0]]} "title line: [lindex $lines 0]"
+    check {[lindex $lines 1] eq {.include "/h/header.spice"}} "header: [lindex $lines 1]"
+    check {[lindex $lines 2] eq {.include "/h/cells.spice"}} "netlist: [lindex $lines 2]"
+    check {[lindex $lines 3] eq [::lattice::bits -32 12]} "bits: [lindex $lines 3]"
+    check {[lindex $lines 4] eq ".param tstep=2.375e-05"} "step: [lindex $lines 4]"
+    check {[lindex $lines 5] eq ".param tstop=0.00025"} "stop: [lindex $lines 5]"
+    check {[lindex $lines 6] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 6]"
+    check {[lindex $lines 7] eq ".end"} "end: [lindex $lines 7]"
+    # 24 samples before the step (0..23), the step in sample 24's phi1.
+    check_close [measure::step_time] 23.75e-6 1e-18 "step time"
+}
+
+test log_errors {
+    check {[llength [::lattice::log_errors "Circuit: x\nNote: fine\ntran done\n"]] == 0} "clean log"
+    foreach bad {"Error: unknown model" "doAnalyses: TRAN:  Timestep too small; time = 1e-06" "ERROR: x" "simulation(s) aborted" "Error on line 3 :"} {
+        check {[llength [::lattice::log_errors "ok\n$bad\n"]] == 1} "not caught: $bad"
+    }
+}
+
+proc fake_response {f0 wb {depth 60.0} {gain 1.0}} {
+    return [list valid [dict create f0 $f0 wb $wb gain $gain depth_db $depth]]
+}
+proc figure_values {lines name} {
+    set out {}
+    foreach line $lines {
+        if {[regexp "^$name = (\\S+)\$" $line -> v]} { lappend out $v }
+    }
+    return $out
+}
+
+# bw_spread is (max - min)/mean of the three, in either order of the values.
+test bw_spread_either_order {
+    set pi [expr {acos(-1.0)}]
+    foreach order {{0.70 0.72 0.74} {0.74 0.72 0.70} {0.72 0.74 0.70}} {
+        set results [dict create]
+        foreach key {{-32 12} {0 12} {48 12}} wb $order beta {-0.5 0.0 0.75} {
+            dict set results $key [fake_response [expr {acos($beta)}] $wb]
+        }
+        dict set results {0 8} [fake_response [expr {$pi / 2}] 0.9]
+        dict set results {0 15} [fake_response [expr {$pi / 2 * 1.004}] 0.06]
+        set lines [::lattice::figures $results]
+        check_close [figure_values $lines bw_spread_pct] [expr {0.04 / 0.72 * 100}] 1e-4 "spread of $order"
+        check_close [figure_values $lines f0_shift_pct] 0.4 1e-4 "centre shift"
+        check {[llength [figure_values $lines f0_err_pct]] == 3} "three f0 lines"
+        foreach v [figure_values $lines f0_err_pct] { check_close $v 0.0 1e-4 "f0 error" }
+        set wbs [figure_values $lines bw_err_pct]
+        foreach v $wbs wb $order {
+            check_close $v [expr {($wb - [measure::ideal_wb 0.75]) / [measure::ideal_wb 0.75] * 100}] 1e-4 "bw error"
+        }
+        check_close [figure_values $lines notch_db] 60.0 1e-4 "notch"
+    }
+}
+
+# An invalid run prints its figures as nan, after every valid one, with its reason.
+test invalid_run_prints_nan {
+    set results [dict create]
+    foreach key {{-32 12} {0 12} {0 8} {0 15}} beta {-0.5 0.0 0.0 0.0} {
+        dict set results $key [fake_response [expr {acos($beta)}] [measure::ideal_wb 0.75]]
+    }
+    dict set results {48 12} {invalid {notch gain at DC is zero}}
+    set lines [::lattice::figures $results]
+    set first_nan [lsearch -regexp $lines {= nan$}]
+    check {$first_nan > 0} "no nan line"
+    foreach line [lrange $lines $first_nan end] {
+        check {[regexp {= nan$|^note: } $line]} "valid figure after a nan: $line"
+    }
+    check {[figure_values $lines f0_err_pct] eq {0.0000 0.0000 nan}} "f0 lines: [figure_values $lines f0_err_pct]"
+    check {[figure_values $lines bw_spread_pct] eq {nan}} "spread with a void run"
+    check {[figure_values $lines notch_db] ne {nan}} "notch of another run"
+    check {[lsearch -regexp $lines {^note: run beta code 48 alpha code 12 does not count: notch gain}] >= 0} "reason: $lines"
+}
+
+# Run the bench as signoff does; returns {exit-code output}.
+proc run_lattice {name {fail {}} {cases {}}} {
+    global root
+    if {$cases eq {}} { set cases [full_cases] }
+    set dir [scratch $name]
+    ::cases::write $dir/header.spice "* header\n"
+    ::cases::write $dir/cells.spice "* cells\n"
+    set env [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
+                 SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
+                 BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
+                 BENLAT_FAKE_CASES $cases BENLAT_FAKE_FAIL $fail]
+    set code [with_env $env {exec [info nameofexecutable] [file join $root benches lattice.tcl] 2>@1} out options]
+    if {$code} {
+        set why [dict get $options -errorcode]
+        set code [expr {[lindex $why 0] eq "CHILDSTATUS" ? [lindex $why 2] : -1}]
+    }
+    return [list $code $out $dir]
+}
+
+test lattice_runs_in_parallel {
+    lassign [run_lattice good] code out dir
+    check {$code == 0} "exit $code: $out"
+    # Each stand-in run waits 0.5 s between its start and end lines: all five start
+    # before the first one ends.
+    set starts {}
+    set ends {}
+    foreach run {run_m32_12 run_0_12 run_48_12 run_0_8 run_0_15} {
+        check {[file exists $dir/$run/deck.sp] && [file exists $dir/$run/wave.txt]} "run folder $run"
+        set chan [open $dir/$run/ngspice.log r]
+        set log [read $chan]
+        close $chan
+        check {[regexp {start (\d+)\s.*end (\d+)} $log -> a b]} "log of $run: $log"
+        lappend starts $a
+        lappend ends $b
+    }
+    check {[tcl::mathfunc::max {*}$starts] < [tcl::mathfunc::min {*}$ends]} "runs not in parallel: starts $starts, ends $ends"
+    set lines [split [string trim $out] \n]
+    set names {}
+    foreach line $lines { lappend names [lindex $line 0] }
+    check {$names eq {f0_err_pct f0_err_pct f0_err_pct bw_err_pct bw_err_pct bw_err_pct bp_gain_db bp_gain_db bp_gain_db bw_spread_pct f0_shift_pct notch_db}} "figure lines: $names"
+    foreach v [figure_values $lines f0_err_pct] { check_close $v 0.0 0.01 "f0_err_pct" }
+    foreach v [figure_values $lines bw_err_pct] { check_close $v 0.0 0.1 "bw_err_pct" }
+    foreach v [figure_values $lines bp_gain_db] { check_close $v 0.0 0.01 "bp_gain_db" }
+    check_close [figure_values $lines bw_spread_pct] 0.0 0.1 "bw_spread_pct"
+    check_close [figure_values $lines f0_shift_pct] 0.0 0.01 "f0_shift_pct"
+    check {[figure_values $lines notch_db] > 60} "notch_db [figure_values $lines notch_db]"
+}
+
+foreach {how pattern} {exit {exit code 1} error {printed: Error: fake} nowave {wrote no wave.txt}} {
+    test lattice_run_fails_$how [list apply {{how pattern} {
+        lassign [run_lattice fail_$how [list 0 15 $how]] code out
+        check {$code != 0} "exit 0 with a failed run: $out"
+        check {[regexp "run 0 15 failed: $pattern" $out]} "message: $out"
+        check {![regexp {= } $out]} "figures printed by a failed bench: $out"
+    }} $how $pattern]
+}
+
+test lattice_invalid_run {
+    set cases [scratch dead_cases]
+    foreach file [glob [full_cases]/lat_*.txt] { file copy $file $cases }
+    file copy -force [full_cases]/dead_48_12.txt $cases/lat_48_12.txt
+    lassign [run_lattice invalid {} $cases] code out
+    check {$code == 0} "exit $code: $out"
+    set lines [split [string trim $out] \n]
+    check {[figure_values $lines f0_err_pct] ne {}} "no f0 lines"
+    check {[lindex [figure_values $lines f0_err_pct] end] eq "nan"} "f0 of the dead run: $out"
+    check {[figure_values $lines bw_spread_pct] eq "nan"} "spread: $out"
+    check {[regexp {note: run beta code 48 alpha code 12 does not count: notch gain at DC} $out]} "reason: $out"
+}
+
+test lattice_needs_its_environment {
+    global root
+    set code [with_env {SIGNOFF_HEADER {}} {exec [info nameofexecutable] [file join $root benches lattice.tcl] 2>@1} out options]
+    check {$code != 0 && [regexp {SIGNOFF_HEADER is not set} $out]} "without SIGNOFF_HEADER: $out"
+}
