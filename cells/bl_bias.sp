@@ -28,4 +28,12 @@ xmpu kick vss vdd vdd sg13_hv_pmos w=0.5u l=60u ng=1 as=0.17p ad=0.17p ps=1.68u 
 xmdet kick nbias vss vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xmst pbias kick vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
+* bias line decoupling
+* Every clock edge kicks the eight OTAs' tail and source nodes, which couple into these
+* gate lines; the caps hold them still and give the simulator a well-conditioned node.
+xcn nbias vss cap_cmim w=26u l=26u
+xcp pbias vdd cap_cmim w=26u l=26u
+xcnc ncas vss cap_cmim w=18u l=18u
+xcpc pcas vdd cap_cmim w=18u l=18u
+
 .ends bl_bias
