@@ -27,7 +27,7 @@ Vshift dc x {shift}
 Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota
 Vprobe inn x 0 AC 1
 XCf x out cap_cmim w={sqrt(cf/1.5f)*1u} l={sqrt(cf/1.5f)*1u}
-XMreset out vdd x 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset out vdd x 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 Xwire out 0 cparasitic c={cl}
 Xwx x 0 cparasitic c=10f
 .ends fixture_reset

@@ -4,7 +4,7 @@ Xota vref sum v nbias pbias ncas pcas vdd vss bl_ota
 
 * alpha array, x unit and the 16-unit feedback cap
 Xarray top e0 e1 e2 e3 gx sum v vss bl_calpha
-XMreset v p1 sum vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset v p1 sum vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * x unit: x at the end of phi1
 Xgx0 x gx p1 p1b vdd vss bl_tg

@@ -4,7 +4,7 @@ Xota vref x g nbias pbias ncas pcas vdd vss bl_ota
 
 * gamma array over its 128-unit feedback cap
 Xarray top one e0 e1 e2 e3 e4 e5 e6 x g vss bl_cbeta
-XMreset g p2 x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset g p2 x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * clocked pair: V at the end of phi2, then Q in phi1
 Xbus0 v one p2 p2b vdd vss bl_tg

@@ -5,7 +5,7 @@ Xota vref sum bp nbias pbias ncas pcas vdd vss bl_ota
 * feedback (2 units) and reset
 XCf1 sum bp cap_cmim w=10u l=10u
 XCf2 sum bp cap_cmim w=10u l=10u
-XMreset bp p1 sum vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset bp p1 sum vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * +2x sampled at the end of phi1; -V and -S in phi2; one top plate
 XCx1 top lx cap_cmim w=10u l=10u

@@ -5,7 +5,7 @@ Xota vref x p nbias pbias ncas pcas vdd vss bl_ota
 * feedback and reset
 * 10 um units: D only shapes the loop's delay, so 150 fF keeps V's load low
 XCf x p cap_cmim w=10u l=10u
-XMreset p p2 x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset p p2 x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * +V, sampled at the end of phi2
 XCv top bot cap_cmim w=10u l=10u

@@ -4,7 +4,7 @@ Xota vref x i nbias pbias ncas pcas vdd vss bl_ota
 
 * feedback and reset
 XCf x i cap_cmim w=10u l=10u
-XMreset i p2 x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset i p2 x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * -D in phi1, both plates at vref in phi2
 XCp top bot cap_cmim w=10u l=10u

@@ -6,7 +6,7 @@ Xota vref sum n nbias pbias ncas pcas vdd vss bl_ota
 * 20 um units (600 fF): the V/S pair sets the notch depth
 XCf1 sum n cap_cmim w=20u l=20u
 XCf2 sum n cap_cmim w=20u l=20u
-XMreset n p2 sum vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset n p2 sum vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * +V and +S, sampled at the end of phi2 on one top plate
 XCv top lv cap_cmim w=20u l=20u

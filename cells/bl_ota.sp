@@ -27,8 +27,8 @@ xmncas2 out ncas sink2 vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=1.52p ps=17.3
 xmnmir1 sink1 mirror vss vss sg13_hv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 xmnmir2 sink2 mirror vss vss sg13_hv_nmos w=6u l=1u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
-* output compensation, 0.2 pF
+* output compensation, 0.25 pF
 * Sets the margin with a 0.3 pF load in unity feedback; the 2 pF settling loses about 5%.
-xcc out vss cap_cmim w=11.5u l=11.5u
+xcc out vss cap_cmim w=13u l=13u
 
 .ends bl_ota

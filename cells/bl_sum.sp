@@ -5,7 +5,7 @@ Xota vref x s nbias pbias ncas pcas vdd vss bl_ota
 * feedback and reset
 * 20 um units (600 fF): the 2q weight is the notch's most sensitive ratio
 XCf x s cap_cmim w=20u l=20u
-XMreset s p1 x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMreset s p1 x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * +2Q, +2G and +I, sampled at the end of phi1 on one top plate
 XCq1 top lq cap_cmim w=20u l=20u
