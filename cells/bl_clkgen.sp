@@ -6,13 +6,6 @@ xn y a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.
 xp y a vdd vdd sg13_hv_pmos w=1.5u l=0.4u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 .ends bl_clkgen_inv
 
-* weak inverter after an RC node: long channels keep the crossover current
-* small while its input ramps slowly
-.subckt bl_clkgen_weak a y vdd vss
-xn y a vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xp y a vdd vdd sg13_hv_pmos w=0.9u l=1u ng=1 as=0.306p ad=0.306p ps=2.48u pd=2.48u
-.ends bl_clkgen_weak
-
 * two-input NOR
 .subckt bl_clkgen_nor a b y vdd vss
 xna y a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -52,34 +45,39 @@ xc2 c1 c2 vdd vss bl_clkgen_pre
 xc3 c2 c vdd vss bl_clkgen_drv
 .ends bl_clkgen_pair
 
-* non-overlap delay
-* RC on the kit's passives spreads about 25% over the corners, against
-* about a factor of two for a chain of MOS stages
-.subckt bl_clkgen_rcno a y vss
-* about 75 kOhm
-xr a y vss rppd w=0.5u l=144u b=0
-* about 165 fF
-xc y vss cap_cmim w=10u l=11u
-.ends bl_clkgen_rcno
-
-* early-to-late delay
-.subckt bl_clkgen_rcel a y vss
-* about 38 kOhm
-xr a y vss rppd w=0.5u l=74u b=0
-* about 120 fF
+* delay stage: an inverter into a cap_cmim, about 1.7 ns at tt
+* The delays are inverter chains. An RC node ramping slowly through a weak inverter's
+* threshold stalled the simulator's time step in whole-core runs.
+.subckt bl_clkgen_stage a y vdd vss
+xn y a vss vss sg13_hv_nmos w=0.5u l=1.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xp y a vdd vdd sg13_hv_pmos w=1.5u l=1.5u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 xc y vss cap_cmim w=9u l=9u
-.ends bl_clkgen_rcel
+.ends bl_clkgen_stage
+
+* non-overlap delay, four stages
+.subckt bl_clkgen_dlyno a y vdd vss
+xs1 a d1 vdd vss bl_clkgen_stage
+xs2 d1 d2 vdd vss bl_clkgen_stage
+xs3 d2 d3 vdd vss bl_clkgen_stage
+xs4 d3 y vdd vss bl_clkgen_stage
+.ends bl_clkgen_dlyno
+
+* early-to-late delay, two stages
+.subckt bl_clkgen_dlyel a y vdd vss
+xs1 a d1 vdd vss bl_clkgen_stage
+xs2 d1 y vdd vss bl_clkgen_stage
+.ends bl_clkgen_dlyel
 
 * one phase: NOR, non-overlap delay, early line, early-to-late delay, late line
 .subckt bl_clkgen_phase in fbin fbout t c te ce vdd vss
 xnor in fbin n vdd vss bl_clkgen_nor
 xi1 n nb vdd vss bl_clkgen_inv
-xd1 nb r1 vss bl_clkgen_rcno
-xi2 r1 e vdd vss bl_clkgen_weak
+xd1 nb r1 vdd vss bl_clkgen_dlyno
+xi2 r1 e vdd vss bl_clkgen_inv
 xi3 e eb vdd vss bl_clkgen_inv
 xpe eb te ce vdd vss bl_clkgen_pair
-xd2 eb r2 vss bl_clkgen_rcel
-xi4 r2 l vdd vss bl_clkgen_weak
+xd2 eb r2 vdd vss bl_clkgen_dlyel
+xi4 r2 l vdd vss bl_clkgen_inv
 xi5 l lb vdd vss bl_clkgen_inv
 xpl lb t c vdd vss bl_clkgen_pair
 * the feedback leaves before the drivers, whose delays are equal in both phases

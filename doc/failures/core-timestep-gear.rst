@@ -1,22 +1,30 @@
-Whole-core runs stopped with "Timestep too small" under gear integration
-=========================================================================
+Whole-core runs stopped with "Timestep too small"
+=================================================
 
 What was seen
    The first lattice runs at tt stopped part-way with ``Timestep too small ... trouble with
-   node "xcore.nbias"``: four of five runs with ``method=gear reltol=1e-3 trtol=3`` and one of
-   five with ``method=gear reltol=1e-4``. The step where each run failed fell a few ns after a
-   clock edge, and in the failing Newton iterations ngspice logged OSDI warnings that the kit's
-   rppd model (r3_cmc) saw body-to-substrate voltages beyond its vmax, both in the bias
-   resistor and in the clock generator's RC delays.
+   node "xcore.nbias"``: four of five runs with ``method=gear reltol=1e-3 trtol=3`` within
+   20 us, one of five with ``method=gear reltol=1e-4`` and three of five with
+   ``method=trap reltol=1e-4`` over the 250 us run. Every stop fell 2 to 33 ns after an edge of
+   the bench clock, while the clock generator's delays were switching.
+
+What did not help
+   Decoupling the bias lines, a larger itl4, abstol or vntol, gmin, rshunt (worse), KLU, the
+   kit's rppd replaced by a plain resistor, and the bias start-up branch removed. The node that
+   ngspice names was the bias line with the largest fan-out, not the cause.
 
 Cause
-   A Newton trial step far outside the rppd model's range at a clock edge, after which the
-   step was cut to nothing. Decoupling the bias lines (2 pF on nbias and pbias, 1 pF on the
-   cascode lines) did not change it, nor did a larger itl4 or abstol.
+   The clock generator's non-overlap and early-to-late delays were RC nodes (rppd into
+   cap_cmim, about 12 ns) each driving a weak long-channel inverter. The slow ramp through that
+   inverter's threshold is a high-gain region where a Newton step could fail and the time step
+   collapse. With the phases made by ideal pulse sources (a diagnostic run, not a product
+   change) all five stressed runs completed, four times faster.
 
 Fix
-   Trapezoidal integration with ``reltol=1e-4`` (``[spice] options`` in both configurations).
-   Five 20-clock runs of the lattice's codes all completed with it, with fewer time points than
-   gear (13,800 against 17,700 in 20 us), and their sampled outputs agreed with gear's to
-   0.1 mV. The bias-line decoupling was kept, since it holds the bias still against clock
-   kickback.
+   The delays are now chains of inverters each loading a cap_cmim (``bl_clkgen_stage``: 0.5u
+   and 1.5u devices of 1.5 um length into 9 x 9 um). Five 20-clock runs of the lattice's codes
+   completed both with the stressed options and with ``method=trap reltol=1e-4``, and their
+   sampled outputs agreed to 0.1 mV. The configurations use ``method=gear reltol=1e-3
+   trtol=3``, the cheaper of the two. The non-overlap is now 12.2 ns at fast_hot and 14.2 ns at
+   slow_cold (clock bench). The bias-line decoupling was kept, since it holds the bias still
+   against clock kickback.
