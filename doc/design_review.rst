@@ -81,3 +81,44 @@ First review
      - minor
      - Outputs vband and vnotch; bias nets nbias, pbias, ncas, pcas.
      - the netlists (``cells/benlat_core.sp``).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2.1
+     - Code +63, alpha = 0.75, no input: Q settles only when gamma (p - q) cancels twice the
+       summed offset of G and Q, so S sits near 146 times that offset. A summed random offset
+       of 3 mV puts S at 0.44 V from vref and 6 mV at 0.88 V, past the swing. Mismatch seeds
+       run only at beta = 0, so no planned run shows it.
+     - serious
+     - Offset storage in G and Q is the fix, and it must come before G is drawn. Not built
+       yet; until then the datasheet's largest input at codes above +56 is not given.
+     - pending key ``offset_storage``: a run of code +63 over the mismatch seeds, reading
+       the swing at S.
+   * - R2.2
+     - No run makes the code level shifters switch. At ss, -40 C, vddd 1.08 V and vdd 3.6 V
+       the hv NMOS has a few hundred mV of overdrive against a PMOS about 1.6 times stronger
+       than at 3.0 V, so a shifter may never flip while every row still passes.
+     - serious
+     - The shifters come with the register. Their rule: a transistor bench loads codes both
+       ways through them and checks the array enables, at that supply pair too.
+     - pending key ``level_shifters``.
+   * - R2.3
+     - The bias current goes as 1/(mu R^2), so overdrives are largest at ss, 3.0 V, 105 C
+       with fast resistors, where two stacked devices need about 0.74 V against 0.7 V left
+       beside a +-0.8 V swing.
+     - minor
+     - The OTA's cascode-bias diodes were resized for it. Run by hand there, the OTA keeps
+       62.0 dB at vref - 0.8 V and 61.6 dB at vref + 0.8 V (75.0 dB at vref), and at ff,
+       3.6 V, -40 C with slow resistors 71.3 to 75.5 dB.
+     - hand runs of the OTA decks (``doc/failures/bl_ota-gain-ss-hot.rst``); the crossings
+       as recorded runs: pending key ``sweeps``.

@@ -1,0 +1,117 @@
+benlat design
+=============
+
+The filter is the one-multiplier lattice of "Programmable switched-capacitor filter with
+centre frequency and 3 dB bandwidth independently tunable" (M.Sc. dissertation,
+COPPE/UFRJ, 2013), chapter III. Its inner section is rewritten with gamma = 1 - beta, so
+that the beta multiplier is a single array of always-positive weight:
+
+::
+
+   g  = gamma (p - q)        q+ = q + g        s2 = 2q - p + g          inner section
+   v2 = x + alpha (x - s2)   notch = (v2 + s2)/2   bandpass = (2x - v2 - s2)/2
+   p is v2 of the previous sample
+
+Every coefficient is one capacitor ratio used once. A ratio error then moves w0 or wb but
+keeps abs(A) = 1, and only the unit-weight additions set the notch depth.
+
+Stages and phases
+-----------------
+
+Each sample n is phi1 then phi2. A reset stage is valid in one phase and has its feedback
+cap shorted in the other. A branch sampled in the other phase adds; one sampled in its own
+phase subtracts. The input x is sampled once, at the end of phi1, by three caps on one
+bottom-plate edge (the early phase p1e opens their top-plate switches first).
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - cell
+     - valid
+     - computes
+     - caps (unit)
+   * - D
+     - bl_delay
+     - phi1
+     - p = v2[n-1]
+     - 1 over 1 (150 fF)
+   * - I
+     - bl_neg
+     - phi1
+     - -p
+     - 1 over 1 (150 fF)
+   * - G
+     - bl_beta
+     - phi1
+     - g/2
+     - 64 gamma of 128 (5.2 fF)
+   * - Q
+     - bl_integ
+     - updates in phi2
+     - q+ = q + g
+     - 2 over 1 (600 fF)
+   * - S
+     - bl_sum
+     - phi2
+     - 2q + g - p
+     - 2, 2 and 1 over 1 (600 fF)
+   * - V
+     - bl_alpha
+     - phi2
+     - x + alpha (x - s2)
+     - 16 and 16 alpha of 16 (25 fF)
+   * - BP
+     - bl_bpout
+     - phi2
+     - (2x - v2 - s2)/2
+     - 2, 1 and 1 over 2 (150 fF)
+   * - N
+     - bl_nout
+     - phi1 of n+1
+     - (v2 + s2)/2
+     - 1 and 1 over 2 (600 fF)
+
+The weights that set the notch (Q's 2G, S's 2Q and 2G, N's pair) use 400 um2 units, since
+each weight is a ratio of two caps with 1%/sqrt(um2) of mismatch each. G's units only move
+the centre, so they are 5.2 fF and keep V's load near 1.6 pF.
+
+Codes are static levels. A gamma group is on for a low bit b0..b5 and for a high b6, so
+gamma*64 = 64 - code and the inversions (`bl_inv`) are the only decode. A disabled group's
+plates sit at vref through a single NMOS; one clocked pair of transmission gates per array
+feeds the enabled groups.
+
+Switches on vref and on summing nodes are single NMOS devices; switches that carry a signal
+are transmission gates (`bl_tg`, 1.2 to 1.9 kOhm over 0.7 to 2.6 V at every corner). Reset
+switches are 4 um wide: at 2 um their resistance and the summing node's gate capacitance cost
+the beta stage 7 degrees of phase margin in its reset phase.
+
+OTA and bias
+------------
+
+`bl_ota` is an NMOS-input folded cascode with a low-voltage cascode mirror, about 58 uA at
+tt, with 0.25 pF at its output. The reset phase is its worst loop (unity feedback, only wire
+load), which is where the phase margin is read. `bl_bias` is a beta multiplier on a 17 kOhm
+rppd with a start-up branch, and it gives the cascode gate voltages. Its current goes as
+1/(mu R^2), so the OTAs draw 0.73x of tt at slow_cold and 1.4x at fast_hot. The four bias
+lines are decoupled by cap_cmim against clock kickback.
+
+Clock
+-----
+
+`bl_clkgen` makes the two phases from cross-coupled NOR gates. Each phase has a four-stage
+non-overlap delay, an early line, a two-stage early-to-late delay and a late line, each
+line with its complement. The delays are inverter chains loading cap_cmim; an earlier RC
+delay stalled the simulator (see `doc/failures/core-timestep-gear.rst`).
+
+Simulation
+----------
+
+Runs use ngspice 45 on one thread with `method=gear reltol=1e-3 trtol=3`. Those options and
+trapezoidal integration at `reltol=1e-4` gave the same sampled outputs within 0.1 mV on the
+lattice's codes. Schematic nets carry estimated wire loads (the kit's `cparasitic`), and every
+MOS has its junction areas and perimeters.
+
+An impulse run is 250 clocks: clr is held for 8 samples, the input rises by 100 mV for
+sample 23 only, and the 224 samples from the step on are measured. A 20-clock run of the
+whole core took 135 s at tt on one core, so a 250-clock run takes about 28 minutes.
