@@ -13,14 +13,9 @@ Vref vrefs 0 {vdd/2}
 Rref vrefs vref 20
 Cref vref 0 2n
 
-* bench clock: a 1 MHz sine squared by two kit inverters, rising at n us for sample n
-* A pulse source would put a breakpoint at every edge, where whole-core runs stalled.
-Vclk clks 0 SIN({vdd/2} {vdd/2} 1MEG)
-XMclkn1 clkm clks 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMclkp1 clkm clks vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMclkn2 clkd clkm 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMclkp2 clkd clkm vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Rclk clkd clk 1k
+* bench clock: 1 MHz, rising edge of sample n at n us
+Vclk clks 0 PULSE(0 {vdd} 0 5n 5n 495n 1u)
+Rclk clks clk 1k
 
 * two 20 mV tones, coherent over the 128 samples from sample 64
 Vcarrier vins vmid SIN(0 20m 250k)
@@ -50,7 +45,7 @@ Ra0 low a0 1k
 XLband vband 0 cap_cmim w=25.8u l=25.8u
 XLnotch vnotch 0 cap_cmim w=25.8u l=25.8u
 
-.tran 5n 195u uic
+.tran {tmax} 195u
 
 .control
 set wr_singlescale
@@ -66,4 +61,4 @@ wrdata wave.txt p1 p2 vband vnotch vin vref
 let power_mw = -supply_a * supply_v * 1e3
 print power_mw
 .endc
-.end
+

@@ -1,7 +1,8 @@
 * benlat impulse bench body: the core, its bench sources and one 100 mV input sample
 .include ../cells/benlat_core.sp
 
-* the including deck gives the code levels b6v..b0v, a3v..a0v, the step time tstep and tstop
+* the including deck gives the code levels b6v..b0v, a3v..a0v, the step time tstep, tstop
+* and the maximum time step tmax
 .param tclear=8u
 
 Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd 0 benlat_core
@@ -14,14 +15,9 @@ Vref vrefs 0 {vdd/2}
 Rref vrefs vref 20
 Cref vref 0 2n
 
-* bench clock: a 1 MHz sine squared by two kit inverters, rising at n us for sample n
-* A pulse source would put a breakpoint at every edge, where whole-core runs stalled.
-Vclk clks 0 SIN({vdd/2} {vdd/2} 1MEG)
-XMclkn1 clkm clks 0 0 sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMclkp1 clkm clks vdd vdd sg13_hv_pmos w=3u l=0.4u as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMclkn2 clkd clkm 0 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMclkp2 clkd clkm vdd vdd sg13_hv_pmos w=6u l=0.4u as=2.04p ad=2.04p ps=12.68u pd=12.68u
-Rclk clkd clk 1k
+* bench clock: 1 MHz, rising edge of sample n at n us
+Vclk clks 0 PULSE(0 {vdd} 0 5n 5n 495n 1u)
+Rclk clks clk 1k
 
 * input: one sample of 100 mV, raised at mid phi2 before the sample and lowered a period later
 Vin vins 0 PULSE({vdd/2} {vdd/2+0.1} {tstep} 5n 5n 995n 1)
@@ -57,7 +53,7 @@ Ra0 a0s a0 1k
 XLband vband 0 cap_cmim w=25.8u l=25.8u
 XLnotch vnotch 0 cap_cmim w=25.8u l=25.8u
 
-.tran 5n {tstop} uic
+.tran {tmax} {tstop}
 
 .control
 set wr_singlescale

@@ -6,6 +6,10 @@ namespace eval ::lattice {
     # (beta code, alpha code): three centres at alpha 12, then two alphas at beta 0.
     variable runs {{-32 12} {0 12} {48 12} {0 8} {0 15}}
     variable pending 0
+    # Maximum time steps, one an attempt. A whole-core run can stop with "Timestep too
+    # small" at a clock edge (doc/failures/core-timestep-gear.rst); it is then run again
+    # from the start with another step grid, and the figures come from that complete run.
+    variable steps {5n 4.1n 3.3n}
 }
 
 # .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0.
@@ -36,6 +40,7 @@ proc ::lattice::deck {beta alpha header netlist root corner} {
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         [bits $beta $alpha] \
+        ".param tmax=[lindex $::lattice::steps 0]" \
         ".param tstep=[format %.10g [measure::step_time]]" \
         ".param tstop=[format %.10g [measure::stop_time]]" \
         ".include \"[file join $root benches impulse.sp]\"" \
@@ -112,6 +117,39 @@ proc ::lattice::simulate {dirs command} {
         dict set out $dir $problem
     }
     return $out
+}
+
+# simulate, then run again each folder whose run stopped with "Timestep too small", with the
+# next maximum step; every restart is reported on stderr and as a note line.
+proc ::lattice::simulate_all {dirs command} {
+    variable steps
+    set problems [simulate $dirs $command]
+    foreach step [lrange $steps 1 end] {
+        set again {}
+        foreach dir $dirs {
+            if {[dict get $problems $dir] eq {}} continue
+            set chan [open [file join $dir ngspice.log] r]
+            set log [read $chan]
+            close $chan
+            if {[string match "*Timestep too small*" $log]} { lappend again $dir }
+        }
+        if {![llength $again]} break
+        foreach dir $again {
+            puts "note: [file tail $dir] stopped ([dict get $problems $dir]); run again with a maximum step of $step"
+            puts stderr "lattice: [file tail $dir] run again with a maximum step of $step"
+            set path [file join $dir deck.sp]
+            set chan [open $path r]
+            set text [read $chan]
+            close $chan
+            regsub -line {^\.param tmax=.*$} $text ".param tmax=$step" text
+            set chan [open $path w]
+            puts -nonewline $chan $text
+            close $chan
+            file rename -force [file join $dir ngspice.log] [file join $dir ngspice.stopped.log]
+        }
+        dict for {dir problem} [simulate $again $command] { dict set problems $dir $problem }
+    }
+    return $problems
 }
 
 proc ::lattice::fixed {x} {
@@ -216,7 +254,7 @@ proc ::lattice::main {} {
         close $chan
         lappend dirs $dir
     }
-    set problems [simulate $dirs $command]
+    set problems [simulate_all $dirs $command]
     set failed 0
     foreach run $runs dir $dirs {
         set problem [dict get $problems $dir]

@@ -107,11 +107,14 @@ delay stalled the simulator (see `doc/failures/core-timestep-gear.rst`).
 Simulation
 ----------
 
-Runs use ngspice 45 on one thread with `method=gear reltol=1e-3 trtol=3`. Those options and
-trapezoidal integration at `reltol=1e-4` gave the same sampled outputs within 0.1 mV on the
-lattice's codes. Schematic nets carry estimated wire loads (the kit's `cparasitic`), and every
-MOS has its junction areas and perimeters.
+Runs use ngspice 45 on one thread with ``method=trap reltol=1e-4``. Schematic nets carry
+estimated wire loads (the kit's ``cparasitic``), and every MOS has its junction areas and
+perimeters. A whole-core run can still stop with "Timestep too small" at a clock edge
+(``doc/failures/core-timestep-gear.rst``). The benches then run it again from the start with
+a smaller maximum step (5 ns, then 4.1 ns, then 3.3 ns), print a note that says so, and take
+the figures from the complete run only.
 
-An impulse run is 250 clocks: clr is held for 8 samples, the input rises by 100 mV for
-sample 23 only, and the 224 samples from the step on are measured. A 20-clock run of the
-whole core took 135 s at tt on one core, so a 250-clock run takes about 28 minutes.
+An impulse run is 186 clocks: clr is held for 8 samples, the input rises by 100 mV for
+sample 23 only, and the 160 samples from the step on are measured. That is shorter than the
+specification's 256 clocks, and stays on the open list, because a 120-clock run of the whole
+core took about 15 minutes of one core at tt, so CI could not hold 21 runs of 256 clocks.

@@ -24,15 +24,16 @@ test code_bits {
 test deck_text {
     set text [::lattice::deck -32 12 /h/header.spice /h/cells.spice /p tt]
     set lines [split [string trim $text] \n]
-    check {[llength $lines] == 8} "deck has [llength $lines] lines"
+    check {[llength $lines] == 9} "deck has [llength $lines] lines"
     check {[string match {\* *} [lindex $lines 0]]} "title line: [lindex $lines 0]"
     check {[lindex $lines 1] eq {.include "/h/header.spice"}} "header: [lindex $lines 1]"
     check {[lindex $lines 2] eq {.include "/h/cells.spice"}} "netlist: [lindex $lines 2]"
     check {[lindex $lines 3] eq [::lattice::bits -32 12]} "bits: [lindex $lines 3]"
-    check {[lindex $lines 4] eq ".param tstep=2.375e-05"} "step: [lindex $lines 4]"
-    check {[lindex $lines 5] eq ".param tstop=0.00025"} "stop: [lindex $lines 5]"
-    check {[lindex $lines 6] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 6]"
-    check {[lindex $lines 7] eq ".end"} "end: [lindex $lines 7]"
+    check {[lindex $lines 4] eq ".param tmax=5n"} "maximum step: [lindex $lines 4]"
+    check {[lindex $lines 5] eq ".param tstep=2.375e-05"} "step: [lindex $lines 5]"
+    check {[lindex $lines 6] eq ".param tstop=0.000186"} "stop: [lindex $lines 6]"
+    check {[lindex $lines 7] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 7]"
+    check {[lindex $lines 8] eq ".end"} "end: [lindex $lines 8]"
     # 24 samples before the step (0..23), the step in sample 24's phi1.
     check_close [measure::step_time] 23.75e-6 1e-18 "step time"
 }
@@ -154,6 +155,23 @@ foreach {how pattern} {exit {exit code 1} error {printed: Error: fake} nowave {w
     }} $how $pattern]
 }
 
+test lattice_restarts_a_stalled_run {
+    lassign [run_lattice stall {0 15 stall}] code out dir
+    check {$code == 0} "exit $code: $out"
+    check {[regexp {note: run_0_15 stopped .*maximum step of 4.1n} $out]} "restart note: $out"
+    check {[file exists $dir/run_0_15/ngspice.stopped.log]} "the stopped run's log is kept"
+    check {[regexp -line {^\.param tmax=4.1n$} [read_file $dir/run_0_15/deck.sp]]} "deck of the second attempt"
+    set lines [split [string trim $out] \n]
+    check_close [figure_values $lines f0_shift_pct] 0.0 0.01 "f0_shift_pct after the restart"
+}
+
+test lattice_stalls_every_time {
+    lassign [run_lattice stallall {0 15 stallall}] code out
+    check {$code != 0} "exit 0 with a run that never completed: $out"
+    check {[regexp {run 0 15 failed: exit code 1} $out]} "message: $out"
+    check {![regexp {= } $out]} "figures printed by a failed bench: $out"
+}
+
 test lattice_invalid_run {
     set cases [scratch dead_cases]
     foreach file [glob [full_cases]/lat_*.txt] { file copy $file $cases }
@@ -171,4 +189,19 @@ test lattice_needs_its_environment {
     global root
     set code [with_env {SIGNOFF_HEADER {}} {exec [info nameofexecutable] [file join $root benches lattice.tcl] 2>@1} out options]
     check {$code != 0 && [regexp {SIGNOFF_HEADER is not set} $out]} "without SIGNOFF_HEADER: $out"
+}
+
+test notch_bench_single_run {
+    global root
+    set dir [scratch single_notch]
+    ::cases::write $dir/header.spice "* header\n"
+    ::cases::write $dir/cells.spice "* cells\n"
+    set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
+                 SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
+                 BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
+                 BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {0 12 stall}]
+    set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches single.tcl] notch 2>@1} out options]
+    check {$code == 0} "exit $code: $out"
+    check {[regexp {run_notch stopped .*maximum step of 4.1n} $out]} "restart note: $out"
+    check {[regexp -line {^depth_db = (\S+)$} $out -> depth] && $depth > 60} "depth: $out"
 }

@@ -22,9 +22,12 @@ Cause
 
 Fix
    The delays are now chains of inverters each loading a cap_cmim (``bl_clkgen_stage``: 0.5u
-   and 1.5u devices of 1.5 um length into 9 x 9 um). Five 20-clock runs of the lattice's codes
-   completed both with the stressed options and with ``method=trap reltol=1e-4``, and their
-   sampled outputs agreed to 0.1 mV. The configurations use ``method=gear reltol=1e-3
-   trtol=3``, the cheaper of the two. The non-overlap is now 12.2 ns at fast_hot and 14.2 ns at
-   slow_cold (clock bench). The bias-line decoupling was kept, since it holds the bias still
-   against clock kickback.
+   and 1.5u devices of 1.5 um length into 9 x 9 um). That was not enough alone: with
+   ``method=gear reltol=1e-3 trtol=3`` three of five 250-clock runs still stopped, each within
+   a few ns of a bench clock edge. A bench clock made from a squared sine, with ``uic``, was
+   worse (four of five stopped). With ``method=trap reltol=1e-4`` and the pulse clock, five of
+   five 120-clock runs completed, and the configurations use that. As a guard the benches run
+   a stopped simulation again from the start with a smaller maximum step and say so; the
+   cause inside the device models was not found. The non-overlap is now 13.0 ns at tt, 12.2 ns
+   at fast_hot and 14.2 ns at slow_cold (clock bench). The bias-line decoupling was kept,
+   since it holds the bias still against clock kickback.
