@@ -131,7 +131,7 @@ proc ::lattice::simulate_all {dirs command} {
             set chan [open [file join $dir ngspice.log] r]
             set log [read $chan]
             close $chan
-            if {[string match "*Timestep too small*" $log]} { lappend again $dir }
+            if {[string match -nocase "*timestep too small*" $log]} { lappend again $dir }
         }
         if {![llength $again]} break
         foreach dir $again {
