@@ -120,5 +120,9 @@ Second review
      - The OTA's cascode-bias diodes were resized for it. Run by hand there, the OTA keeps
        62.0 dB at vref - 0.8 V and 61.6 dB at vref + 0.8 V (75.0 dB at vref), and at ff,
        3.6 V, -40 C with slow resistors 71.3 to 75.5 dB.
-     - hand runs of the OTA decks (``doc/failures/bl_ota-gain-ss-hot.rst``); the crossings
-       as recorded runs: pending key ``sweeps``.
+     - ``make crossings`` (``runs/crossings.txt``, schematic): the ota and clock benches at
+       ss 3.0 V 105 C with slow and with fast passives, ff 3.0 V 105 C, and ff 3.6 V -40 C
+       with fast and with slow passives. The least OTA gain over +-0.8 V is 61.1 dB, at ss,
+       3.0 V, 105 C with fast resistors; the least margin 64.3 deg and the least non-overlap
+       7.4 ns, both at ff, 3.6 V, -40 C. Slew at that corner is not measured on its own; the
+       impulse and carrier runs at the sign-off corners hold it.
