@@ -17,7 +17,7 @@ Cref vref 0 2n
 Vclk clks 0 PULSE(0 {vdd} 0 5n 5n 495n 1u)
 Rclk clks clk 1k
 
-* two 20 mV tones, coherent over the 128 samples from sample 64
+* two 20 mV tones, coherent over the 128 samples from sample 40
 Vcarrier vins vmid SIN(0 20m 250k)
 Vtone vmid vbase SIN(0 20m 125k)
 Vbase vbase 0 {vdd/2}
@@ -45,16 +45,16 @@ Ra0 low a0 1k
 XLband vband 0 cap_cmim w=25.8u l=25.8u
 XLnotch vnotch 0 cap_cmim w=25.8u l=25.8u
 
-.tran {tmax} 195u
+.tran {tmax} 171u
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(xcore.p1) v(xcore.p2) vband vnotch vin vref vsupply i(Vsupply)
 run
-meas tran supply_a avg i(Vsupply) from=64u to=192u
-meas tran supply_v avg v(vsupply) from=64u to=192u
-echo 64e-06 > window.txt
+meas tran supply_a avg i(Vsupply) from=40u to=168u
+meas tran supply_v avg v(vsupply) from=40u to=168u
+echo 40e-06 > window.txt
 let p1 = v(xcore.p1)
 let p2 = v(xcore.p2)
 wrdata wave.txt p1 p2 vband vnotch vin vref

@@ -114,7 +114,9 @@ perimeters. A whole-core run can still stop with "Timestep too small" at a clock
 a smaller maximum step (5 ns, then 4.1 ns, then 3.3 ns), print a note that says so, and take
 the figures from the complete run only.
 
-An impulse run is 186 clocks: clr is held for 8 samples, the input rises by 100 mV for
-sample 23 only, and the 160 samples from the step on are measured. That is shorter than the
+An impulse run is 154 clocks: clr is held for 8 samples, the input rises by 100 mV for
+sample 23 only, and the 128 samples from the step on are measured. That is shorter than the
 specification's 256 clocks, and stays on the open list, because a 120-clock run of the whole
-core took about 15 minutes of one core at tt, so CI could not hold 21 runs of 256 clocks.
+core took about 15 minutes of one core at tt, so CI could not hold 21 runs of 256 clocks. A CI run with 186-clock runs took over 90 minutes
+on 8 cores, which set the present length. The carrier run is 171 clocks: 40 to settle and 128
+read.

@@ -4,7 +4,7 @@ namespace eval ::measure {
     # Bench timing: sample n's clock rises at n * period.
     variable period 1e-6
     variable settle 24
-    variable length 160
+    variable length 128
     variable baseline 8
     variable guard 1e-9
     variable step_amp 0.1

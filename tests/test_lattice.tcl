@@ -31,7 +31,7 @@ test deck_text {
     check {[lindex $lines 3] eq [::lattice::bits -32 12]} "bits: [lindex $lines 3]"
     check {[lindex $lines 4] eq ".param tmax=5n"} "maximum step: [lindex $lines 4]"
     check {[lindex $lines 5] eq ".param tstep=2.375e-05"} "step: [lindex $lines 5]"
-    check {[lindex $lines 6] eq ".param tstop=0.000186"} "stop: [lindex $lines 6]"
+    check {[lindex $lines 6] eq ".param tstop=0.000154"} "stop: [lindex $lines 6]"
     check {[lindex $lines 7] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 7]"
     check {[lindex $lines 8] eq ".end"} "end: [lindex $lines 8]"
     # 24 samples before the step (0..23), the step in sample 24's phi1.

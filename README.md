@@ -35,7 +35,9 @@ reasons for it are in `doc/design.rst`.
 ## Results
 
 Figures from `signoff run signoff/benlat.toml` and `signoff/bl_beta.toml` in a clean clone
-(`.ci/run`, commit 44b254f), all on the schematic with estimated wire loads; no block is
+(`.ci/run`, commit 44b254f, whose impulse responses were 160 samples long and whose carrier
+run was 195 clocks; the present benches read 128 samples and run the carrier for 171 clocks
+to fit CI's time), all on the schematic with estimated wire loads; no block is
 drawn yet and the model is not built. Limits are the specification's. The full table of
 every row at every corner is the run's `build/signoff/benlat/spec/table.md`.
 
@@ -60,7 +62,7 @@ RUN_DETAILS
 
 Open items, each with its reason, are in `signoff/pending`; the largest are the model, the
 register and its flow, the layout of the beta stage, offset storage for the top beta codes,
-and impulse runs of 186 rather than 256 clocks.
+and impulse runs of 154 rather than 256 clocks.
 
 ## Set-up
 
