@@ -43,22 +43,26 @@ every row at every corner is the run's `build/signoff/benlat/spec/table.md`.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | see below | see below | -0.06 / +0.04 / +0.34% |
-| bandwidth error (lattice) | within 8% | see below | see below | +0.60 / +0.84 / +0.99% |
-| bandwidth spread (lattice) | at most 5% | see below | see below | 0.39% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | see below | see below | 0.28% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | see below | see below | -0.04 / -0.07 / +0.23 dB |
-| notch depth (lattice) | at least 35 dB | see below | see below | 42.1 dB |
+| centre error, beta -32/0/48 (lattice) | within 1% | +0.05 / +0.14 / +0.07% | not finished | -0.06 / +0.04 / +0.34% |
+| bandwidth error (lattice) | within 8% | +0.55 / +0.80 / +1.19% | not finished | +0.60 / +0.84 / +0.99% |
+| bandwidth spread (lattice) | at most 5% | 0.63% | not finished | 0.39% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.27% | not finished | 0.28% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.07 / +0.13 dB | not finished | -0.04 / -0.07 / +0.23 dB |
+| notch depth (lattice) | at least 35 dB | 41.9 dB | not finished | 42.1 dB |
 | notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 35.15 dB (seeds 1 to 5) | - | - |
 | notch depth, stretch | 50 dB | not met (35.2 to 46.5 dB) | - | - |
-| OTA DC gain, least of 8 (ota) | at least 60 dB | 72.6 dB | see below | see below |
-| OTA phase margin, least of 8 (ota) | at least 60 deg | 66.3 deg | see below | see below |
+| OTA DC gain, least of 8 (ota) | at least 60 dB | 72.6 dB | 69.4 dB | see report |
+| OTA phase margin, least of 8 (ota) | at least 60 deg | 66.3 deg | see report | see report |
 | beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
 | bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 us / - | 0.22 us / - |
-| carrier selection (carrier) | at least 15 dB | see below | see below | see below |
-| supply power (carrier) | at most 2.1 mW at tt | see below | - | - |
+| carrier selection (carrier) | at least 15 dB | not finished | not finished | not finished |
+| supply power (carrier) | at most 2.1 mW at tt | 1.65 mW (2-clock hand run) | - | - |
 
-RUN_DETAILS
+The slow_cold impulse runs and the three carrier runs had not finished when this table was
+written, 89 minutes into that run; their figures are in the run's report only. The power
+figure is from a hand run of the carrier deck at tt over 1 us, not from the carrier bench.
+The fast_hot carrier run stopped once with "Timestep too small" and was restarted by the
+bench with a smaller maximum step.
 
 Open items, each with its reason, are in `signoff/pending`; the largest are the model, the
 register and its flow, the layout of the beta stage, offset storage for the top beta codes,
