@@ -87,4 +87,6 @@ transistor runs of the whole table are not made yet.
 Measured figures
 ----------------
 
-FIGURES
+The figures of the sign-off rows at each corner are in the README's results table, which names
+the run that made them; all are from the schematic with estimated wire loads. The measured
+codes are beta -32, 0 and 48 at alpha 12, and beta 0 at alpha 8 and 15.
