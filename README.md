@@ -49,8 +49,8 @@ every row at every corner is the run's `build/signoff/benlat/spec/table.md`.
 | centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.27% | not finished | 0.28% |
 | bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.07 / +0.13 dB | not finished | -0.04 / -0.07 / +0.23 dB |
 | notch depth (lattice) | at least 35 dB | 41.9 dB | not finished | 42.1 dB |
-| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 35.15 dB (seeds 1 to 5) | - | - |
-| notch depth, stretch | 50 dB | not met (35.2 to 46.5 dB) | - | - |
+| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 35.15 dB (39.7, 39.6, 35.2, 46.5, 39.4, 50.2) | - | - |
+| notch depth, stretch | 50 dB | not met (5 of 6 seeds below) | - | - |
 | OTA DC gain, least of 8 (ota) | at least 60 dB | 72.6 dB | 69.4 dB | see report |
 | OTA phase margin, least of 8 (ota) | at least 60 deg | 66.3 deg | see report | see report |
 | beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
