@@ -55,13 +55,11 @@ every row at every corner is the run's `build/signoff/benlat/spec/table.md`.
 | OTA phase margin, least of 8 (ota) | at least 60 deg | 66.3 deg | see report | see report |
 | beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
 | bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 us / - | 0.22 us / - |
-| carrier selection (carrier) | at least 15 dB | not finished | not finished | not finished |
-| supply power (carrier) | at most 2.1 mW at tt | 1.65 mW (2-clock hand run) | - | - |
+| carrier selection (carrier) | at least 15 dB | 16.90 dB | not finished | 16.91 dB |
+| supply power (carrier) | at most 2.1 mW at tt | 1.65 mW | - | 2.52 mW (no limit there) |
 
-The slow_cold impulse runs and the three carrier runs had not finished when this table was
-written, 89 minutes into that run; their figures are in the run's report only. The power
-figure is from a hand run of the carrier deck at tt over 1 us, not from the carrier bench.
-The fast_hot carrier run stopped once with "Timestep too small" and was restarted by the
+The slow_cold impulse and carrier runs had not finished when this table was written, 108
+minutes into that run; their figures are in the run's report only. The fast_hot carrier run stopped once with "Timestep too small" and was restarted by the
 bench with a smaller maximum step.
 
 Open items, each with its reason, are in `signoff/pending`; the largest are the model, the
