@@ -3,8 +3,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 
 # The deck writes wave.txt (wrdata, as the impulse benches) and window.txt, one number:
-# the time in seconds of the clock's rising edge that starts the first of the 128
-# samples (echo it in the deck's control section). The samples are the 128 whose p1
+# the time in seconds of the clock's rising edge that starts the first of the 64
+# samples (echo it in the deck's control section). The samples are the 64 whose p1
 # falling edge follows that time.
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq {}} {
     puts stderr "carrier_post: SIGNOFF_DIR is not set"

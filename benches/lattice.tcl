@@ -3,13 +3,17 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 
 namespace eval ::lattice {
-    # (beta code, alpha code): three centres at alpha 12, then two alphas at beta 0.
-    variable runs {{-32 12} {0 12} {48 12} {0 8} {0 15}}
+    # (beta code, alpha code, samples read): three centres at alpha 12, then two alphas at
+    # beta 0. Each reads enough of its response for the exact biquad's figures to stand
+    # within 0.005% (alpha 8 and 12); at alpha 15 (pole radius 0.968) only the centre is
+    # used, and 96 samples leave it exact at beta 0 (tests: truncation_floor).
+    variable runs {{-32 12 80} {0 12 80} {48 12 80} {0 8 48} {0 15 96}}
     variable pending 0
     # Maximum time steps, one an attempt. A whole-core run can stop with "Timestep too
     # small" at a clock edge (doc/failures/core-timestep-gear.rst); it is then run again
     # from the start with another step grid, and the figures come from that complete run.
-    variable steps {5n 4.1n 3.3n}
+    # Between the clock edges the circuit is settled and 25 ns steps lose nothing.
+    variable steps {25n 20.5n 16.5n}
 }
 
 # .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0.
@@ -34,15 +38,15 @@ proc ::lattice::name {beta alpha} {
 # The body benches/impulse.sp holds the core, its sources and loads, .tran to {tstop},
 # vin up 100 mV at {tstep} for one period, and in its control section wr_singlescale,
 # wr_vecnames and "wrdata wave.txt p1 p2 vband vnotch vin vref".
-proc ::lattice::deck {beta alpha header netlist root corner} {
+proc ::lattice::deck {beta alpha N header netlist root corner} {
     return [join [list \
-        "* benlat lattice impulse, beta code $beta, alpha code $alpha, corner $corner" \
+        "* benlat lattice impulse, beta code $beta, alpha code $alpha, $N samples, corner $corner" \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
         [bits $beta $alpha] \
         ".param tmax=[lindex $::lattice::steps 0]" \
         ".param tstep=[format %.10g [measure::step_time]]" \
-        ".param tstop=[format %.10g [measure::stop_time]]" \
+        ".param tstop=[format %.10g [measure::stop_time $N]]" \
         ".include \"[file join $root benches impulse.sp]\"" \
         ".end"] \n]\n
 }
@@ -246,11 +250,11 @@ proc ::lattice::main {} {
     if {[info exists ::env(BENLAT_NGSPICE)] && $::env(BENLAT_NGSPICE) ne {}} { set command $::env(BENLAT_NGSPICE) }
     set dirs {}
     foreach run $runs {
-        lassign $run beta alpha
+        lassign $run beta alpha N
         set dir [file join $top [name $beta $alpha]]
         file mkdir $dir
         set chan [open [file join $dir deck.sp] w]
-        puts -nonewline $chan [deck $beta $alpha $header $netlist $root $corner]
+        puts -nonewline $chan [deck $beta $alpha $N $header $netlist $root $corner]
         close $chan
         lappend dirs $dir
     }
@@ -267,16 +271,17 @@ proc ::lattice::main {} {
     set results [dict create]
     foreach run $runs dir $dirs {
         set wave [file join $dir wave.txt]
-        if {[catch {measure::impulse_file $wave} r options]} {
+        set key [lrange $run 0 1]
+        if {[catch {measure::impulse_file $wave {} [lindex $run 2]} r options]} {
             if {[dict get $options -errorcode] eq {MEASURE INVALID}} {
-                dict set results $run [list invalid $r]
+                dict set results $key [list invalid $r]
                 continue
             }
             puts stderr "lattice: run [lindex $run 0] [lindex $run 1] can't be measured: $r"
             set failed 1
             continue
         }
-        dict set results $run [list valid $r]
+        dict set results $key [list valid $r]
     }
     if {$failed} { exit 1 }
     foreach line [figures $results] { puts $line }

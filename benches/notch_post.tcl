@@ -2,7 +2,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 
-# The deck's step must be at measure::step_time (23.75 us), as in the lattice bench.
+# The deck's step must be at measure::step_time (39.75 us), as in the lattice bench, and it
+# must run for measure::stop_time, the default length of samples after it.
 if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq {}} {
     puts stderr "notch_post: SIGNOFF_DIR is not set"
     exit 1

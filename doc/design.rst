@@ -109,14 +109,21 @@ Simulation
 
 Runs use ngspice 45 on one thread with ``method=trap reltol=1e-4``. Schematic nets carry
 estimated wire loads (the kit's ``cparasitic``), and every MOS has its junction areas and
-perimeters. A whole-core run can still stop with "Timestep too small" at a clock edge
-(``doc/failures/core-timestep-gear.rst``). The benches then run it again from the start with
-a smaller maximum step (5 ns, then 4.1 ns, then 3.3 ns), print a note that says so, and take
-the figures from the complete run only.
+perimeters. Each bench powers the chip up: every source rises from 0 over 1 us and the run
+starts from rest (``uic``), because a DC operating point of the whole core failed at
+slow_cold and left the run crawling (``doc/failures/core-operating-point.rst``). A run can
+still stop with "Timestep too small" at a clock edge (``doc/failures/core-timestep-gear.rst``).
+The benches then run it again from the start with a smaller maximum step (25 ns, then
+20.5 ns, then 16.5 ns), print a note that says so, and take the figures from the complete
+run only.
 
-An impulse run is 154 clocks: clr is held for 8 samples, the input rises by 100 mV for
-sample 23 only, and the 128 samples from the step on are measured. That is shorter than the
-specification's 256 clocks, and stays on the open list, because a 120-clock run of the whole
-core took about 15 minutes of one core at tt, so CI could not hold 21 runs of 256 clocks. A CI run with 186-clock runs took over 90 minutes
-on 8 cores, which set the present length. The carrier run is 171 clocks: 40 to settle and 128
-read.
+In an impulse run clr is held to 3 us, the input rises by 100 mV for sample 39 only, and
+the samples from the step on are measured: 80 at alpha 12 and in the notch bench, 48 at
+alpha 8 and 96 at alpha 15, so the runs are 122, 90 and 138 clocks. The 37 clocks between
+clr and the step let the loop's ringing from its reset state to its offset state die away
+(``doc/failures/impulse-settle.rst``). The exact biquad cut at those lengths keeps its
+centre and bandwidth within 0.005 % and its notch above 95 dB (test ``truncation_floor``).
+That is shorter than the specification's 256 clocks, and stays on the open list: about 650
+time points a clock, most of them while the clock generator switches, make a clock cost
+about 8 s of one core, and CI holds 21 impulse runs and three carrier runs.
+The carrier run is 106 clocks: 40 to settle and 64 read.

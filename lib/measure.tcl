@@ -3,16 +3,24 @@
 namespace eval ::measure {
     # Bench timing: sample n's clock rises at n * period.
     variable period 1e-6
-    variable settle 24
-    variable length 128
+    # The step comes 37 clocks after clr is released at 3 us: the loop's ringing from its
+    # reset state to its offset state has fallen to 0.866^37 = 0.005 of itself at
+    # alpha = 0.75. After 17 clocks (0.09) that ringing, 3 mV at beta = 0.75 at slow_cold,
+    # still ran through the response and moved the notch's DC gain by 1.8 dB.
+    variable settle 40
+    # Samples read after the step unless a run asks for another length. At alpha = 0.75
+    # (pole radius 0.866) 80 samples leave the measured figures of the exact biquad within
+    # 0.005%, its notch above 95 dB, and a 46 dB notch within 0.02 dB (tests:
+    # truncation_floor, notch_post_known_depth); 64 samples read that notch 0.2 dB shallow.
+    variable length 80
     variable baseline 8
     variable guard 1e-9
     variable step_amp 0.1
     variable grid 4096
     variable columns {time p1 p2 vband vnotch vin vref}
-    # Carrier: 128 samples, tones in bins 32 (fs/4) and 16 (fs/8).
-    variable carrier_len 128
-    variable carrier_bins {32 16}
+    # Carrier: 64 samples, tones in bins 16 (fs/4) and 8 (fs/8).
+    variable carrier_len 64
+    variable carrier_bins {16 8}
     variable tone_amp 0.02
 }
 
@@ -29,12 +37,13 @@ proc ::measure::step_time {} {
     return [expr {($settle - 0.25) * $period}]
 }
 
-# settle + length clocks, the next p1 edge, and one spare clock.
-proc ::measure::stop_time {} {
+# settle + N clocks (N: length unless given), the next p1 edge, and one spare clock.
+proc ::measure::stop_time {{N {}}} {
     variable period
     variable settle
     variable length
-    return [expr {($settle + $length + 2) * $period}]
+    if {$N eq {}} { set N $length }
+    return [expr {($settle + $N + 2) * $period}]
 }
 
 # Read a wrdata file (wr_singlescale, wr_vecnames). Returns a dict name -> list.
@@ -354,7 +363,7 @@ proc ::measure::bin {seq k} {
     return [expr {hypot($re, $im)}]
 }
 
-# Carrier selection from a wave whose window starts at tstart: the 128 samples whose
+# Carrier selection from a wave whose window starts at tstart: the carrier_len samples whose
 # p1 falling edge follows tstart. Returns a dict: sel_db and the tone amplitudes.
 proc ::measure::carrier {wave tstart} {
     variable carrier_len

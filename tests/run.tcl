@@ -81,7 +81,7 @@ proc exact_n {beta alpha g w} {
     return [expr {hypot($r, $i)}]
 }
 
-# Full-length cases for the five runs (24 samples, the step, 128 after it), made
+# Full-length cases for the five runs (40 samples, the step, 128 after it), made
 # once a test run in the run folder.
 proc full_cases {} {
     global root full_made
@@ -91,11 +91,11 @@ proc full_cases {} {
         file delete -force $dir
         file mkdir $dir
         foreach {code alpha} {-32 12 0 12 48 12 0 8 0 15} {
-            set ts [::cases::impulse $dir/lat_[string map {- m} $code]_$alpha.txt [expr {$code / 64.0}] [expr {$alpha / 16.0}] 24 128]
+            set ts [::cases::impulse $dir/lat_[string map {- m} $code]_$alpha.txt [expr {$code / 64.0}] [expr {$alpha / 16.0}] 40 128]
             check_close $ts [measure::step_time] 1e-18 "case step time"
         }
-        ::cases::impulse $dir/dead_48_12.txt 0.75 0.75 24 128 {dead 0.0}
-        ::cases::impulse $dir/g99_0_12.txt 0.0 0.75 24 128 {g 0.99}
+        ::cases::impulse $dir/dead_48_12.txt 0.75 0.75 40 128 {dead 0.0}
+        ::cases::impulse $dir/g99_0_12.txt 0.0 0.75 40 128 {g 0.99}
     }
     return $dir
 }

@@ -22,20 +22,23 @@ test code_bits {
 }
 
 test deck_text {
-    set text [::lattice::deck -32 12 /h/header.spice /h/cells.spice /p tt]
+    set text [::lattice::deck -32 12 80 /h/header.spice /h/cells.spice /p tt]
     set lines [split [string trim $text] \n]
     check {[llength $lines] == 9} "deck has [llength $lines] lines"
     check {[string match {\* *} [lindex $lines 0]]} "title line: [lindex $lines 0]"
     check {[lindex $lines 1] eq {.include "/h/header.spice"}} "header: [lindex $lines 1]"
     check {[lindex $lines 2] eq {.include "/h/cells.spice"}} "netlist: [lindex $lines 2]"
     check {[lindex $lines 3] eq [::lattice::bits -32 12]} "bits: [lindex $lines 3]"
-    check {[lindex $lines 4] eq ".param tmax=5n"} "maximum step: [lindex $lines 4]"
-    check {[lindex $lines 5] eq ".param tstep=2.375e-05"} "step: [lindex $lines 5]"
-    check {[lindex $lines 6] eq ".param tstop=0.000154"} "stop: [lindex $lines 6]"
+    check {[lindex $lines 4] eq ".param tmax=25n"} "maximum step: [lindex $lines 4]"
+    check {[lindex $lines 5] eq ".param tstep=3.975e-05"} "step: [lindex $lines 5]"
+    check {[lindex $lines 6] eq ".param tstop=0.000122"} "stop: [lindex $lines 6]"
     check {[lindex $lines 7] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 7]"
     check {[lindex $lines 8] eq ".end"} "end: [lindex $lines 8]"
-    # 24 samples before the step (0..23), the step in sample 24's phi1.
-    check_close [measure::step_time] 23.75e-6 1e-18 "step time"
+    # 40 samples before the step (0..39), the step in sample 40's phi1.
+    check_close [measure::step_time] 39.75e-6 1e-18 "step time"
+    # A run of 48 samples stops 32 us earlier.
+    set short [split [string trim [::lattice::deck 0 8 48 /h/header.spice /h/cells.spice /p tt]] \n]
+    check {[lindex $short 6] eq ".param tstop=9e-05"} "stop of 48 samples: [lindex $short 6]"
 }
 
 test log_errors {
@@ -158,9 +161,9 @@ foreach {how pattern} {exit {exit code 1} error {printed: Error: fake} nowave {w
 test lattice_restarts_a_stalled_run {
     lassign [run_lattice stall {0 15 stall}] code out dir
     check {$code == 0} "exit $code: $out"
-    check {[regexp {note: run_0_15 stopped .*maximum step of 4.1n} $out]} "restart note: $out"
+    check {[regexp {note: run_0_15 stopped .*maximum step of 20.5n} $out]} "restart note: $out"
     check {[file exists $dir/run_0_15/ngspice.stopped.log]} "the stopped run's log is kept"
-    check {[regexp -line {^\.param tmax=4.1n$} [read_file $dir/run_0_15/deck.sp]]} "deck of the second attempt"
+    check {[regexp -line {^\.param tmax=20.5n$} [read_file $dir/run_0_15/deck.sp]]} "deck of the second attempt"
     set lines [split [string trim $out] \n]
     check_close [figure_values $lines f0_shift_pct] 0.0 0.01 "f0_shift_pct after the restart"
 }
@@ -202,6 +205,6 @@ test notch_bench_single_run {
                  BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {0 12 stall}]
     set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches single.tcl] notch 2>@1} out options]
     check {$code == 0} "exit $code: $out"
-    check {[regexp {run_notch stopped .*maximum step of 4.1n} $out]} "restart note: $out"
+    check {[regexp {run_notch stopped .*maximum step of 20.5n} $out]} "restart note: $out"
     check {[regexp -line {^depth_db = (\S+)$} $out -> depth] && $depth > 60} "depth: $out"
 }

@@ -79,14 +79,14 @@ test carrier_missing_tone {
     file copy $cases/carrier_window.txt $dir/window.txt
     lassign [run_post carrier_post.tcl $dir] code out
     check {$code != 0} "exit 0: $out"
-    check {[regexp {input tone in bin 16 of 128} $out]} "message: $out"
+    check {[regexp {input tone in bin 8 of 64} $out]} "message: $out"
 }
 
 test carrier_window {
     set w [measure::read_wave $cases/carrier_ideal.txt]
-    # Whole samples 2 to 132 in the file: from 4.9 us there are 128, from 5.9 us 127.
+    # Whole samples 2 to 68 in the file: from 4.9 us there are 64, from 5.9 us 63.
     measure::carrier $w 4.9e-6
-    check_error {measure::carrier $w 5.9e-6} {MEASURE FILE} {only 127 samples after the window start}
+    check_error {measure::carrier $w 5.9e-6} {MEASURE FILE} {only 63 samples after the window start}
     set dir [scratch carrier_nowindow]
     file copy $cases/carrier_ideal.txt $dir/wave.txt
     lassign [run_post carrier_post.tcl $dir] code out

@@ -85,3 +85,28 @@ test dtft_refines {
     check_close [measure::magnitude {1.0 0.5 0.25} 0.0] 1.75 1e-12 "Goertzel at DC"
     check_close [measure::magnitude {1.0 0.5} [expr {acos(-1.0) / 2}]] [expr {hypot(1.0, 0.5)}] 1e-12 "Goertzel at fs/4"
 }
+
+# The lengths that the benches read: the exact biquad, cut after each run's samples, keeps its
+# figures. At alpha 12 (80 samples) centre and bandwidth within 0.005% and the notch above
+# 95 dB; at alpha 8 (48 samples) the same; at alpha 15 (96 samples), read only for its centre
+# at beta 0, the centre exact and the response still valid.
+test truncation_floor {
+    source [file join $root benches lattice.tcl]
+    foreach run $::lattice::runs {
+        lassign $run code alpha N
+        set beta [expr {$code / 64.0}]
+        set a [expr {$alpha / 16.0}]
+        set x [lrepeat $N 0.0]
+        lset x 0 1.0
+        lassign [::cases::lattice $beta $a $x] bp notch
+        set r [measure::response $bp $notch]
+        set w0 [measure::ideal_w0 $beta]
+        check_close [expr {([dict get $r f0] / $w0 - 1) * 100}] 0.0 0.005 "centre of $code $alpha cut at $N"
+        if {$alpha != 15} {
+            set wb [measure::ideal_wb $a]
+            check_close [expr {([dict get $r wb] / $wb - 1) * 100}] 0.0 0.005 "bandwidth of $code $alpha cut at $N"
+            check {[dict get $r depth_db] > 95} "notch of $code $alpha cut at $N: [dict get $r depth_db] dB"
+        }
+    }
+    check {$measure::length == 80} "default length $measure::length"
+}

@@ -180,36 +180,37 @@ proc ::cases::impulse {path beta alpha settle n {more {}}} {
     return $ts
 }
 
-# vin - vref of the carrier bench: sum of tones {amplitude cycles-per-128 phase}.
+# vin - vref of the carrier bench: sum of tones {amplitude cycles-per-window phase}, over
+# the bench's window of 64 samples.
 proc ::cases::tone_input {tones t} {
     variable period
     set pi [expr {acos(-1.0)}]
     # Tones are defined on the sampling instant (1.5 ns before p1's crossing).
     set s [expr {$t / $period - 481.5e-9 / $period}]
     set v 0.0
-    foreach {a k ph} $tones { set v [expr {$v + $a * sin(2.0 * $pi * $k * $s / 128.0 + $ph)}] }
+    foreach {a k ph} $tones { set v [expr {$v + $a * sin(2.0 * $pi * $k * $s / 64.0 + $ph)}] }
     return $v
 }
 
-# Carrier case: tones on from long before; the file holds settle + 128 + 1 periods
+# Carrier case: tones on from long before; the file holds settle + 64 + 1 periods
 # from start. Returns the window start (rising clock edge of sample settle).
 proc ::cases::carrier {path beta alpha tones settle} {
     variable period
     set pi [expr {acos(-1.0)}]
     set pre 600
-    set total [expr {$pre + $settle + 130}]
+    set total [expr {$pre + $settle + 66}]
     set x {}
     for {set n 0} {$n < $total} {incr n} {
         set v 0.0
-        foreach {a k ph} $tones { set v [expr {$v + $a * sin(2.0 * $pi * $k * ($n - $pre) / 128.0 + $ph)}] }
+        foreach {a k ph} $tones { set v [expr {$v + $a * sin(2.0 * $pi * $k * ($n - $pre) / 64.0 + $ph)}] }
         lappend x $v
     }
     lassign [lattice $beta $alpha $x] bp notch
     set bp [lrange $bp $pre end]
     set notch [lrange $notch $pre end]
     set extra {}
-    for {set n 0} {$n < $settle + 130} {incr n} { lappend extra [expr {$n * $period + 481.5e-9}] }
-    render $path [dict create samples [expr {$settle + 130}] bp $bp notch $notch \
+    for {set n 0} {$n < $settle + 66} {incr n} { lappend extra [expr {$n * $period + 481.5e-9}] }
+    render $path [dict create samples [expr {$settle + 66}] bp $bp notch $notch \
                       vin [list ::cases::tone_input $tones] extra $extra start [expr {($settle - 2) * $period}]]
     return [expr {$settle * $period}]
 }
@@ -254,11 +255,11 @@ proc ::cases::main {dir} {
     close $chan
     write $dir/bad_cut.txt [string range $text 0 [expr {[string length $text] * 2 / 3 + 7}]]
     write $dir/bad_empty.txt ""
-    # Carrier: tones at fs/4 (32 cycles) and fs/8 (16 cycles) in 128 samples.
-    set window [carrier $dir/carrier_ideal.txt 0.0 0.75 {0.02 32 0.3 0.02 16 1.1} 4]
+    # Carrier: tones at fs/4 (16 cycles) and fs/8 (8 cycles) in 64 samples.
+    set window [carrier $dir/carrier_ideal.txt 0.0 0.75 {0.02 16 0.3 0.02 8 1.1} 4]
     write $dir/carrier_window.txt "$window\n"
-    carrier $dir/carrier_fs8.txt 0.703125 0.75 {0.02 32 0.3 0.02 16 1.1} 4
-    carrier $dir/carrier_one_tone.txt 0.0 0.75 {0.02 32 0.3} 4
+    carrier $dir/carrier_fs8.txt 0.703125 0.75 {0.02 16 0.3 0.02 8 1.1} 4
+    carrier $dir/carrier_one_tone.txt 0.0 0.75 {0.02 16 0.3} 4
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
