@@ -90,3 +90,10 @@ Measured figures
 The figures of the sign-off rows at each corner are in the README's results table, which names
 the run that made them; all are from the schematic with estimated wire loads. The measured
 codes are beta -32, 0 and 48 at alpha 12, and beta 0 at alpha 8 and 15.
+
+.. figure:: plots/response_tt.png
+
+   Bandpass and notch magnitude at tt, alpha 12/16, beta -32, 0 and 48: the DTFT of the
+   transistor impulse responses (80 samples) of the lattice bench in the clean-clone run
+   that the README names (schematic), with the ideal transfer of each code as dots. Made by
+   ``make plots`` (``doc/plots/response.tcl``) from that run's folder.

@@ -53,10 +53,10 @@ puts $gp "set yrange \[-60:5\]"
 puts $gp "set key bottom right"
 puts $gp "set title 'benlat at tt, alpha = 12/16: transistor runs (lines), ideal transfer (dots)'"
 set items {}
-foreach p $plots {
+foreach p $plots colour {#1f77b4 #d62728 #2ca02c} {
     lassign $p file label
-    lappend items "'$file' using 1:2 with lines lw 2 title 'bandpass, $label'"
-    lappend items "'$file' using 1:3 with lines lw 1 title 'notch, $label'"
+    lappend items "'$file' using 1:2 with lines lw 2 lc rgb '$colour' title 'bandpass, $label'"
+    lappend items "'$file' using 1:3 with lines lw 1 dt 2 lc rgb '$colour' title 'notch, $label'"
     lappend items "'$file' using 1:4 with dots lc rgb 'black' notitle"
     lappend items "'$file' using 1:5 with dots lc rgb 'black' notitle"
 }

@@ -35,36 +35,41 @@ reasons for it are in `doc/design.rst`.
 ## Results
 
 Figures from `signoff run signoff/benlat.toml` and `signoff/bl_beta.toml` in a clean clone
-(`.ci/run`, commit 44b254f, whose impulse responses were 160 samples long and whose carrier
-run was 195 clocks; the present benches read 128 samples and run the carrier for 171 clocks
-to fit CI's time), all on the schematic with estimated wire loads; no block is
-drawn yet and the model is not built. Limits are the specification's. The full table of
-every row at every corner is the run's `build/signoff/benlat/spec/table.md`.
+(`.ci/run` with an empty HOME, commit 87b76e8, 52 minutes on 8 cores), all on the schematic
+with estimated wire loads; no block is drawn yet and the model is not built. Limits are the
+specification's. The full table of every row at every corner is the run's
+`build/signoff/benlat/spec/table.md`.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | +0.05 / +0.14 / +0.07% | not finished | -0.06 / +0.04 / +0.34% |
-| bandwidth error (lattice) | within 8% | +0.55 / +0.80 / +1.19% | not finished | +0.60 / +0.84 / +0.99% |
-| bandwidth spread (lattice) | at most 5% | 0.63% | not finished | 0.39% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.27% | not finished | 0.28% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.07 / +0.13 dB | not finished | -0.04 / -0.07 / +0.23 dB |
-| notch depth (lattice) | at least 35 dB | 41.9 dB | not finished | 42.1 dB |
-| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 35.15 dB (39.7, 39.6, 35.2, 46.5, 39.4, 50.2) | - | - |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.04 / -0.01 / +0.07% | -0.07 / -0.02 / +0.07% | -0.01 / -0.02 / +0.05% |
+| bandwidth error (lattice) | within 8% | +0.57 / +0.74 / +0.92% | +0.91 / +1.22 / +1.45% | +0.57 / +0.64 / +0.93% |
+| bandwidth spread (lattice) | at most 5% | 0.34% | 0.53% | 0.35% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.025% | 0.027% | 0.009% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.06 / -0.08 dB | -0.06 / -0.08 / -0.11 dB | -0.04 / -0.05 / -0.08 dB |
+| notch depth (lattice) | at least 35 dB | 44.6 dB | 41.2 dB | 45.8 dB |
+| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 40.6 dB (56.9, 42.6, 45.1, 42.5, 42.2, 40.6) | - | - |
 | notch depth, stretch | 50 dB | not met (5 of 6 seeds below) | - | - |
-| OTA DC gain, least of 8 (ota) | at least 60 dB | 72.6 dB | 69.4 dB | see report |
-| OTA phase margin, least of 8 (ota) | at least 60 deg | 66.3 deg | see report | see report |
+| OTA DC gain, least of 8 (ota) | at least 60 dB | 72.8 dB | 69.4 dB | 72.6 dB |
+| OTA phase margin, least of 8 (ota) | at least 60 deg | 68.9 deg | 70.7 deg | 66.3 deg |
 | beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
-| bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 us / - | 0.22 us / - |
-| carrier selection (carrier) | at least 15 dB | 16.90 dB | not finished | 16.91 dB |
-| supply power (carrier) | at most 2.1 mW at tt | 1.65 mW | - | 2.52 mW (no limit there) |
+| bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
+| clock non-overlap (clock) | at least 5 ns | 13.1 ns | 14.2 ns | 12.2 ns |
+| carrier selection (carrier) | at least 15 dB | 16.90 dB | 16.87 dB | 16.91 dB |
+| supply power (carrier) | at most 2.1 mW at tt | 1.65 mW | 1.10 mW (no limit there) | 2.52 mW (no limit there) |
 
-The slow_cold impulse and carrier runs had not finished when this table was written, 108
-minutes into that run; their figures are in the run's report only. The fast_hot carrier run stopped once with "Timestep too small" and was restarted by the
-bench with a smaller maximum step.
+In that run the tt lattice run at beta 0, alpha 12 stopped once with "Timestep too small"
+32.5 us in and was run again by the bench with a 20.5 ns maximum step; its figures are from
+the complete second run. The impulse runs read 80 samples after 40 settling clocks at
+alpha 12 (48 at alpha 8, 96 at alpha 15), not the specification's 256-clock runs, to fit
+CI's time (`doc/design.rst`, Simulation).
+
+![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run above, and the
+ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`; the largest are the model, the
 register and its flow, the layout of the beta stage, offset storage for the top beta codes,
-and impulse runs of 154 rather than 256 clocks.
+and the shortened impulse runs.
 
 ## Set-up
 
