@@ -31,3 +31,15 @@ Fix
    cause inside the device models was not found. The non-overlap is now 13.0 ns at tt, 12.2 ns
    at fast_hot and 14.2 ns at slow_cold (clock bench). The bias-line decoupling was kept,
    since it holds the bias still against clock kickback.
+
+Seen later
+   With the power-up start and 25 ns steps, the clean-clone CI run of commit 87b76e8 had one
+   stop in 24 whole-core runs: tt, beta 0, alpha 12, at 32.5013 us, 1.3 ns after a falling
+   bench clock edge. Run alone with the same deck it stopped at the same instant, so the stop
+   is deterministic for a given step sequence. The solution at the failed point was NaN at
+   every node. The device state at the last accepted point (ngspice ``show all`` after
+   ``stop when time > 32.5012e-6``) had every MOS within the rails (vsb from -0.5 mV to 3.3 V,
+   no forward-biased junction), so the NaN arose inside a Newton iteration, not in the state.
+   That stopped-and-resumed run went on past the instant and finished, as the bench's
+   restart with a 20.5 ns step did. The restart guard stays; the device model evaluation
+   that returns NaN was not identified.
