@@ -40,6 +40,5 @@ Seen later
    every node. The device state at the last accepted point (ngspice ``show all`` after
    ``stop when time > 32.5012e-6``) had every MOS within the rails (vsb from -0.5 mV to 3.3 V,
    no forward-biased junction), so the NaN arose inside a Newton iteration, not in the state.
-   That stopped-and-resumed run went on past the instant and finished, as the bench's
-   restart with a 20.5 ns step did. The restart guard stays; the device model evaluation
-   that returns NaN was not identified.
+   The bench's restart with a 20.5 ns step finished. The restart guard stays; the device
+   model evaluation that returns NaN was not identified.
