@@ -54,7 +54,7 @@ specification's. The full table of every row at every corner is the run's
 | OTA phase margin, least of 8 (ota) | at least 60 deg | 68.9 deg | 70.7 deg | 66.3 deg |
 | beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
 | bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
-| clock non-overlap (clock) | at least 5 ns | 13.1 ns | 14.2 ns | 12.2 ns |
+| clock non-overlap (clock; the project's own row) | at least 5 ns | 13.1 ns | 14.2 ns | 12.2 ns |
 | carrier selection (carrier) | at least 15 dB | 16.90 dB | 16.87 dB | 16.91 dB |
 | supply power (carrier) | at most 2.1 mW at tt | 1.65 mW | 1.10 mW (no limit there) | 2.52 mW (no limit there) |
 
