@@ -12,7 +12,8 @@ namespace eval ::lattice {
     # Maximum time steps, one an attempt. A whole-core run can stop with "Timestep too
     # small" at a clock edge (doc/failures/core-timestep-gear.rst); it is then run again
     # from the start with another step grid, and the figures come from that complete run.
-    # Between the clock edges the circuit is settled and 25 ns steps lose nothing.
+    # 25 ns bounds the step between the clock edges, where the circuit is settled; near the
+    # edges the error control sets it (a run at 5 ns is compared in doc/design.rst).
     variable steps {25n 20.5n 16.5n}
 }
 

@@ -9,7 +9,7 @@ namespace eval ::single {
         notch [list impulse.sp notch_post.tcl [list [::lattice::bits 0 12] \
             ".param tstep=[format %.10g [measure::step_time]]" \
             ".param tstop=[format %.10g [measure::stop_time]]"]] \
-        carrier [list carrier.sp carrier_post.tcl {}]]
+        carrier [list carrier.sp carrier_post.tcl [list [::lattice::bits 0 12]]]]
 }
 
 proc ::single::main {bench} {
