@@ -130,4 +130,10 @@ run at tt (beta -32, alpha 12; 214 samples read; 25.6 minutes of one core) gave 
 error of -0.11 % and a bandwidth error of +0.44 %, where its first 80 samples give -0.04 %
 and +0.57 %: the tail of the transistor response carries more than the exact biquad's, and
 the difference is small against the 1 % and 8 % limits.
+
+The 25 ns bound on the step moves the figures a little. The same 90-clock run at tt (beta 0,
+alpha 8, 48 samples), once with a 5 ns and once with a 25 ns bound, gave a centre error of
+-0.025 % and +0.023 %, a bandwidth error of +0.38 % and +0.24 %, a bandpass gain of -0.028
+and -0.024 dB, and a notch of 51.9 and 53.6 dB. That is the simulator's own spread, and it
+is small against every limit; the 5 ns run had 21 % more time points.
 The carrier run is 106 clocks: 40 to settle and 64 read.

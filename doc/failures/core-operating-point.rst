@@ -30,8 +30,9 @@ Fix
    held to 3 us. The 20-clock slow_cold run then took 178 s of one core, as tt and fast_hot
    do; the bias start-up inside each run is the one that the startup bench checks on its own.
 
-   The maximum step between clock edges went from 5 ns to 25 ns (the settled circuit needs no
-   finer grid; 20 % fewer points), and each run reads only the samples its figures need: 80 at
+   The maximum step between clock edges went from 5 ns to 25 ns (about 20 % fewer points; the
+   figures it moves, by up to 0.05 % in centre and 2 dB in a 52 dB notch, are in
+   doc/design.rst), and each run reads only the samples its figures need: 80 at
    alpha 12 and in the notch bench, 48 at alpha 8, 96 at alpha 15, and 64 in the carrier
    window. The exact biquad cut at those lengths keeps its centre and bandwidth within
    0.005 % (test truncation_floor). An impulse run is now 122, 90 or 138 clocks and the
