@@ -35,34 +35,38 @@ reasons for it are in `doc/design.rst`.
 ## Results
 
 Figures from `signoff run signoff/benlat.toml` and `signoff/bl_beta.toml` in a clean clone
-(`.ci/run` with an empty HOME, commit 87b76e8, 52 minutes on 8 cores), all on the schematic
+(`.ci/run` with an empty HOME, commit 9676881, 53 minutes on 8 cores), all on the schematic
 with estimated wire loads; no block is drawn yet and the model is not built. Limits are the
-specification's. The full table of every row at every corner is the run's
+specification's unless marked. The full table of every row at every corner is the run's
 `build/signoff/benlat/spec/table.md`.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.04 / -0.01 / +0.07% | -0.07 / -0.02 / +0.07% | -0.01 / -0.02 / +0.05% |
-| bandwidth error (lattice) | within 8% | +0.57 / +0.74 / +0.92% | +0.91 / +1.22 / +1.45% | +0.57 / +0.64 / +0.93% |
-| bandwidth spread (lattice) | at most 5% | 0.34% | 0.53% | 0.35% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.025% | 0.027% | 0.009% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.06 / -0.08 dB | -0.06 / -0.08 / -0.11 dB | -0.04 / -0.05 / -0.08 dB |
-| notch depth (lattice) | at least 35 dB | 44.6 dB | 41.2 dB | 45.8 dB |
-| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 40.6 dB (56.9, 42.6, 45.1, 42.5, 42.2, 40.6) | - | - |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.03 / +0.00 / +0.07% | -0.04 / -0.01 / +0.06% | +0.00 / +0.01 / +0.05% |
+| bandwidth error (lattice) | within 8% | +0.74 / +0.81 / +0.74% | +0.95 / +1.25 / +1.47% | +0.54 / +0.69 / +0.71% |
+| bandwidth spread (lattice) | at most 5% | 0.08% | 0.52% | 0.17% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.017% | 0.036% | 0.017% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.05 / -0.06 / -0.08 dB | -0.06 / -0.09 / -0.11 dB | -0.04 / -0.05 / -0.07 dB |
+| notch depth (lattice) | at least 35 dB | 44.3 dB | 41.0 dB | 45.4 dB |
+| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 40.4 dB (57.7, 42.3, 45.2, 42.6, 41.7, 40.4) | - | - |
 | notch depth, stretch | 50 dB | not met (5 of 6 seeds below) | - | - |
 | OTA DC gain, least of 8 (ota) | at least 60 dB | 72.8 dB | 69.4 dB | 72.6 dB |
 | OTA phase margin, least of 8 (ota) | at least 60 deg | 68.9 deg | 70.7 deg | 66.3 deg |
 | beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
 | bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
 | clock non-overlap (clock; the project's own row) | at least 5 ns | 13.1 ns | 14.2 ns | 12.2 ns |
-| carrier selection (carrier) | at least 15 dB | 16.90 dB | 16.87 dB | 16.91 dB |
+| carrier selection (carrier) | at least 15 dB | 16.91 dB | 16.87 dB | 16.91 dB |
 | supply power (carrier) | at most 2.1 mW at tt | 1.65 mW | 1.10 mW (no limit there) | 2.52 mW (no limit there) |
 
-In that run the tt lattice run at beta 0, alpha 12 stopped once with "Timestep too small"
-32.5 us in and was run again by the bench with a 20.5 ns maximum step; its figures are from
-the complete second run. The impulse runs read 80 samples after 40 settling clocks at
-alpha 12 (48 at alpha 8, 96 at alpha 15), not the specification's 256-clock runs, to fit
-CI's time (`doc/design.rst`, Simulation).
+In that run two of 24 whole-core runs stopped with "Timestep too small" (slow_cold, beta 0,
+alpha 15, at 0.72 us during the power-up ramp; the tt carrier run at 47.5 us) and were run
+again by their benches with a 20.5 ns maximum step; their figures are from the complete
+second runs. The impulse runs read 80 samples after 40 settling clocks at alpha 12 (48 at
+alpha 8, 96 at alpha 15), not the specification's 256-clock runs, to fit CI's time
+(`doc/design.rst`, Simulation). Figures move by a few hundredths of a percent, and the notch
+by a dB or two, from one run to another with another step sequence; an earlier clean-clone
+run (commit 87b76e8) gave tt bandwidth errors of +0.57 / +0.74 / +0.92% and a worst seed of
+40.6 dB.
 
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run above, and the
 ideal transfer of each code](doc/plots/response_tt.png)
