@@ -1,15 +1,16 @@
 # benlat notch and carrier benches: one whole-core run each, restarted as the lattice's are.
 # Usage: tclsh benches/single.tcl notch|carrier  (a signoff command bench)
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root benches lattice.tcl]
+source [file join $root lib measure.tcl]
+source [file join $root lib runner.tcl]
 
 namespace eval ::single {
     # bench -> {body post parameters}
     variable benches [dict create \
-        notch [list impulse.sp notch_post.tcl [list [::lattice::bits 0 12] \
+        notch [list impulse.sp notch_post.tcl [list [::runner::bits 0 12] \
             ".param tstep=[format %.10g [measure::step_time]]" \
             ".param tstop=[format %.10g [measure::stop_time]]"]] \
-        carrier [list carrier.sp carrier_post.tcl [list [::lattice::bits 0 12]]]]
+        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12]]]]
 }
 
 proc ::single::main {bench} {
@@ -20,20 +21,19 @@ proc ::single::main {bench} {
         exit 1
     }
     lassign [dict get $benches $bench] body post parameters
-    set header [file normalize [::lattice::need SIGNOFF_HEADER]]
-    set netlist [file normalize [::lattice::need SIGNOFF_NETLIST]]
-    set top [file normalize [::lattice::need SIGNOFF_DIR]]
-    set command ngspice
-    if {[info exists ::env(BENLAT_NGSPICE)] && $::env(BENLAT_NGSPICE) ne {}} { set command $::env(BENLAT_NGSPICE) }
+    set header [file normalize [::runner::need SIGNOFF_HEADER]]
+    set netlist [file normalize [::runner::need SIGNOFF_NETLIST]]
+    set top [file normalize [::runner::need SIGNOFF_DIR]]
+    set command [runner::simulator]
     set dir [file join $top run_$bench]
     file mkdir $dir
     set chan [open [file join $dir deck.sp] w]
-    puts $chan [join [list "* benlat $bench, corner [::lattice::need SIGNOFF_CORNER]" \
+    puts $chan [join [list "* benlat $bench, corner [::runner::need SIGNOFF_CORNER]" \
         ".include \"$header\"" ".include \"$netlist\"" {*}$parameters \
-        ".param tmax=[lindex $::lattice::steps 0]" \
+        ".param tmax=[lindex $::runner::steps 0]" \
         ".include \"[file join $root benches $body]\"" ".end"] \n]
     close $chan
-    set problem [dict get [::lattice::simulate_all [list $dir] $command] $dir]
+    set problem [dict get [::runner::simulate_all [list $dir] $command] $dir]
     if {$problem ne {}} {
         puts stderr "single: the $bench run failed: $problem; see [file join $dir ngspice.log]"
         exit 1

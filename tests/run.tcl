@@ -118,6 +118,7 @@ proc with_env {pairs script outvar optvar} {
 
 set only [lindex $argv 0]
 source [file join $root lib measure.tcl]
+source [file join $root lib runner.tcl]
 source [file join $root benches lattice.tcl]
 source [file join $here cases make_cases.tcl]
 set files [lsort [glob -nocomplain -directory $here test_*.tcl]]

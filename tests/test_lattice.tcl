@@ -11,14 +11,14 @@ test code_bits {
         63 1 {0 1 1 1 1 1 1 0 0 0 1}
         -1 3 {1 1 1 1 1 1 1 0 0 1 1}
     } {
-        set line [::lattice::bits $beta $alpha]
+        set line [::runner::bits $beta $alpha]
         set names {b6v b5v b4v b3v b2v b1v b0v a3v a2v a1v a0v}
         set expected {}
         foreach name $names bit $want { lappend expected "$name=[expr {$bit ? {{vdd}} : 0}]" }
         check {$line eq ".param [join $expected]"} "codes $beta $alpha: $line"
     }
-    check_error {::lattice::bits 64 0} {} {outside}
-    check_error {::lattice::bits 0 16} {} {outside}
+    check_error {::runner::bits 64 0} {} {outside}
+    check_error {::runner::bits 0 16} {} {outside}
 }
 
 test deck_text {
@@ -28,7 +28,7 @@ test deck_text {
     check {[string match {\* *} [lindex $lines 0]]} "title line: [lindex $lines 0]"
     check {[lindex $lines 1] eq {.include "/h/header.spice"}} "header: [lindex $lines 1]"
     check {[lindex $lines 2] eq {.include "/h/cells.spice"}} "netlist: [lindex $lines 2]"
-    check {[lindex $lines 3] eq [::lattice::bits -32 12]} "bits: [lindex $lines 3]"
+    check {[lindex $lines 3] eq [::runner::bits -32 12]} "bits: [lindex $lines 3]"
     check {[lindex $lines 4] eq ".param tmax=25n"} "maximum step: [lindex $lines 4]"
     check {[lindex $lines 5] eq ".param tstep=3.975e-05"} "step: [lindex $lines 5]"
     check {[lindex $lines 6] eq ".param tstop=0.000122"} "stop: [lindex $lines 6]"
@@ -42,9 +42,9 @@ test deck_text {
 }
 
 test log_errors {
-    check {[llength [::lattice::log_errors "Circuit: x\nNote: fine\ntran done\n"]] == 0} "clean log"
+    check {[llength [::runner::log_errors "Circuit: x\nNote: fine\ntran done\n"]] == 0} "clean log"
     foreach bad {"Error: unknown model" "doAnalyses: TRAN:  Timestep too small; time = 1e-06" "ERROR: x" "simulation(s) aborted" "Error on line 3 :"} {
-        check {[llength [::lattice::log_errors "ok\n$bad\n"]] == 1} "not caught: $bad"
+        check {[llength [::runner::log_errors "ok\n$bad\n"]] == 1} "not caught: $bad"
     }
 }
 

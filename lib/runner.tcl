@@ -1,0 +1,146 @@
+# benlat process runner: the whole-core benches' ngspice runs, each in its own folder on one
+# thread, all at once, with the restart of a run that stopped on its time step.
+
+namespace eval ::runner {
+    # Maximum time steps, one an attempt. A whole-core run can stop with "Timestep too
+    # small" at a clock edge (doc/failures/core-timestep-gear.rst); it is then run again
+    # from the start with another step grid, and the figures come from that complete run.
+    # 25 ns bounds the step between the clock edges, where the circuit is settled; near the
+    # edges the error control sets it (a run at 5 ns is compared in doc/design.rst).
+    variable steps {25n 20.5n 16.5n}
+    variable pending 0
+}
+
+# .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0.
+proc ::runner::bits {beta alpha} {
+    if {$beta < -64 || $beta > 63} { error "beta code $beta is outside -64..63" }
+    if {$alpha < 0 || $alpha > 15} { error "alpha code $alpha is outside 0..15" }
+    set u [expr {$beta & 0x7f}]
+    set words {}
+    for {set i 6} {$i >= 0} {incr i -1} {
+        lappend words "b${i}v=[expr {($u >> $i) & 1 ? {{vdd}} : 0}]"
+    }
+    for {set i 3} {$i >= 0} {incr i -1} {
+        lappend words "a${i}v=[expr {($alpha >> $i) & 1 ? {{vdd}} : 0}]"
+    }
+    return ".param [join $words]"
+}
+
+# Lines of a simulator log that void its run.
+proc ::runner::log_errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\M|error:|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|Unable to open|^\s*Undefined parameter|Too (few|many) parameters for subcircuit|is not a valid .* line, ignored|Message: .*(failed to|cannot open|mismatched)} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return $found
+}
+
+proc ::runner::drain {chan log dir} {
+    variable status
+    variable pending
+    puts -nonewline $log [read $chan]
+    if {![eof $chan]} return
+    fileevent $chan readable {}
+    fconfigure $chan -blocking 1
+    set code 0
+    if {[catch {close $chan} message options]} {
+        set why [dict get $options -errorcode]
+        switch -- [lindex $why 0] {
+            CHILDSTATUS { set code "exit code [lindex $why 2]" }
+            CHILDKILLED { set code "killed by [lindex $why 2]" }
+            default { set code $message }
+        }
+    }
+    close $log
+    set status($dir) $code
+    incr pending -1
+}
+
+# Run the simulator in each folder at once (deck.sp there, one thread each through its
+# .spiceinit). Returns a dict folder -> problem, empty for a good run.
+proc ::runner::simulate {dirs command} {
+    variable status
+    variable pending
+    array unset status
+    set pending 0
+    set here [pwd]
+    foreach dir $dirs {
+        file delete [file join $dir wave.txt]
+        set log [open [file join $dir ngspice.log] w]
+        cd $dir
+        set failed [catch {open |[list {*}$command -b deck.sp 2>@1] r} chan]
+        cd $here
+        if {$failed} {
+            close $log
+            set status($dir) "did not start: $chan"
+            continue
+        }
+        fconfigure $chan -blocking 0 -translation binary
+        fileevent $chan readable [list ::runner::drain $chan $log $dir]
+        incr pending
+    }
+    while {$pending > 0} { vwait ::runner::pending }
+    set out [dict create]
+    foreach dir $dirs {
+        set problem $status($dir)
+        if {$problem eq "0"} { set problem {} }
+        if {$problem eq {}} {
+            set chan [open [file join $dir ngspice.log] r]
+            set found [log_errors [read $chan]]
+            close $chan
+            if {[llength $found]} { set problem "printed: [lindex $found 0]" }
+        }
+        if {$problem eq {} && ![file exists [file join $dir wave.txt]]} { set problem "wrote no wave.txt" }
+        dict set out $dir $problem
+    }
+    return $out
+}
+
+# simulate, then run again each folder whose run stopped with "Timestep too small", with the
+# next maximum step; every restart is reported on stderr and as a note line.
+proc ::runner::simulate_all {dirs command} {
+    variable steps
+    set problems [simulate $dirs $command]
+    foreach step [lrange $steps 1 end] {
+        set again {}
+        foreach dir $dirs {
+            if {[dict get $problems $dir] eq {}} continue
+            set chan [open [file join $dir ngspice.log] r]
+            set log [read $chan]
+            close $chan
+            if {[string match -nocase "*timestep too small*" $log]} { lappend again $dir }
+        }
+        if {![llength $again]} break
+        foreach dir $again {
+            puts "note: [file tail $dir] stopped ([dict get $problems $dir]); run again with a maximum step of $step"
+            puts stderr "runner: [file tail $dir] run again with a maximum step of $step"
+            set path [file join $dir deck.sp]
+            set chan [open $path r]
+            set text [read $chan]
+            close $chan
+            regsub -line {^\.param tmax=.*$} $text ".param tmax=$step" text
+            set chan [open $path w]
+            puts -nonewline $chan $text
+            close $chan
+            file rename -force [file join $dir ngspice.log] [file join $dir ngspice.stopped.log]
+        }
+        dict for {dir problem} [simulate $again $command] { dict set problems $dir $problem }
+    }
+    return $problems
+}
+
+proc ::runner::need {name} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+        puts stderr "$::argv0: $name is not set; signoff sets it for a command bench"
+        exit 1
+    }
+    return $::env($name)
+}
+
+# The simulator; a test points BENLAT_NGSPICE at a script of its own.
+proc ::runner::simulator {} {
+    if {[info exists ::env(BENLAT_NGSPICE)] && $::env(BENLAT_NGSPICE) ne {}} { return $::env(BENLAT_NGSPICE) }
+    return ngspice
+}
