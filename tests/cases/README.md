@@ -7,3 +7,9 @@ equations: known biquads, broken files, notch outputs that must not pass and car
 `carrier_ideal.txt`. `fake_ngspice.tcl` is hand-written: a stand-in for ngspice in the
 lattice bench's tests. The tests in `tests/run.tcl` source the generator and also write
 full-length cases of their own under `build/`.
+
+`make_rule_layouts.py` (`$PYTHON_EXE tests/cases/make_rule_layouts.py FOLDER`) writes the
+layouts of the LU.b and wide-metal spacing tests into the folder that it is given, never here:
+`clean.gds`, a `.gds` for each planted violation or edge case (`lu_*`, `m1_*`, `m2_*`, `m3_*`,
+`tm2_*`), `no_activ.gds`, `no_metal.gds`, `two_tops.gds`, and the broken `garbled.gds` and
+`cut.gds`. `tests/test_rules.tcl` runs it into `build/measure/tests/rules`.
