@@ -8,7 +8,7 @@
 * chip does. A DC operating point of the whole core, with its latching clock generator
 * and self-biased bias, failed every gmin and source step at slow_cold and left the run
 * crawling (doc/failures/core-operating-point.rst).
-.param tramp=1u tclear=3u
+.param tramp=1u
 
 Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd 0 benlat_core
 

@@ -25,8 +25,7 @@ proc ::lattice::deck {beta alpha N header netlist root corner} {
         ".include \"$netlist\"" \
         [runner::bits $beta $alpha] \
         ".param tmax=[lindex $::runner::steps 0]" \
-        ".param tstep=[format %.10g [measure::step_time]]" \
-        ".param tstop=[format %.10g [measure::stop_time $N]]" \
+        {*}[measure::impulse_params $N] \
         ".include \"[file join $root benches impulse.sp]\"" \
         ".end"] \n]\n
 }

@@ -7,10 +7,8 @@ source [file join $root lib runner.tcl]
 namespace eval ::single {
     # bench -> {body post parameters}
     variable benches [dict create \
-        notch [list impulse.sp notch_post.tcl [list [::runner::bits 0 12] \
-            ".param tstep=[format %.10g [measure::step_time]]" \
-            ".param tstop=[format %.10g [measure::stop_time]]"]] \
-        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12]]]]
+        notch [list impulse.sp notch_post.tcl [list [::runner::bits 0 12] {*}[measure::impulse_params]]] \
+        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12] {*}[measure::carrier_params]]]]
 }
 
 proc ::single::main {bench} {

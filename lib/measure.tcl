@@ -1,9 +1,10 @@
 # benlat measurement: waveform reader, phase sampler, impulse response, DTFT figures.
 
 namespace eval ::measure {
-    # Bench timing: sample n's clock rises at n * period.
+    # Bench timing: sample n's clock rises at n * period; clr is released at clear periods.
     variable period 1e-6
-    # The step comes 37 clocks after clr is released at 3 us: the loop's ringing from its
+    variable clear 3
+    # The step comes 37 clocks after clr is released: the loop's ringing from its
     # reset state to its offset state has fallen to 0.866^37 = 0.005 of itself at
     # alpha = 0.75. After 17 clocks (0.09) that ringing, 3 mV at beta = 0.75 at slow_cold,
     # still ran through the response and moved the notch's DC gain by 1.8 dB.
@@ -44,6 +45,30 @@ proc ::measure::stop_time {{N {}}} {
     variable length
     if {$N eq {}} { set N $length }
     return [expr {($settle + $N + 2) * $period}]
+}
+
+# The deck's timing parameters for an impulse run of N samples (length unless given):
+# clr's release, the step and the stop.
+proc ::measure::impulse_params {{N {}}} {
+    variable period
+    variable clear
+    return [list ".param tclear=[format %.10g [expr {$clear * $period}]]" \
+        ".param tstep=[format %.10g [step_time]]" \
+        ".param tstop=[format %.10g [stop_time $N]]"]
+}
+
+# The carrier run's: clr's release, the window of carrier_len samples from the settle
+# count on, and the stop one spare clock after the window.
+proc ::measure::carrier_params {} {
+    variable period
+    variable clear
+    variable settle
+    variable carrier_len
+    set start [expr {$settle * $period}]
+    set end [expr {($settle + $carrier_len) * $period}]
+    return [list ".param tclear=[format %.10g [expr {$clear * $period}]]" \
+        ".param twin=[format %.10g $start] twend=[format %.10g $end]" \
+        ".param tstop=[format %.10g [expr {$end + 2 * $period}]]"]
 }
 
 # Read a wrdata file (wr_singlescale, wr_vecnames). Returns a dict name -> list.

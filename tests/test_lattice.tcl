@@ -24,21 +24,30 @@ test code_bits {
 test deck_text {
     set text [::lattice::deck -32 12 80 /h/header.spice /h/cells.spice /p tt]
     set lines [split [string trim $text] \n]
-    check {[llength $lines] == 9} "deck has [llength $lines] lines"
+    check {[llength $lines] == 10} "deck has [llength $lines] lines"
     check {[string match {\* *} [lindex $lines 0]]} "title line: [lindex $lines 0]"
     check {[lindex $lines 1] eq {.include "/h/header.spice"}} "header: [lindex $lines 1]"
     check {[lindex $lines 2] eq {.include "/h/cells.spice"}} "netlist: [lindex $lines 2]"
     check {[lindex $lines 3] eq [::runner::bits -32 12]} "bits: [lindex $lines 3]"
     check {[lindex $lines 4] eq ".param tmax=25n"} "maximum step: [lindex $lines 4]"
-    check {[lindex $lines 5] eq ".param tstep=3.975e-05"} "step: [lindex $lines 5]"
-    check {[lindex $lines 6] eq ".param tstop=0.000122"} "stop: [lindex $lines 6]"
-    check {[lindex $lines 7] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 7]"
-    check {[lindex $lines 8] eq ".end"} "end: [lindex $lines 8]"
+    check {[lindex $lines 5] eq ".param tclear=3e-06"} "clr: [lindex $lines 5]"
+    check {[lindex $lines 6] eq ".param tstep=3.975e-05"} "step: [lindex $lines 6]"
+    check {[lindex $lines 7] eq ".param tstop=0.000122"} "stop: [lindex $lines 7]"
+    check {[lindex $lines 8] eq {.include "/p/benches/impulse.sp"}} "body: [lindex $lines 8]"
+    check {[lindex $lines 9] eq ".end"} "end: [lindex $lines 9]"
     # 40 samples before the step (0..39), the step in sample 40's phi1.
     check_close [measure::step_time] 39.75e-6 1e-18 "step time"
     # A run of 48 samples stops 32 us earlier.
     set short [split [string trim [::lattice::deck 0 8 48 /h/header.spice /h/cells.spice /p tt]] \n]
-    check {[lindex $short 6] eq ".param tstop=9e-05"} "stop of 48 samples: [lindex $short 6]"
+    check {[lindex $short 7] eq ".param tstop=9e-05"} "stop of 48 samples: [lindex $short 7]"
+}
+
+# The carrier's window and stop follow the settle count and the window length.
+test carrier_params {
+    set lines [measure::carrier_params]
+    check {[lindex $lines 0] eq ".param tclear=3e-06"} "clr: [lindex $lines 0]"
+    check {[lindex $lines 1] eq ".param twin=4e-05 twend=0.000104"} "window: [lindex $lines 1]"
+    check {[lindex $lines 2] eq ".param tstop=0.000106"} "stop: [lindex $lines 2]"
 }
 
 test log_errors {
