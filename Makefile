@@ -2,14 +2,23 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells test demo signoff clean crossings plots
+.PHONY: all cells layout test demo signoff clean crossings plots
 
-all: cells
+all: cells layout
 
 # generated netlists: rebuilt from their generator, and must equal the committed copy
 cells:
 	cd cells && tclsh gen_arrays.tcl >/dev/null
 	git diff --exit-code -- cells/bl_cbeta.sp cells/bl_calpha.sp
+
+# the beta stage's layout, drawn by Magic from the kit's device generators
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/bl_beta.gds
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bl_beta.tcl </dev/null >bl_beta.log 2>&1 \
+	    || { tail -5 build/layout/bl_beta.log; exit 1; }
+	test -s build/layout/bl_beta.gds
 
 test:
 	tclsh tests/run.tcl
