@@ -248,10 +248,10 @@ proc array_sites {} {
 }
 
 # Gamma array and feedback cap: 18 x 18 units at a 3.6 um pitch, site (0,0) centred at
-# ax ay. Each bottom plate drops onto a Metal3 track of its row, one track for each net in
-# the row, and the tracks meet trunks: g's on Metal3 on the left, the switch nets' on
-# Metal2 from below, under the gaps between columns. A vss Metal4 grid covers every gap
-# between plates, so that x sees no bottom-plate wire but its own plates.
+# ax ay. Each bottom plate drops onto a track of its row, one track for each net in the
+# row, and the tracks meet trunks: g's on Metal2 on the left, the switch nets' on Metal1
+# from below, under the gaps between columns. A vss Metal4 grid covers every gap between
+# plates, so that x sees no bottom-plate wire but its own plates.
 proc gamma_array {ax ay trunks} {
     global arr
     set pitch 3.6
@@ -308,32 +308,44 @@ proc gamma_array {ax ay trunks} {
         for {set c 0} {$c < $n} {incr c 2} {cut 4 [cx $c] [cy $r]}
     }
 
-    # bottom plates: Metal3 tracks, each unit through one Via3 and one Via4
-    set offsets {-1.125 -0.675 -0.225 0.225 0.675 1.125}
+    # bottom plates: g's track on Metal2, the others on Metal3 clear of it; each unit
+    # goes up to its plate through one stack at its centre
+    set offsets {-0.52 -0.11 0.30 0.71 1.12}
     set tops [dict create]
     set bottoms [dict create]
     for {set r 1} {$r < $n - 1} {incr r} {
         set nets {}
         for {set c 1} {$c < $n - 1} {incr c} {
             set net [lindex [dict get $sites $r,$c] 1]
-            if {$net ni $nets} {lappend nets $net}
+            if {$net ni $nets && $net ne $arr(g)} {lappend nets $net}
         }
-        set nets [concat $arr(g) [lsort [lsearch -all -inline -not $nets $arr(g)]]]
         if {[llength $nets] > [llength $offsets]} {error "row $r has more nets than tracks"}
-        foreach net $nets offset [lrange $offsets 0 [expr {[llength $nets] - 1}]] {
+        set tracks [list $arr(g) -1.125 m2]
+        foreach net [lsort $nets] offset $offsets {
+            if {$net ne ""} {lappend tracks $net $offset m3}
+        }
+        foreach {net offset layer} $tracks {
             set y [expr {[cy $r] + $offset}]
             set xt [dict get $trunks $net]
             set x1 [expr {min($xt - 0.1, [cx 1] - 1.2)}]
             set x2 [expr {max($xt + 0.1, [cx 16] + 1.2)}]
-            wire m3 0.24 $x1 $y $x2 $y
+            wire $layer [expr {$layer eq "m2" ? 0.24 : 0.2}] $x1 $y $x2 $y
             for {set c 1} {$c < $n - 1} {incr c} {
                 if {[lindex [dict get $sites $r,$c] 1] eq $net} {
+                    if {$layer eq "m2"} {
+                        cut 2 [cx $c] $y
+                        rect m3 [expr {[cx $c] - 0.19}] [expr {$y - 0.19}] [expr {[cx $c] + 0.19}] [expr {$y + 0.19}]
+                    }
                     cut 3 [cx $c] $y
                     rect m4 [expr {[cx $c] - 0.19}] [expr {$y - 0.19}] [expr {[cx $c] + 0.19}] [expr {$y + 0.19}]
                     cut 4 [cx $c] $y
                 }
             }
-            if {$net ne $arr(g)} {cut 2 $xt $y}
+            if {$layer eq "m3"} {
+                cut 2 $xt $y
+                rect m2 [expr {$xt - 0.19}] [expr {$y - 0.19}] [expr {$xt + 0.19}] [expr {$y + 0.19}]
+                cut 1 $xt $y
+            }
             if {![dict exists $bottoms $net]} {dict set bottoms $net $y}
             dict set tops $net $y
         }
@@ -398,16 +410,17 @@ proc stage {} {
         if {$net eq "g"} continue
         set y0 [expr {$net eq "one" ? $sw(yone) : $yswitch}]
         wire m3 0.3 $x $y0 $x -1.0
-        via 2 $x -1.0
-        wire m2 0.3 $x -1.0 $x [dict get $arr(tops) $net]
+        stack 1 3 $x -1.0
+        wire m1 0.3 $x -1.0 $x [dict get $arr(tops) $net]
     }
     set xg [dict get $trunks g]
-    wire m3 0.3 $xg [dict get $arr(bottoms) g] $xg [dict get $arr(tops) g]
+    wire m2 0.3 $xg [dict get $arr(bottoms) g] $xg [dict get $arr(tops) g]
 
     # g: OTA output to the trunk
     lassign $ota(out) xo yo
     wire m4 0.38 $xo $yo $xg $yo
     via 3 $xg $yo
+    via 2 $xg $yo
 
     # x: along the TopMetal2 spine, then down beside the array to the inverting input's bar
     lassign $arr(spine) xe ye
@@ -431,7 +444,6 @@ proc stage {} {
     set yg [expr {[dict get $gr y] + 1.1}]
     via1 [expr {$xr + $stripe}] $yg
     wire m2 0.38 [expr {$xr + $stripe}] $yg $xg $yg
-    via 2 $xg $yg
     via1 $xr [dict get $gr vtop]
     port_at $sw(reset_g) m2 $xr [expr {[dict get $gr vtop] + 0.1}]
 
@@ -482,7 +494,7 @@ proc stage {} {
     port_at vref m3 -12.0 10.0
     port_at vdd m3 -13.0 20.0
     port_at vss m3 9.5 -5.0
-    port_at g m3 $xg 40.0
+    port_at g m2 $xg 40.0
 }
 
 # the whole stage as one cell, written as GDS beside its cells' .mag files
