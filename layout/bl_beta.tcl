@@ -39,7 +39,8 @@ proc ota {} {
     set gates {}
     for {set i 0} {$i <= 16} {incr i} {lappend sd [lindex {fold1 tail fold2 tail} [expr {$i % 4}]]}
     for {set i 0} {$i < 16} {incr i} {lappend gates [lindex {inp inn inn inp} [expr {$i % 4}]]}
-    device input sg13_hv_nmos 6 0.7 0 $yE $sd $gates {inp top inn bottom}
+    # The tail strap lies next to the bar of inn (x), the fold straps away from it.
+    device input sg13_hv_nmos 6 0.7 0 $yE $sd $gates {inp top inn bottom} {} {tail fold1 fold2}
 
     # tail
     set sd {}

@@ -151,8 +151,9 @@ proc mos_geometry {w l nf x y sides} {
 # the net of each finger; sides: the pad side of each gate net (top or bottom). A net on
 # several stripes gets a horizontal strap across the diffusion, and a gate net a bar over
 # its pads. Each strap goes in the global array strap(name,net) as {x1 x2 y}. vias: for a
-# single finger, the height of a net's via above the centre, or none.
-proc device {name type w l x y sd gates sidemap {vias {}}} {
+# single finger, the height of a net's via above the centre, or none. order: the straps
+# from the bottom up, if not in the order of the stripes.
+proc device {name type w l x y sd gates sidemap {vias {}} {order {}}} {
     global strap geometry
     set nf [llength $gates]
     set used [lsort -unique [dict values $sidemap]]
@@ -162,7 +163,7 @@ proc device {name type w l x y sd gates sidemap {vias {}}} {
     set g [mos_geometry $w $l $nf $x $y $sides]
     set geometry($name) $g
     set stripes [dict get $g stripes]
-    set nets {}
+    set nets $order
     foreach net $sd {if {$net ni $nets} {lappend nets $net}}
     set k [llength $nets]
     set j 0
