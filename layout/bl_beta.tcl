@@ -434,7 +434,7 @@ proc stage {} {
     via 2 $xs $ye
     set yx [reach input inn $xs]
 
-    # reset switch from g to x
+    # reset switch from g to x. The bar of x crosses both stripes, so g's via sits above it.
     set cell [mos_cell sg13_hv_nmos $sw(reset_w) $sw(reset_l) 1 top]
     set xr 13.5
     set yr [expr {$yx + 0.6}]
