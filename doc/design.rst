@@ -100,9 +100,18 @@ Clock
 -----
 
 `bl_clkgen` makes the two phases from cross-coupled NOR gates. Each phase has a four-stage
-non-overlap delay, an early line, a two-stage early-to-late delay and a late line, each
-line with its complement. The delays are inverter chains loading cap_cmim; an earlier RC
-delay stalled the simulator (see `doc/failures/core-timestep-gear.rst`).
+non-overlap delay, an early line and a late line, each line with its complement. The late
+line rises with the early line and falls one delay stage (about 3 ns at tt) after it, since
+only the opening edge needs the order for bottom-plate sampling. The delays are inverter
+chains loading cap_cmim, and an earlier RC delay stalled the simulator
+(``doc/failures/core-timestep-gear.rst``). The stack nodes of the NOR and NAND gates carry a
+small cap_cmim for the simulator's sake (``doc/failures/core-timestep-nan.rst``).
+
+The third line, p2r, is G's reset. It rises with phi2 and falls when a PMOS fed from the
+bias (a quarter of the bias branch) has ramped a 9 x 9 um cap_cmim past an inverter's
+threshold, so its length follows the OTA currents: 191 ns at tt, 244 ns at slow_cold and
+145 ns at fast_hot, which leaves G 292, 238 and 339 ns to settle before Q samples at p2e's
+fall (clock bench, ``signoff sim signoff/benlat.toml clock``, schematic).
 
 Simulation
 ----------
@@ -112,8 +121,8 @@ estimated wire loads (the kit's ``cparasitic``), and every MOS has its junction 
 perimeters. Each bench powers the chip up: every source rises from 0 over 1 us and the run
 starts from rest (``uic``), because a DC operating point of the whole core failed at
 slow_cold and left the run crawling (``doc/failures/core-operating-point.rst``). A run can
-still stop with "Timestep too small" at a clock edge (``doc/failures/core-timestep-gear.rst``).
-The benches then run it again from the start with a smaller maximum step (25 ns, then
+still stop with "Timestep too small" at a clock edge (``doc/failures/core-timestep-gear.rst``
+and, for the cause, ``doc/failures/core-timestep-nan.rst``). The benches then run it again from the start with a smaller maximum step (25 ns, then
 20.5 ns, then 16.5 ns), print a note that says so, and take the figures from the complete
 run only.
 
@@ -136,4 +145,65 @@ alpha 8, 48 samples), once with a 5 ns and once with a 25 ns bound, gave a centr
 -0.025 % and +0.023 %, a bandwidth error of +0.38 % and +0.24 %, a bandpass gain of -0.028
 and -0.024 dB, and a notch of 51.9 and 53.6 dB. That is the simulator's own spread, and it
 is small against every limit; the 5 ns run had 21 % more time points.
-The carrier run is 106 clocks: 40 to settle and 64 read.
+The carrier run is 106 clocks: 40 to settle and 64 read. Its window, its stop and clr's
+release follow from the settle count and the window length in ``lib/measure.tcl``.
+
+Time points
+~~~~~~~~~~~
+
+A whole-core clock costs about 650 accepted time points. They fall in clusters of some ten
+points at each switching node, one after another through the clock generator's chains, and
+no node owns more than about 4 % of them (a 12-clock run of the generator alone with every
+node saved, the fastest-moving node charged with each step). Trapezoidal steps are held by
+the charge tolerance, which for the switches' and gates' small charges is
+``reltol * chgtol`` = 1e-18 C.
+
+The runs below were made to cut that count. Each is a whole-core run from the power-up
+(beta 0 or as named, alpha 12, schematic with wire loads) on one core, read with ngspice's
+``rusage all``. Points are accepted time points a clock after the power-up.
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit and settings
+     - points a clock
+     - stops
+   * - first circuit, ``chgtol`` default (1e-14), 14 us at tt
+     - 655
+     - none in that run (9001 accepted, 3605 rejected, 46690 iterations, 75.6 s)
+   * - first circuit, ``chgtol=1e-12``, step bound of 5 ns during the ramp
+     - 178
+     - 3 of 6 runs of 14 us (tt, slow_cold, fast_hot; beta -32, 0, 48)
+   * - the same with caps on the NOR stack nodes
+     - 178
+     - 1 of 3
+   * - reworked generator, ``chgtol=1e-12``
+     - 168
+     - 5 of 6
+   * - reworked generator and 10 fF on every gate output, ``chgtol=1e-12``
+     - 178
+     - 3 of 3
+   * - reworked generator, ``chgtol=3e-13``
+     - 278
+     - 2 of 3 runs of 45 clocks
+   * - reworked generator, ``chgtol=1e-13``
+     - 360
+     - 2 of 3 runs of 45 clocks
+   * - reworked generator with its final reset delay, ``chgtol`` default
+     - 655 to 670
+     - none in 3 runs of 45 clocks (tt beta 0, fast_hot beta 48, slow_cold beta -32)
+
+Every run with a looser charge tolerance also stopped during the supply ramp unless the step
+was bounded there. A looser tolerance lets the step grow into events that the simulator
+can't leave once a Newton iterate holds a NaN (``doc/failures/core-timestep-nan.rst``), so
+the configurations keep ngspice's default. The reworked generator shares rising edges
+between its early and late lines and drops a gate from each line pair, but the reset delay
+added for G brings its count back to the first one's. So the budget of 200 points a clock
+is not met, and the impulse runs keep their lengths (pending ``impulse_length``).
+
+The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
+and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core
+on a machine busy with other runs. Its figures were a centre error of -0.019 % and
+-0.047 %, a bandwidth error of +0.26 % and +0.10 %, a bandpass gain of -0.026 and -0.020 dB,
+and a notch of 52.7 and 57.2 dB. The reworked generator moves the late line's rising edge,
+so the notch moves by more than the step sequence alone moved it.
