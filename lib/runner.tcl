@@ -144,3 +144,68 @@ proc ::runner::simulator {} {
     if {[info exists ::env(BENLAT_NGSPICE)] && $::env(BENLAT_NGSPICE) ne {}} { return $::env(BENLAT_NGSPICE) }
     return ngspice
 }
+
+# The .subckt definitions that a deck reaches through its .include lines: a dict name ->
+# list of {file body}. A relative path counts from the including file's folder, as ngspice
+# takes it; .lib sections (the kit's models) are not followed.
+proc ::runner::deck_subckts {path {found {}}} {
+    if {![file readable $path]} { error "deck or include $path can't be read" }
+    set chan [open $path r]
+    set lines [split [read $chan] \n]
+    close $chan
+    set name {}
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$name ne {}} {
+            if {$key eq ".ends"} {
+                dict lappend found $name [list $path $body]
+                set name {}
+            } else {
+                lappend body $line
+            }
+            continue
+        }
+        if {$key eq ".subckt"} {
+            set name [lindex $words 1]
+            set body {}
+        } elseif {$key eq ".include" || $key eq ".inc"} {
+            set file [string trim [lindex $words 1] {"'}]
+            if {[file pathtype $file] ne "absolute"} { set file [file join [file dirname $path] $file] }
+            set found [deck_subckts [file normalize $file] $found]
+        }
+    }
+    if {$name ne {}} { error "$path: .subckt $name has no .ends" }
+    return $found
+}
+
+# Problems of a whole-core deck: a subcircuit defined twice (ngspice would keep one of them
+# without a word), or a beta stage that is not the extracted one from the netlist that
+# signoff hands over. The extraction is flat, so it instantiates none of the schematic's
+# subcells.
+proc ::runner::deck_problems {path netlist} {
+    set found [deck_subckts $path]
+    set problems {}
+    dict for {name places} $found {
+        if {[llength $places] > 1} {
+            set files [lsort -unique [lmap place $places {lindex $place 0}]]
+            lappend problems ".subckt $name is defined [llength $places] times ([join $files {, }])"
+        }
+    }
+    if {![dict exists $found bl_beta]} {
+        lappend problems "no .subckt bl_beta"
+    } else {
+        lassign [lindex [dict get $found bl_beta] 0] file body
+        if {[file normalize $file] ne [file normalize $netlist]} {
+            lappend problems "bl_beta comes from $file, not from the netlist $netlist"
+        }
+        foreach line $body {
+            set words [regexp -all -inline {\S+} $line]
+            if {[string match -nocase x* [lindex $words 0]] && [lindex $words end] in {bl_ota bl_tg bl_inv bl_cbeta}} {
+                lappend problems "bl_beta instantiates [lindex $words end]: it is the schematic, not the extraction"
+                break
+            }
+        }
+    }
+    return $problems
+}

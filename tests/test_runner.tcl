@@ -1,0 +1,54 @@
+# The deck check of the whole-core benches: every .subckt once, bl_beta the extraction.
+
+proc deck_case {name netlist_body {core_extra {}}} {
+    set dir [scratch deck_$name]
+    ::cases::write $dir/netlist.spice "* cells\n$netlist_body"
+    ::cases::write $dir/core.sp "* core\n.include stage_d.sp\n$core_extra.subckt benlat_core a b\nXD a b bl_delay\n.ends benlat_core\n"
+    ::cases::write $dir/stage_d.sp ".subckt bl_delay a b\nR1 a b 1k\n.ends bl_delay\n"
+    ::cases::write $dir/deck.sp "* deck\n.lib /nokit/models.lib mos_tt\n.include \"$dir/netlist.spice\"\n.include core.sp\n.end\n"
+    return $dir
+}
+
+set flat_beta ".subckt bl_beta v q g vdd vss\nX0 g p2r x vss sg13_hv_nmos w=4u l=0.45u\nC0 x vss 1.2f\n.ends bl_beta\n.subckt bl_ota inp inn out\nR1 inp out 1k\n.ends bl_ota\n"
+set schematic_beta ".subckt bl_beta v q g vdd vss\nXota vref x g nbias pbias ncas pcas vdd vss bl_ota\n.ends bl_beta\n"
+
+test deck_extracted_beta_passes {
+    set dir [deck_case good $::flat_beta]
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {[llength $problems] == 0} "problems: $problems"
+    set found [::runner::deck_subckts $dir/deck.sp]
+    check {[lsort [dict keys $found]] eq {benlat_core bl_beta bl_delay bl_ota}} "found [dict keys $found]"
+}
+
+test deck_second_beta_fails {
+    set dir [deck_case twice $::flat_beta ".include beta_schematic.sp\n"]
+    ::cases::write $dir/beta_schematic.sp $::schematic_beta
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {[llength $problems] == 1 && [string match "*bl_beta is defined 2 times*" [lindex $problems 0]]} "problems: $problems"
+}
+
+test deck_schematic_beta_fails {
+    set dir [deck_case schematic $::schematic_beta]
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {[llength $problems] == 1 && [string match "*instantiates bl_ota*" [lindex $problems 0]]} "problems: $problems"
+}
+
+test deck_beta_from_elsewhere_fails {
+    set dir [deck_case elsewhere {} ".include beta_flat.sp\n"]
+    ::cases::write $dir/beta_flat.sp $::flat_beta
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {[llength $problems] == 1 && [string match "*not from the netlist*" [lindex $problems 0]]} "problems: $problems"
+}
+
+test deck_without_beta_fails {
+    set dir [deck_case none ".subckt bl_ota a b\n.ends bl_ota\n"]
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {$problems eq {{no .subckt bl_beta}}} "problems: $problems"
+}
+
+test deck_missing_include_fails {
+    set dir [deck_case missing $::flat_beta ".include gone.sp\n"]
+    check_error {::runner::deck_problems $dir/deck.sp $dir/netlist.spice} {} {can't be read}
+    ::cases::write $dir/cut.sp ".subckt bl_beta a b\nR1 a b 1k\n"
+    check_error {::runner::deck_subckts $dir/cut.sp} {} {has no .ends}
+}
