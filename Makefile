@@ -36,7 +36,7 @@ clean:
 # recorded runs outside CI; their results are committed beside the configuration
 CROSSINGS := ss_3v0_hot ss_3v0_hot_rbcs ff_3v0_hot ff_3v6_cold ff_3v6_cold_rwcs
 crossings:
-	@for corner in $(CROSSINGS); do for bench in ota clock; do \
+	@for corner in $(CROSSINGS); do for bench in ota clock startup; do \
 	    $(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner | grep -E '^(row|$$bench )' ; \
 	done; done | tee runs/crossings.txt
 
