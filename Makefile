@@ -24,7 +24,7 @@ test:
 	tclsh tests/run.tcl
 
 # the carrier demo at the typical corner
-demo:
+demo: layout
 	$(SIGNOFF) sim signoff/benlat.toml carrier --corner tt
 
 signoff:

@@ -122,6 +122,13 @@ proc ::lattice::main {} {
         close $chan
         lappend dirs $dir
     }
+    foreach dir $dirs {
+        set found [runner::deck_problems [file join $dir deck.sp] $netlist]
+        if {[llength $found]} {
+            puts stderr "lattice: [file join $dir deck.sp]: [join $found {; }]"
+            exit 1
+        }
+    }
     set problems [runner::simulate_all $dirs $command]
     set failed 0
     foreach run $runs dir $dirs {

@@ -38,6 +38,31 @@ Rsupply vsupply vdd 2
 Vref vrefs 0 {vdd/2}
 Rref vrefs vref 20
 
+* G amplifying, in phi2 after its reset opens and in phi1: the gamma array stays on x
+.subckt fixture_beta vref nbias pbias ncas pcas vdd x inn out params: cgamma=5.15f cl=2.41p shift=0
+Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota
+Vprobe inn x 0 AC 1
+XCf x out cap_cmim w=20.96u l=20.96u
+XCg x 0 cap_cmim w={sqrt(cgamma/1.5f)*1u} l={sqrt(cgamma/1.5f)*1u}
+XCl out 0 cap_cmim w={sqrt(cl/1.5f)*1u} l={sqrt(cl/1.5f)*1u}
+Xwire out 0 cparasitic c=25f
+Xwx x 0 cparasitic c=25f
+Lbias out dc 1e9
+Vshift dc x {shift}
+.ends fixture_beta
+
+* G in reset: unity feedback through the reset switch, the gamma array on x
+.subckt fixture_beta_reset vref nbias pbias ncas pcas vdd x inn out params: cgamma=659f cl=25f
+Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota
+Vprobe inn x 0 AC 1
+XCf x out cap_cmim w=20.96u l=20.96u
+XMreset out vdd x 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XCg x 0 cap_cmim w={sqrt(cgamma/1.5f)*1u} l={sqrt(cgamma/1.5f)*1u}
+XCl out 0 cap_cmim w={sqrt(cl/1.5f)*1u} l={sqrt(cl/1.5f)*1u}
+Xwire out 0 cparasitic c=25f
+Xwx x 0 cparasitic c=25f
+.ends fixture_beta_reset
+
 * D: delay, phi1 transfer into I's input cap; phi2 reset
 XDm vref nbias pbias ncas pcas vdd dm_x dm_inn dm_out fixture_transfer cf=152f cin=152f cl=152f shift=0
 XDl vref nbias pbias ncas pcas vdd dl_x dl_inn dl_out fixture_transfer cf=152f cin=152f cl=152f shift=0.8
@@ -50,11 +75,12 @@ XIl vref nbias pbias ncas pcas vdd il_x il_inn il_out fixture_transfer cf=152f c
 XIh vref nbias pbias ncas pcas vdd ih_x ih_inn ih_out fixture_transfer cf=152f cin=152f cl=603f shift=-0.8
 XIr vref nbias pbias ncas pcas vdd ir_x ir_inn ir_out fixture_reset cf=152f cl=20f
 
-* G: beta stage at gamma = 1/64 (feedback factor near 1), phi1 into Q's and S's 2G caps
-XGm vref nbias pbias ncas pcas vdd gm_x gm_inn gm_out fixture_transfer cf=659f cin=5.2f cl=2.41p shift=0
-XGl vref nbias pbias ncas pcas vdd gl_x gl_inn gl_out fixture_transfer cf=659f cin=5.2f cl=2.41p shift=0.8
-XGh vref nbias pbias ncas pcas vdd gh_x gh_inn gh_out fixture_transfer cf=659f cin=5.2f cl=2.41p shift=-0.8
-XGr vref nbias pbias ncas pcas vdd gr_x gr_inn gr_out fixture_reset cf=659f cl=25f
+* G: beta stage at gamma = 1/64 (feedback factor near 1), phi1 into Q's and S's 2G caps;
+* in reset the whole array of code -64 hangs on x
+XGm vref nbias pbias ncas pcas vdd gm_x gm_inn gm_out fixture_beta cgamma=5.15f cl=2.41p shift=0
+XGl vref nbias pbias ncas pcas vdd gl_x gl_inn gl_out fixture_beta cgamma=5.15f cl=2.41p shift=0.8
+XGh vref nbias pbias ncas pcas vdd gh_x gh_inn gh_out fixture_beta cgamma=5.15f cl=2.41p shift=-0.8
+XGr vref nbias pbias ncas pcas vdd gr_x gr_inn gr_out fixture_beta_reset cgamma=659f cl=25f
 
 * Q: integrator, phi2 update with its output unloaded; phi1 hold into G's bus and S's 2Q caps
 XQm vref nbias pbias ncas pcas vdd qm_x qm_inn qm_out fixture_transfer cf=603f cin=1.21p cl=5f shift=0

@@ -31,6 +31,11 @@ proc ::single::main {bench} {
         ".param tmax=[lindex $::runner::steps 0]" \
         ".include \"[file join $root benches $body]\"" ".end"] \n]
     close $chan
+    set found [::runner::deck_problems [file join $dir deck.sp] $netlist]
+    if {[llength $found]} {
+        puts stderr "single: [file join $dir deck.sp]: [join $found {; }]"
+        exit 1
+    }
     set problem [dict get [::runner::simulate_all [list $dir] $command] $dir]
     if {$problem ne {}} {
         puts stderr "single: the $bench run failed: $problem; see [file join $dir ngspice.log]"

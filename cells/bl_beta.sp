@@ -1,16 +1,17 @@
 * bl_beta: G, the beta multiplier, g/2 = gamma (v2[n-1] - q)/2, valid in phi1 and reset in phi2
-.subckt bl_beta v q g b0 b1 b2 b3 b4 b5 b6 p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss
+.subckt bl_beta v q g b0 b1 b2 b3 b4 b5 b6 p1 p1b p2 p2b p2r vref nbias pbias ncas pcas vdd vss
 Xota vref x g nbias pbias ncas pcas vdd vss bl_ota
 
-* gamma array over its 128-unit feedback cap
-Xarray top one e0 e1 e2 e3 e4 e5 e6 x g vss bl_cbeta
-XMreset g p2 x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* gamma array over its 128-unit feedback cap, top plate fixed on the summing node
+Xarray x one e0 e1 e2 e3 e4 e5 e6 x g vss bl_cbeta
 
-* clocked pair: V at the end of phi2, then Q in phi1
+* reset: once it opens, the charge on x is fixed with G's offset and the switch's own charge
+* in it, and g follows the bus; the core opens it on p2e, ahead of the bus
+XMreset g p2r x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* bus: V in phi2, then Q in phi1
 Xbus0 v one p2 p2b vdd vss bl_tg
 Xbus1 q one p1 p1b vdd vss bl_tg
-XMtop0 top p2e vref vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMtop1 top p1 x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * code decode: groups 0..5 are on for a low bit, group 6 for a high bit
 Xinv0 b0 n0 vdd vss bl_inv
@@ -37,10 +38,4 @@ XMoff4 e4 b4 vref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.
 XMoff5 e5 b5 vref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMoff6 e6 n6 vref vss sg13_hv_nmos w=1u l=0.45u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* estimated wire loads
-Xwx x vss cparasitic c=15f
-Xwg g vss cparasitic c=25f
-Xwtop top vss cparasitic c=15f
-Xwone one vss cparasitic c=20f
 .ends bl_beta
-

@@ -76,6 +76,17 @@ The weights that set the notch (Q's 2G, S's 2Q and 2G, N's pair) use 400 um2 uni
 each weight is a ratio of two caps with 1%/sqrt(um2) of mismatch each. G's units only move
 the centre, so they are 5.2 fF and keep V's load near 1.6 pF.
 
+G's array keeps its top plate on G's summing node, and G's reset switch opens on the early
+line p2e, ahead of the bus from V. From then on the charge on that node is fixed with G's
+offset and the switch's charge in it. This is the stage that is drawn: with a Q that takes
+g's phi2 level, its reset would open early in phi2 on p2r, and the offset and charge would
+sit alike in both of g's levels and cancel. That Q is not in the core yet. A first run of G
+resetting on p2r, which opens about 190 ns into phi2, with the first Q broke the lattice at
+tt (bandwidth +32 % at beta -32, +16 % at beta 0, notch 14 and 19 dB, lattice bench with the
+extracted G), as did the first offset-compensated Q with it (+20.6 % at beta -32). So G
+resets on p2e, where V has settled, and p2r is built but drives nothing yet
+(``signoff/pending``, ``offset_storage``).
+
 Codes are static levels. A gamma group is on for a low bit b0..b5 and for a high b6, so
 gamma*64 = 64 - code and the inversions (`bl_inv`) are the only decode. A disabled group's
 plates sit at vref through a single NMOS; one clocked pair of transmission gates per array
@@ -107,7 +118,8 @@ chains loading cap_cmim, and an earlier RC delay stalled the simulator
 (``doc/failures/core-timestep-gear.rst``). The stack nodes of the NOR and NAND gates carry a
 small cap_cmim for the simulator's sake (``doc/failures/core-timestep-nan.rst``).
 
-The third line, p2r, is G's reset. It rises with phi2 and falls when a PMOS fed from the
+The third line, p2r, is an early reset for G, for the Q that takes g's phi2 level; it drives
+nothing yet. It rises with phi2 and falls when a PMOS fed from the
 bias (a quarter of the bias branch) has ramped a 9 x 9 um cap_cmim past an inverter's
 threshold, so its length follows the OTA currents: 191 ns at tt, 244 ns at slow_cold and
 145 ns at fast_hot, which leaves G 292, 238 and 339 ns to settle before Q samples at p2e's

@@ -126,3 +126,64 @@ Second review
        3.0 V, 105 C with fast resistors; the least margin 64.3 deg and the least non-overlap
        7.4 ns, both at ff, 3.6 V, -40 C. Slew at that corner is not measured on its own; the
        impulse and carrier runs at the sign-off corners hold it.
+
+Third review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - Code +63, alpha = 0.75: if Q subtracts g's reset level while G's reset switch is still
+       closed, the charge of G's reset and top-plate switches (about 5.7 mV at G's output at
+       tt, 10.5 mV at fast_hot) reaches g only in phi1, and S carries about 145 times it.
+     - serious
+     - Half built. G keeps its array on its summing node, so its offset and switch charge
+       are fixed in g once its reset opens, and the clock generator has p2r, which opens
+       G's reset about 190 ns into phi2 (145 to 244 ns over the corners). Run with the first
+       Q, and with the first offset-compensated Q that takes g's phi2 level, a reset on p2r
+       broke the lattice (bandwidth +32 % and +20.6 % at tt, beta -32), so G resets on p2e
+       and Q still takes g against vref.
+     - clock rows ``clock_reset`` and ``clock_reset_lead``; bl_beta's LVS and stage bench;
+       pending keys ``offset_storage`` and ``topcode``.
+   * - R3.2
+     - 21 impulse runs of 296 clocks, with carrier, model and a fault's rerun, are about
+       7,000 whole-core clocks; at the first circuit's 650 time points a clock that is about
+       137 min of 8 cores, past CI's limit.
+     - serious
+     - Three recorded ways to cut the points (looser charge tolerances with a bounded
+       power-up step, a reworked clock generator, wire loads on its gates) gave 168 to
+       360 points a clock but stopped in most runs; the cause is a NaN Newton iterate that
+       the simulator can't leave (``doc/failures/core-timestep-nan.rst``). The default
+       tolerance stays, 655 to 670 points a clock, so the impulse runs keep their lengths.
+     - ``doc/design.rst``, Time points (rusage of each run); pending ``impulse_length``;
+       the CI time in the README.
+   * - R3.3
+     - ``cells/benlat_core.sp`` included the schematic ``bl_beta.sp``, so with bl_beta listed
+       with its layout every whole-core deck would hold two ``.subckt bl_beta``, and ngspice
+       keeps one without a word.
+     - serious
+     - The include went in the same change as the layout key; the layout's subcells are
+       named ``bl_beta_*``. Every whole-core bench checks each deck it writes before it runs
+       it: each ``.subckt`` defined once, and bl_beta flat and from signoff's netlist.
+     - ``runner::deck_problems`` in every whole-core bench; tests ``deck_*`` and
+       ``project_decks_*`` in ``tests/test_runner.tcl``.
+   * - R3.4
+     - p1 falls about 13 ns after clk, so a register clocked on clk would change the gamma
+       enables inside phi1's transfer.
+     - minor
+     - The register is clocked from level-shifted phase lines.
+     - not built yet: pending keys ``logic`` and ``level_shifters``.
+   * - R3.5
+     - The model takes its gains from its own block runs, so the cascode-bias fault moves the
+       model and the transistors alike and leaves the model's figure in place.
+     - minor
+     - The model bench prints the OTA gains it takes under rows of its own, which the fault
+       fails.
+     - not built yet: pending keys ``model`` and ``fault_model_gain``.

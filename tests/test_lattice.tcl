@@ -116,7 +116,7 @@ proc run_lattice {name {fail {}} {cases {}}} {
     if {$cases eq {}} { set cases [full_cases] }
     set dir [scratch $name]
     ::cases::write $dir/header.spice "* header\n"
-    ::cases::write $dir/cells.spice "* cells\n"
+    ::cases::write $dir/cells.spice "* cells\n.subckt bl_beta v q g\nC0 v q 1f\n.ends bl_beta\n"
     set env [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
                  SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
                  BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
@@ -207,7 +207,7 @@ test notch_bench_single_run {
     global root
     set dir [scratch single_notch]
     ::cases::write $dir/header.spice "* header\n"
-    ::cases::write $dir/cells.spice "* cells\n"
+    ::cases::write $dir/cells.spice "* cells\n.subckt bl_beta v q g\nC0 v q 1f\n.ends bl_beta\n"
     set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
                  SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
                  BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \

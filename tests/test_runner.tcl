@@ -52,3 +52,27 @@ test deck_missing_include_fails {
     ::cases::write $dir/cut.sp ".subckt bl_beta a b\nR1 a b 1k\n"
     check_error {::runner::deck_subckts $dir/cut.sp} {} {has no .ends}
 }
+
+# The decks that the whole-core benches write, with the project's own core files: each
+# .subckt once, and bl_beta the extraction that the netlist brings.
+test project_decks_define_each_subckt_once {
+    global root
+    set dir [scratch project_decks]
+    ::cases::write $dir/header.spice "* header\n"
+    ::cases::write $dir/cells.spice "* cells\n$::flat_beta"
+    set decks {}
+    foreach run $::lattice::runs {
+        lassign $run beta alpha N
+        lappend decks [::lattice::deck $beta $alpha $N $dir/header.spice $dir/cells.spice $root tt]
+    }
+    foreach {text index} [concat {*}[lmap deck $decks {list $deck 0}]] {
+        set path $dir/deck.sp
+        ::cases::write $path $text
+        set problems [::runner::deck_problems $path $dir/cells.spice]
+        check {[llength $problems] == 0} "problems: $problems"
+        set found [::runner::deck_subckts $path]
+        foreach name {benlat_core bl_delay bl_neg bl_integ bl_sum bl_alpha bl_bpout bl_nout} {
+            check {[dict exists $found $name]} "the deck reaches no .subckt $name"
+        }
+    }
+}

@@ -24,13 +24,20 @@ transfer of the code.
        +--> [BP output] (2x - v2 - s2)/2 --> vband      v2, s2 --> [N output] (v2 + s2)/2 --> vnotch
 
  bl_bias: constant-gm on rppd with start-up  -> nbias pbias ncas pcas (all eight OTAs)
- bl_clkgen: cross-coupled NOR, non-overlap  -> p1 p1e p2 p2e and complements (all switches)
+ bl_clkgen: cross-coupled NOR, non-overlap  -> p1 p1e p2 p2e and complements (all switches),
+            and p2r, an early reset for G from a bias-tracking delay (not used yet)
 ```
 
 Each stage is one single-ended folded-cascode OTA (`bl_ota`) with its transmission gates
 (`bl_tg`) and caps. gamma = 1 - beta is one 128-unit common-centroid array (`bl_cbeta`) over
-a 128-unit feedback cap, and alpha is a 16-unit array (`bl_calpha`). The phase plan and the
+a 128-unit feedback cap, and alpha is a 16-unit array (`bl_calpha`). G (`bl_beta`) is drawn
+in Magic (`layout/bl_beta.tcl`, `doc/layout.rst`) and every whole-core run simulates its
+extraction. G keeps its array on its summing node; the offset-compensated Q that would cancel
+G's offset with it is not in the core yet (`signoff/pending`). The phase plan and the
 reasons for it are in `doc/design.rst`.
+
+![The drawn beta stage: OTA and switches on the left, the gamma array and its feedback cap
+in common centroid with a ring of dummies on the right, code switches below](doc/plots/bl_beta_layout.png)
 
 ## Results
 
@@ -79,14 +86,15 @@ and the shortened impulse runs.
 
 Two commands, from the repository's root:
 
-    make demo     # the main job: the carrier-selection run of the whole circuit at tt
+    make demo     # the main job: draws G, then the carrier-selection run of the whole circuit at tt
     make test     # the tests of the measurement code, ending "N passed, N failed"
 
 `.ci/run` installs what it uses, builds from source (`make all`), runs `make test` and then
 `signoff run` on every configuration in `signoff/`.
 
 The project needs the machine's `signoff` command, its sign-off tool, besides ngspice 45,
-Tcl 8.6 with tcllib, and the IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff
+Magic, netgen and KLayout with its Python module (`$PYTHON_EXE`), Tcl 8.6 with tcllib, and
+the IHP SG13G2 kit under `$PDK_ROOT`. The last line that `signoff
 run` prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is on the list of open items, `signoff/pending`, which CI prints.
 
@@ -95,8 +103,9 @@ everything that failed is on the list of open items, `signoff/pending`, which CI
 | folder | what it holds |
 |---|---|
 | `cells/` | one hand-written SPICE subcircuit a block; `gen_arrays.tcl` types out the two capacitor arrays |
-| `benches/` | ngspice decks and the Tcl command benches: lattice, notch, carrier, ota, startup, clock, stage |
-| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) |
+| `benches/` | ngspice decks and the Tcl command benches: lattice, notch, carrier, ota, startup, clock, stage, rules |
+| `layout/` | the Magic Tcl script that draws bl_beta (`make layout`), and the own check of LU.b and the wide-metal spacing |
+| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) and the process runner of the whole-core benches |
 | `tests/` | tests of the measurement code, their generated cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `doc/` | design notes, the design review, the datasheet and the notes on design failures |
