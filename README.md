@@ -41,46 +41,41 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `signoff run signoff/benlat.toml` and `signoff/bl_beta.toml` in a clean clone
-(`.ci/run` with an empty HOME, commit 9676881, 53 minutes on 8 cores), all on the schematic
-with estimated wire loads; no block is drawn yet and the model is not built. Limits are the
-specification's unless marked. The full table of every row at every corner is the run's
-`build/signoff/benlat/spec/table.md`.
+Figures from `.ci/run` on a clean clone of commit 500cfb9 with an empty HOME (8 cores shared
+with other simulations, about 95 minutes). Every whole-core run simulates the extracted G
+(`bl_beta`, drawn) and the other blocks as schematics with estimated wire loads; the model is
+not built. Limits are the specification's unless marked. The full table of every row at
+every corner is the run's `build/signoff/benlat/spec/table.md`.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.03 / +0.00 / +0.07% | -0.04 / -0.01 / +0.06% | +0.00 / +0.01 / +0.05% |
-| bandwidth error (lattice) | within 8% | +0.74 / +0.81 / +0.74% | +0.95 / +1.25 / +1.47% | +0.54 / +0.69 / +0.71% |
-| bandwidth spread (lattice) | at most 5% | 0.08% | 0.52% | 0.17% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.017% | 0.036% | 0.017% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.05 / -0.06 / -0.08 dB | -0.06 / -0.09 / -0.11 dB | -0.04 / -0.05 / -0.07 dB |
-| notch depth (lattice) | at least 35 dB | 44.3 dB | 41.0 dB | 45.4 dB |
-| notch depth, 6 mismatch seeds (notch) | at least 35 dB | worst 40.4 dB (57.7, 42.3, 45.2, 42.6, 41.7, 40.4) | - | - |
-| notch depth, stretch | 50 dB | not met (5 of 6 seeds below) | - | - |
-| OTA DC gain, least of 8 (ota) | at least 60 dB | 72.8 dB | 69.4 dB | 72.6 dB |
-| OTA phase margin, least of 8 (ota) | at least 60 deg | 68.9 deg | 70.7 deg | 66.3 deg |
-| beta-stage OTA gain / margin (stage) | 60 dB / 60 deg | 77.4 dB / 65.6 deg | 75.1 dB / 67.6 deg | 78.0 dB / 62.9 deg |
-| bias start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
-| clock non-overlap (clock; the project's own row) | at least 5 ns | 13.1 ns | 14.2 ns | 12.2 ns |
-| carrier selection (carrier) | at least 15 dB | 16.91 dB | 16.87 dB | 16.91 dB |
-| supply power (carrier) | at most 2.1 mW at tt | 1.65 mW | 1.10 mW (no limit there) | 2.52 mW (no limit there) |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.07 / +0.04 / +0.19% | -0.05 / +0.03 / +0.23% | -0.03 / +0.02 / +0.16% |
+| bandwidth error (lattice) | within 8% | +0.54 / +0.60 / +0.88% | +1.09 / +1.17 / +1.20% | +0.36 / +0.70 / +0.74% |
+| bandwidth spread (lattice) | at most 5% | 0.34% | 0.11% | 0.38% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.012% | 0.021% | 0.074% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.05 / -0.07 dB | -0.06 / -0.08 / -0.10 dB | -0.03 / -0.05 / -0.08 dB |
+| notch depth (lattice) | at least 35 dB | 45.2 dB | 41.5 dB | 44.9 dB |
+| notch depth, mismatch seeds 1 to 5 (notch) | at least 35 dB | 57.0, 37.2, 40.2, 45.1, 40.3 dB | - | - |
+| notch depth, stretch | 50 dB | not met (4 of 5 seeds below) | - | - |
+| beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 88.4 deg | 75.1 dB / 88.9 deg | 78.0 dB / 87.7 deg |
+| bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
 
-In that run two of 24 whole-core runs stopped with "Timestep too small" (slow_cold, beta 0,
-alpha 15, at 0.72 us during the power-up ramp; the tt carrier run at 47.5 us) and were run
-again by their benches with a 20.5 ns maximum step; their figures are from the complete
-second runs. The impulse runs read 80 samples after 40 settling clocks at alpha 12 (48 at
-alpha 8, 96 at alpha 15), not the specification's 256-clock runs, to fit CI's time
-(`doc/design.rst`, Simulation). Figures move by a few hundredths of a percent, and the notch
-by a dB or two, from one run to another with another step sequence; an earlier clean-clone
-run (commit 87b76e8) gave tt bandwidth errors of +0.57 / +0.74 / +0.92% and a worst seed of
-40.6 dB.
+The stage figures and the layout checks are from `signoff run signoff/bl_beta.toml` in the
+working tree of commit 500cfb9 (SIGNOFF PASS). The carrier, power, OTA, start-up and clock rows
+of this run, and the sixth notch seed, were not read when this page was written; the same
+rows of the first circuit, from the clean-clone run of commit 9676881, were carrier selection
+16.91 / 16.87 / 16.91 dB, power 1.65 mW at tt, least OTA gain 72.8 / 69.4 / 72.6 dB and
+margin 68.9 / 70.7 / 66.3 deg, start-up 0.32 / 0.42 / 0.22 us and non-overlap 13.1 / 14.2 /
+12.2 ns. In this run the tt carrier stopped with "Timestep too small" and was run again with a
+smaller maximum step. The impulse runs are 122, 90 and 138 clocks, not the specification's 256
+(`doc/design.rst`, Time points).
 
-![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run above, and the
-ideal transfer of each code](doc/plots/response_tt.png)
+![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run of commit 9676881
+(first circuit), and the ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`; the largest are the model, the
-register and its flow, the layout of the beta stage, offset storage for the top beta codes,
-and the shortened impulse runs.
+register and its flow, the offset-compensated Q that G's drawn offset storage waits for, the
+topcode bench, and the shortened impulse runs.
 
 ## Set-up
 
