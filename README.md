@@ -41,10 +41,13 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 500cfb9 with an empty HOME (8 cores shared
-with other simulations, about 95 minutes). Every whole-core run simulates the extracted G
+Figures from `.ci/run` on a clean clone of commit 500cfb9 with an empty HOME (83 minutes on
+8 cores shared with other simulations). Every whole-core run simulates the extracted G
 (`bl_beta`, drawn) and the other blocks as schematics with estimated wire loads; the model is
-not built. Limits are the specification's unless marked. The full table of every row at
+not built. Limits are the specification's unless marked. That run's verdict on benlat was
+SIGNOFF FAIL only because its configuration still named a topcode bench whose file was not
+committed; commit 0b4ebd1 takes that bench out (pending `topcode`), and every other item
+failed only under a pending row. bl_beta gave SIGNOFF PASS. The full table of every row at
 every corner is the run's `build/signoff/benlat/spec/table.md`.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
@@ -56,17 +59,19 @@ every corner is the run's `build/signoff/benlat/spec/table.md`.
 | bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.05 / -0.07 dB | -0.06 / -0.08 / -0.10 dB | -0.03 / -0.05 / -0.08 dB |
 | notch depth (lattice) | at least 35 dB | 45.2 dB | 41.5 dB | 44.9 dB |
 | notch depth, mismatch seeds 1 to 5 (notch) | at least 35 dB | 57.0, 37.2, 40.2, 45.1, 40.3 dB | - | - |
-| notch depth, stretch | 50 dB | not met (4 of 5 seeds below) | - | - |
+| notch depth, stretch | 50 dB | not met (5 of 6 seeds below) | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 88.4 deg | 75.1 dB / 88.9 deg | 78.0 dB / 87.7 deg |
 | bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
 
-The stage figures and the layout checks are from `signoff run signoff/bl_beta.toml` in the
-working tree of commit 500cfb9 (SIGNOFF PASS). The carrier, power, OTA, start-up and clock rows
-of this run, and the sixth notch seed, were not read when this page was written; the same
-rows of the first circuit, from the clean-clone run of commit 9676881, were carrier selection
-16.91 / 16.87 / 16.91 dB, power 1.65 mW at tt, least OTA gain 72.8 / 69.4 / 72.6 dB and
-margin 68.9 / 70.7 / 66.3 deg, start-up 0.32 / 0.42 / 0.22 us and non-overlap 13.1 / 14.2 /
-12.2 ns. In this run the tt carrier stopped with "Timestep too small" and was run again with a
+| notch depth, sixth seed (notch) | at least 35 dB | 38.1 dB | - | - |
+| carrier selection (carrier) | at least 15 dB | 16.91 dB | 16.87 dB | 16.92 dB |
+| supply power (carrier) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
+| start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
+| clock non-overlap (clock; the project's own row) | at least 5 ns | 13.1 ns | 14.1 ns | 12.3 ns |
+| p2r high / lead to p2e's fall (clock; the project's own rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
+
+The ota rows (60 dB, 60 deg, every OTA in its own position) were met at every corner in the
+same run. In that run the tt carrier stopped with "Timestep too small" and was run again with a
 smaller maximum step. The impulse runs are 122, 90 and 138 clocks, not the specification's 256
 (`doc/design.rst`, Time points).
 
