@@ -97,6 +97,168 @@ are transmission gates (`bl_tg`, 1.2 to 1.9 kOhm over 0.7 to 2.6 V at every corn
 switches are 4 um wide: at 2 um their resistance and the summing node's gate capacitance cost
 the beta stage 7 degrees of phase margin in its reset phase.
 
+Offset storage
+--------------
+
+At the top codes (+51 to +63, the carriers of 28 to 103 kHz) gamma is 1/64 to 13/64 and the
+inner loop's DC gain is about 2/gamma. A constant error e that Q integrates each clock,
+referred to G's output where Q's 2G branch reads it, settles the loop at q - p = 2e/gamma,
+and S carries about 146 e at code +63. With the 100 mV impulse already taking S about 0.17 V
+from vref there, e must stay under 4 mV at every corner. Each of the usual sources exceeds
+that alone: bl_ota's input offset from the kit's mismatch is 2.9 mV rms (24 draws, 6.5 mV at
+worst; unity-gain operating points, tt, seeds 1 to 6), and a 4 um reset switch releases
+3.6 fC per micrometre of width at mid-rail (a lone hv NMOS opening between two 1 pF caps:
+3.6 fC at tt, 4.3 fC at fast_hot, 3.0 fC at slow_cold; a PMOS of 1 um releases 1.9, 2.4 and
+1.4 fC of the other sign). So G and Q each keep their offset and their switches' charge out
+of what Q integrates.
+
+**G.** The gamma array C_G = (64 - code) units of 5.15 fF stays on G's summing node x, over
+the 128-unit feedback cap C_F. While the reset is closed, x = g = x0 = vref + v_G (G's
+offset). When it opens, at t_r, the charge on x is fixed with the array's bottom plates at
+V(t_r) and the switch's charge d on x; from then on, with x held at x0,
+
+::
+
+   g = x0 - d/C_F + (gamma/2) (V(t_r) - u)      u: the bottom plates, V in phi2, q in phi1
+   g2 = g at the end of phi2 = x0 - d/C_F + (gamma/2) (V(t_r) - p)
+   g1 = g in phi1            = x0 - d/C_F + (gamma/2) (V(t_r) - q)
+   g1 - g2 = (gamma/2) (p - q)
+
+G's offset and its reset's charge (d/C_F = 10.9 mV at tt and 13.0 mV at fast_hot by the
+figure above; g jumped 11.0 and 14.2 mV at the reset's opening in the block run below) sit
+in both levels and leave the difference. G's bus switches open after Q's samples (p2 after
+p2e, p1 after p1e), so their charge reaches neither. S, however, reads g1 itself, and g1
+holds V at t_r where D holds V at the end of phi2: V must have settled when the reset opens
+(``doc/failures/bl_beta-reset-before-v-settles.rst``).
+
+**Q.** The offset-compensated Q, which is not in the core yet (see the end of this section),
+is an integrator with a held output after Temes and Enz,
+"Circuit techniques for reducing the effects of op-amp imperfections: autozeroing,
+correlated double sampling, and chopper stabilization", the section on switched-capacitor
+integrators. Its OTA's input n is not the summing node: a cap C_S (600 fF) lies between n
+and the summing node x. C_F (600 fF) has one plate on q and the other, f, on x in phi2 and on
+n in phi1. The 2G branch C_I (two 600 fF units) has its bottom plate on g in both phases and
+its top plate t on vref in phi1 and on x in phi2.
+
+::
+
+   phi1:  x = vref, f on n, t = vref   loop q - C_F - n holds n = vref + v_Q, C_S takes v_Q
+          q1 = q2[n-1] + v_Q            t keeps C_I (vref - g1) when p1e falls
+   phi2:  f on x, t on x, n isolated    x = n - v_Q = vref, a virtual ground at vref itself
+          C_F (q2 - q2[n-1]) = C_I (g1 - g2)
+          q2 = q2[n-1] + 2 (g1 - g2) = q2[n-1] + gamma (p - q1)
+
+so q1 advances as q1 + gamma (p - q1), the lattice's q+ = q + g, for q = q1, which is what
+G's bus and S read. Q's offset appears once in q1, as a constant that every reader of q sees
+alike, and is never integrated. With finite gain A, x sits (q2 - q1)/A from vref in phi2, so
+the finite-gain error follows the step of q in a clock rather than q itself.
+
+Every switch of Q sits at mid-rail and is an NMOS and PMOS pair on a phase line and its
+complement, the PMOS 1.7 times as wide, so that the two channel charges cancel. The charge
+that the pair onto n leaves there stays on C_S through phi2 and shifts x by that charge over
+C_S, a shift that the 2G branch integrates, so that pair is 2 and 3.4 um; the pair from x to vref
+is 0.5 and 0.85 um, since all its charge on x is integrated. With NMOS switches alone Q
+integrated 14 mV a clock at tt (``doc/failures/bl_integ-switch-charge.rst``).
+
+.. list-table:: Switches and lines of Q
+   :header-rows: 1
+
+   * - switch
+     - nodes
+     - line
+     - NMOS / PMOS (um)
+   * - feedback cap onto x
+     - f, x
+     - p2
+     - 4 / 6.8
+   * - feedback cap onto n
+     - f, n
+     - p1
+     - 2 / 3.4
+   * - x to vref
+     - x, vref
+     - p1
+     - 0.5 / 0.85
+   * - top plate to vref
+     - t, vref
+     - p1e
+     - 2 / 3.4
+   * - top plate to x
+     - t, x
+     - p2e
+     - 2 / 3.4
+
+Q needs no line beyond p1, p1e, p2 and p2e: its top plate leaves x on p2e's fall, before the
+feedback cap leaves x and before G's bus leaves V on p2's fall. G's reset must open on p2r
+early enough for G to settle from it before p2e falls (five of G's time constants, about
+60 ns at slow_cold) and late enough for V to have settled.
+
+.. list-table:: Constant errors that Q integrates, referred to G's output
+   :header-rows: 1
+
+   * - source
+     - size (tt / fast_hot)
+     - with offset storage
+   * - G's offset
+     - 2.9 mV rms, 6.5 mV worst of 24 draws
+     - in g1 and g2 alike: 0
+   * - G's reset switch (4 um) on x
+     - 10.9 / 13.0 mV (estimate), 11.0 / 14.2 mV (block run)
+     - in g1 and g2 alike: 0
+   * - G's bus switches
+     - open after Q's samples
+     - 0
+   * - Q's offset
+     - 2.9 mV rms, 6.5 mV worst
+     - stored on C_S; (q2 - q1)/A remains, under 1 uV at the DC state
+   * - Q's switches, NMOS alone
+     - 14.0 / 18.3 mV (block run)
+     - not used
+   * - Q's switches as pairs
+     - +0.16 / -0.43 mV (block run; +0.49 mV at slow_cold)
+     - as measured
+   * - all, with the kit's mismatch
+     - 0.05 to 0.19 mV (block run, tt, seeds 1 to 6)
+     -
+
+The block run holds G and Q with the clock generator, S's 2G and 2Q branches as loads, and V
+from a stiff source at vref, at code 0 (schematic): e = gamma (q1 - V)/2 once q has settled.
+In the whole core at code +63 the zero-input levels put q1 161 mV above V at tt and 109 mV at
+fast_hot, e = 1.26 and 0.85 mV (60-clock runs, schematic, G's reset on p2r at 191 ns).
+
+The offset-compensated Q is not in the core. With p2r as built (191 ns at tt) the lattice
+broke on V's settling, and G now resets on p2e, where Q's sample of g's phi2 level would
+fall on the reset's opening. With p2r opened later in a copy of the clock generator (293 ns
+at tt, 378 ns at slow_cold, 219 ns at fast_hot), the core with this Q read, at tt
+(schematic, 122-clock runs):
+
+.. list-table:: The core with the offset-compensated Q and a later p2r (schematic, G schematic)
+   :header-rows: 1
+
+   * - run
+     - p2r opens at
+     - figures
+   * - lattice, beta -32, alpha 12, tt
+     - 293 ns
+     - centre -0.05 %, bandwidth +2.8 %, bandpass gain -0.21 dB, notch 33.0 dB
+   * - lattice, beta 0, alpha 12, tt
+     - 293 ns
+     - centre -0.01 %, bandwidth +2.0 %, bandpass gain -0.14 dB, notch 36.0 dB
+   * - lattice, beta 0, alpha 12, tt
+     - 352 ns
+     - centre -0.04 %, bandwidth +0.96 %, bandpass gain -0.08 dB, notch 40.6 dB
+   * - topcode, code +63, tt
+     - 293 ns
+     - swing 0.271 V (S), centre +0.027 %; zero-input levels (mV) D -116.8, I +131.0,
+       G +7.0, Q +19.3, S +190.5, V -141.4, BP -17.6, N +27.5
+   * - topcode, code +63, fast_hot
+     - 219 ns
+     - swing 0.235 V (S), centre +0.077 %; zero-input levels (mV) D -72.9, I +90.1,
+       G +10.7, Q +11.9, S +141.6, V -103.7, BP -9.7, N +22.3
+
+The first circuit read a bandwidth error of +0.81 % and a notch of 44.3 dB at beta 0 (README),
+so the later the reset opens, the closer the lattice comes back to it.
+
 OTA and bias
 ------------
 

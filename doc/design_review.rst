@@ -149,9 +149,16 @@ Third review
        G's reset about 190 ns into phi2 (145 to 244 ns over the corners). Run with the first
        Q, and with the first offset-compensated Q that takes g's phi2 level, a reset on p2r
        broke the lattice (bandwidth +32 % and +20.6 % at tt, beta -32), so G resets on p2e
-       and Q still takes g against vref.
+       and Q still takes g against vref. The cause is V's settling when the reset opens, not
+       Q: with p2r opening at 293 and 352 ns the offset-compensated Q gave +2.8 % at beta -32
+       and a notch of 36.0 and 40.6 dB at beta 0, and code +63 a swing of 0.271 V and a
+       centre error of +0.03 % (tt, schematic). p2r needs a delay that follows the OTAs'
+       settling (``doc/design.rst``, Offset storage).
      - clock rows ``clock_reset`` and ``clock_reset_lead``; bl_beta's LVS and stage bench;
-       pending keys ``offset_storage`` and ``topcode``.
+       topcode bench (rows ``topcode_swing``, ``topcode_f0`` and their 6-seed rows);
+       ``doc/failures/bl_beta-reset-before-v-settles.rst``,
+       ``doc/failures/bl_integ-switch-charge.rst``; pending keys ``offset_storage`` and
+       ``topcode``.
    * - R3.2
      - 21 impulse runs of 296 clocks, with carrier, model and a fault's rerun, are about
        7,000 whole-core clocks; at the first circuit's 650 time points a clock that is about

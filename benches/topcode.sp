@@ -1,0 +1,28 @@
+* benlat top-code bench body: the bench core, a settled stretch with zero input, then one
+* input sample of amp
+* the including deck gives the code levels b6v..b0v, a3v..a0v, amp, tclear, tstep, tstop
+* and the maximum time step tmax
+.include core_bench.sp
+
+* input: one sample, raised at mid phi2 before the sample and lowered a period later
+Vin vins vinm PULSE(0 {amp} {tstep} 5n 5n 995n 1)
+Vinm vinm 0 PWL(0 0 {tramp} {vdd/2})
+Rin vins vin 1k
+
+.tran {tmax} {tstop} uic
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(xcore.p1) v(xcore.p2) vband vnotch vin vref v(xcore.p) v(xcore.i) v(xcore.g) v(xcore.q) v(xcore.s) v(xcore.v)
+run
+let p1 = v(xcore.p1)
+let p2 = v(xcore.p2)
+let dout = v(xcore.p)
+let iout = v(xcore.i)
+let gout = v(xcore.g)
+let qout = v(xcore.q)
+let sout = v(xcore.s)
+let vout = v(xcore.v)
+wrdata wave.txt p1 p2 vband vnotch vin vref dout iout gout qout sout vout
+.endc

@@ -1,0 +1,245 @@
+# benlat top-code bench: the codes where the inner loop's DC gain is largest, one whole-core
+# run each, a settled stretch with zero input and then one input sample.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+source [file join $root lib runner.tcl]
+
+namespace eval ::topcode {
+    # (beta code, alpha code, input sample in V): the lattice bench's 100 mV at the top
+    # codes, and code -63 at its largest input for a swing of vref +- 0.8 V.
+    variable runs {{56 12 0.1} {61 12 0.1} {63 12 0.1} {-63 12 0.006}}
+    # A mismatch sample runs code +63 alone, where the offsets are multiplied the most.
+    variable sampled {{63 12 0.1}}
+    # Clocks from the start of the run to the step's sample. The loop rings from clr's
+    # state to its offset state, which at these codes lies far off (q - p is about 2e/gamma
+    # for a constant error e that Q integrates), and at code +63 the ringing's period is 35
+    # clocks. With the step 37 clocks after clr the notch was still 0.2 to 0.45 mV from its
+    # final level and read a gain at DC of 1.2 and 2.2 dB at codes +56 and +61; 57 clocks
+    # after clr, code +63 was 0.07 mV off and read a centre error of +1.31 % where the final
+    # level gives +0.25 % (tt, schematic). 77 clocks take that residue down by a factor of about 18.
+    variable settle 80
+    # Samples read after the step. At alpha 12 the response falls as 0.866^n, to 1e-4 of
+    # itself in 64 samples; the exact biquad cut there keeps the centres of these codes
+    # within 0.06% (+61: +0.055%, +63: -0.052%), where 48 samples leave +0.30% at +61.
+    variable length 64
+    # The swing is read from this many clocks after clr's release to the end of the run. The
+    # power-up from rest leaves S up to 0.77 V from vref as clr is released (schematic, tt,
+    # code +63), and that residue falls by 0.866 a clock; the zero-input stretch and the
+    # response follow.
+    variable quiet 20
+    # OTA outputs (wave column, stage) and the phase at whose end each is valid: 1 for
+    # phi1, 2 for phi2, 3 for phi1 of the next sample.
+    variable outputs {{dout D} 1 {iout I} 1 {gout G} 1 {qout Q} 1 {sout S} 2 {vout V} 2
+        {vband BP} 2 {vnotch N} 3}
+}
+
+proc ::topcode::name {beta alpha} {
+    return [format "run_%s_%d" [string map {- m} $beta] $alpha]
+}
+
+# The body benches/topcode.sp holds the core, its sources and loads, the input sample of
+# amp at tstep, .tran to tstop, and writes wave.txt with the phases, vin, vref and every
+# OTA output.
+proc ::topcode::deck {beta alpha amp header netlist root corner} {
+    variable length
+    return [join [list \
+        "* benlat top code $beta, alpha code $alpha, input sample $amp V, corner $corner" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        [runner::bits $beta $alpha] \
+        ".param amp=$amp" \
+        ".param tmax=[lindex $::runner::steps 0]" \
+        {*}[timing] \
+        ".include \"[file join $root benches topcode.sp]\"" \
+        ".end"] \n]\n
+}
+
+# The step's time (mid phi2 before sample settle - 1) and the deck's timing parameters.
+proc ::topcode::step_time {} {
+    variable settle
+    return [expr {($settle - 0.25) * $measure::period}]
+}
+
+proc ::topcode::timing {} {
+    variable settle
+    variable length
+    set period $measure::period
+    return [list ".param tclear=[format %.10g [expr {$measure::clear * $period}]]" \
+        ".param tstep=[format %.10g [step_time]]" \
+        ".param tstop=[format %.10g [expr {($settle + $length + 2) * $period}]]"]
+}
+
+# Largest excursion of any OTA output from vref from quiet clocks after clr's release to
+# the end, in V, and its stage.
+proc ::topcode::swing {wave} {
+    variable outputs
+    variable quiet
+    set from [expr {($measure::clear + $quiet) * $measure::period}]
+    set times [dict get $wave time]
+    set vref [dict get $wave vref]
+    set worst 0.0
+    set where {}
+    foreach {output phase} $outputs {
+        lassign $output column stage
+        foreach t $times v [dict get $wave $column] r $vref {
+            if {$t < $from} continue
+            if {abs($v - $r) > $worst} { set worst [expr {abs($v - $r)}]; set where $stage }
+        }
+    }
+    if {$where eq {}} { measure::fail FILE "no time point $quiet clocks after clr's release" }
+    return [list $worst $where]
+}
+
+# Each OTA output less vref at the end of its valid phase, averaged over the baseline
+# samples before the step: the zero-input levels, in V.
+proc ::topcode::levels {wave tstep} {
+    variable outputs
+    set t [dict get $wave time]
+    set f1 [measure::falling_edges $t [dict get $wave p1]]
+    set f2 [measure::falling_edges $t [dict get $wave p2]]
+    set k0 [expr {[lsearch -sorted -real -bisect $f1 $tstep] + 1}]
+    set first [expr {$k0 - $measure::baseline}]
+    if {$first < 0} { measure::fail BENCH "fewer than $measure::baseline samples before the step" }
+    set out [dict create]
+    foreach {output phase} $outputs {
+        lassign $output name stage
+        set sum 0.0
+        for {set k $first} {$k < $k0} {incr k} {
+            set e1 [lindex $f1 $k]
+            switch $phase {
+                1 { set at $e1 }
+                2 {
+                    set j [lsearch -sorted -real -bisect $f2 $e1]
+                    set at [lindex $f2 [expr {$j + 1}]]
+                }
+                3 { set at [lindex $f1 [expr {$k + 1}]] }
+            }
+            if {$at eq {}} { measure::fail FILE "no phase edge after $e1 s" }
+            set at [expr {$at - $measure::guard}]
+            set sum [expr {$sum + [measure::value_at $t [dict get $wave $name] $at] \
+                               - [measure::value_at $t [dict get $wave vref] $at]}]
+        }
+        dict set out $stage [expr {$sum / $measure::baseline}]
+    }
+    return $out
+}
+
+# Figures of one run: a dict with swing, its output, levels and either response or invalid.
+proc ::topcode::measure_run {path amp} {
+    variable outputs
+    variable length
+    set columns {p1 p2 vin vref}
+    foreach {output phase} $outputs { lappend columns [lindex $output 0] }
+    set wave [measure::read_wave $path [lsort -unique $columns]]
+    lassign [swing $wave] worst where
+    set tstep [step_time]
+    set r [dict create swing $worst at $where levels [levels $wave $tstep]]
+    set imp [measure::impulse [measure::sample $wave] $tstep $length $amp]
+    if {[catch {measure::response [dict get $imp bp] [dict get $imp notch]} response options]} {
+        if {[dict get $options -errorcode] ne {MEASURE INVALID}} {
+            return -options $options $response
+        }
+        dict set r invalid $response
+    } else {
+        dict set r response $response
+    }
+    return $r
+}
+
+# Figure and note lines from a dict "beta alpha" -> measure_run result.
+proc ::topcode::figures {results} {
+    set lines {}
+    set notes {}
+    set worst 0.0
+    set err {}
+    set void 0
+    dict for {key r} $results {
+        lassign $key beta alpha
+        set worst [expr {max($worst, [dict get $r swing])}]
+        lappend notes [format "note: code %d alpha %d: largest excursion %.3f V at %s" \
+            $beta $alpha [dict get $r swing] [dict get $r at]]
+        set levels {}
+        dict for {name v} [dict get $r levels] { lappend levels [format "%s %+.1f" $name [expr {$v * 1e3}]] }
+        lappend notes "note: code $beta alpha $alpha: zero-input levels from vref (mV): [join $levels {, }]"
+        if {[dict exists $r invalid]} {
+            lappend notes "note: code $beta alpha $alpha does not count: [dict get $r invalid]"
+            set void 1
+            continue
+        }
+        set w [measure::ideal_w0 [expr {$beta / 64.0}]]
+        set e [expr {([dict get [dict get $r response] f0] - $w) / $w * 100.0}]
+        lappend notes [format "note: code %d alpha %d: centre error %+.4f%%" $beta $alpha $e]
+        if {$err eq {} || abs($e) > abs($err)} { set err $e }
+    }
+    lappend lines [format "swing_v = %.4f" $worst]
+    if {$void || $err eq {}} {
+        lappend lines "f0_err_pct = nan"
+    } else {
+        lappend lines [format "f0_err_pct = %.4f" $err]
+    }
+    return [concat $lines $notes]
+}
+
+proc ::topcode::main {} {
+    variable runs
+    variable sampled
+    global root
+    set header [file normalize [runner::need SIGNOFF_HEADER]]
+    set netlist [file normalize [runner::need SIGNOFF_NETLIST]]
+    set top [file normalize [runner::need SIGNOFF_DIR]]
+    set corner [runner::need SIGNOFF_CORNER]
+    if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}} { set runs $sampled }
+    set command [runner::simulator]
+    set dirs {}
+    foreach run $runs {
+        lassign $run beta alpha amp
+        set dir [file join $top [name $beta $alpha]]
+        file mkdir $dir
+        set chan [open [file join $dir deck.sp] w]
+        puts -nonewline $chan [deck $beta $alpha $amp $header $netlist $root $corner]
+        close $chan
+        lappend dirs $dir
+    }
+    foreach dir $dirs {
+        set found [runner::deck_problems [file join $dir deck.sp] $netlist]
+        if {[llength $found]} {
+            puts stderr "topcode: [file join $dir deck.sp]: [join $found {; }]"
+            exit 1
+        }
+    }
+    # BENLAT_JOBS, where set, bounds how many runs go at once on a shared machine.
+    set jobs [llength $dirs]
+    if {[info exists ::env(BENLAT_JOBS)] && [string is integer -strict $::env(BENLAT_JOBS)] && $::env(BENLAT_JOBS) > 0} {
+        set jobs $::env(BENLAT_JOBS)
+    }
+    set problems [dict create]
+    for {set k 0} {$k < [llength $dirs]} {incr k $jobs} {
+        set part [lrange $dirs $k [expr {$k + $jobs - 1}]]
+        set problems [dict merge $problems [runner::simulate_all $part $command]]
+    }
+    set failed 0
+    foreach run $runs dir $dirs {
+        set problem [dict get $problems $dir]
+        if {$problem ne {}} {
+            puts stderr "topcode: run [lrange $run 0 1] failed: $problem; see [file join $dir ngspice.log]"
+            set failed 1
+        }
+    }
+    if {$failed} { exit 1 }
+    set results [dict create]
+    foreach run $runs dir $dirs {
+        lassign $run beta alpha amp
+        if {[catch {measure_run [file join $dir wave.txt] $amp} r]} {
+            puts stderr "topcode: run $beta $alpha can't be measured: $r"
+            set failed 1
+            continue
+        }
+        dict set results [list $beta $alpha] $r
+    }
+    if {$failed} { exit 1 }
+    foreach line [figures $results] { puts $line }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::topcode::main
+}
