@@ -255,9 +255,17 @@ at tt, 378 ns at slow_cold, 219 ns at fast_hot), the core with this Q read, at t
      - 219 ns
      - swing 0.235 V (S), centre +0.077 %; zero-input levels (mV) D -72.9, I +90.1,
        G +10.7, Q +11.9, S +141.6, V -103.7, BP -9.7, N +22.3
+   * - topcode, code +63, tt, mismatch seeds 1 to 6
+     - 293 ns
+     - swing 0.260, 0.280, 0.285, 0.269, 0.289, 0.264 V (S); centre +0.24, +0.45, +0.14,
+       -0.20, +0.24, -0.07 %; S at 179 to 208 mV with zero input
 
 The first circuit read a bandwidth error of +0.81 % and a notch of 44.3 dB at beta 0 (README),
-so the later the reset opens, the closer the lattice comes back to it.
+so the later the reset opens, the closer the lattice comes back to it. S's zero-input level
+barely moves with the mismatch seeds, so the 1.3 mV that the core integrates at tt is not an
+offset but comes from the core's own timing or loads (the block run with V from a source
+gave 0.16 mV); it takes about a third of the 4 mV budget. The topcode runs read 64 samples
+after 77 clocks of zero input, 146 clocks in all.
 
 OTA and bias
 ------------
