@@ -155,7 +155,7 @@ Third review
        centre error of +0.03 % (tt, schematic). p2r needs a delay that follows the OTAs'
        settling (``doc/design.rst``, Offset storage).
      - clock rows ``clock_reset`` and ``clock_reset_lead``; bl_beta's LVS and stage bench;
-       topcode bench (rows ``topcode_swing``, ``topcode_f0`` and their 6-seed rows);
+       ``benches/topcode.tcl``, written but not yet in the configuration;
        ``doc/failures/bl_beta-reset-before-v-settles.rst``,
        ``doc/failures/bl_integ-switch-charge.rst``; pending keys ``offset_storage`` and
        ``topcode``.
