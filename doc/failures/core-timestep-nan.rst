@@ -37,3 +37,10 @@ Fix
    (tt, slow_cold, fast_hot) finished with no stop. The benches still run a stopped
    simulation again with another maximum step and print a note that says so, since the
    simulator can't recover from a NaN iterate on its own.
+
+Seen later
+   The generator's p2r delay, which drives nothing in the core yet, still stopped two
+   whole-core runs at p2r's fall: a tt lattice run (beta 48, alpha 12) at 35.6967 us and the
+   clean-clone CI run's tt carrier at 32.6968 us, each 197 ns after a falling bench clock
+   edge. Both finished when run again with the next maximum step. The delay's ramp into its
+   first stage is the likeliest trigger; a delay without a slow ramp is still to be found.
