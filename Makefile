@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout test demo signoff clean crossings plots
+.PHONY: all cells layout test demo signoff clean crossings crossings-topcode plots
 
 all: cells layout
 
@@ -39,6 +39,10 @@ crossings:
 	@for corner in $(CROSSINGS); do for bench in ota clock startup; do \
 	    $(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner | grep -E '^(row|$$bench )' ; \
 	done; done | tee runs/crossings.txt
+
+# the top codes at ss 3.0 V 105 C, the extracted beta stage (about 20 minutes of four cores)
+crossings-topcode: layout
+	$(SIGNOFF) sim runs/crossings.toml topcode --corner ss_3v0_hot 2>&1 | grep -E '^(row|note|topcode )' | tee runs/crossings_topcode.txt
 
 # the datasheet's response plot, from the lattice runs of a signoff run at tt
 plots:

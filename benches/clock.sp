@@ -15,12 +15,14 @@ rref vrefs vref 100
 vclk clks 0 pulse(0 {vdd} 100n 5n 5n 495n 1u)
 rclk clks clk 1k
 
-xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r pbias vddc 0 bl_clkgen
+xdut clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb pbias vddc 0 bl_clkgen
 xbias nbias pbias ncas pcas vdd 0 bl_bias
 
-* G's reset switch on p2r, channel at vref
-xreset vref p2r vref 0 sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xwreset p2r 0 cparasitic c=30f
+* Q's top-plate pair on p2r and p2rb, channel at vref
+xtopn vref p2r vref 0 sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xtopp vref p2rb vref vddc sg13_hv_pmos w=3.4u l=0.4u as=1.156p ad=1.156p ps=7.48u pd=7.48u
+xwtop p2r 0 cparasitic c=30f
+xwtopb p2rb 0 cparasitic c=30f
 
 * line loads, about 1 pF each: eight transmission gates on each pair,
 * the rest as one wide switch device with its channel on vref
@@ -103,9 +105,12 @@ bon2 on2 0 v=max(max(v(p2),v(p2e)),max({vdd}-v(p2b),{vdd}-v(p2eb)))
 .meas tran s2f trig v(p2) val={mid} fall=3 targ v(p2b) val={mid} rise=3
 .meas tran s2er trig v(p2e) val={mid} rise=3 targ v(p2eb) val={mid} fall=3
 .meas tran s2ef trig v(p2e) val={mid} fall=3 targ v(p2eb) val={mid} rise=3
-.meas tran skew_ns param='1e9*max(max(max(abs(s1r),abs(s1f)),max(abs(s1er),abs(s1ef))),max(max(abs(s2r),abs(s2f)),max(abs(s2er),abs(s2ef))))'
+.meas tran s2rr trig v(p2r) val={mid} rise=3 targ v(p2rb) val={mid} fall=3
+.meas tran s2rf trig v(p2r) val={mid} fall=3 targ v(p2rb) val={mid} rise=3
+.meas tran skew_ns param='1e9*max(max(max(max(abs(s1r),abs(s1f)),max(abs(s1er),abs(s1ef))),max(max(abs(s2r),abs(s2f)),max(abs(s2er),abs(s2ef)))),max(abs(s2rr),abs(s2rf)))'
 
-* G's reset: closed from the start of phi2, open well before Q samples at p2e's fall
+* Q's sampling line: high from the start of phi2, falling well before G's reset opens at
+* p2e's fall
 .meas tran reset_high trig v(p2r) val={mid} rise=3 targ v(p2r) val={mid} fall=3
 .meas tran reset_ns param='1e9*reset_high'
 * p2e falls once before p2r first does: the bias is still starting then

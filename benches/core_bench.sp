@@ -10,6 +10,13 @@
 * crawling (doc/failures/core-operating-point.rst).
 .param tramp=1u
 
+* Time steps of at most 2.5 ns through the power-up: this source's edges are breakpoints of
+* the simulator and it drives nothing but its own resistor. With steps of up to 25 ns there,
+* the delay chains switching at a supply near 1.4 V stopped whole-core runs
+* (doc/failures/core-timestep-nan.rst).
+Vstep vstep 0 PULSE(0 1m 0 2.5n 2.5n 0 5n {tramp/5n})
+Rstep vstep 0 1meg
+
 Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd 0 benlat_core
 
 * supply and mid-rail reference, each through its source impedance

@@ -10,14 +10,12 @@ namespace eval ::topcode {
     variable runs {{56 12 0.1} {61 12 0.1} {63 12 0.1} {-63 12 0.006}}
     # A mismatch sample runs code +63 alone, where the offsets are multiplied the most.
     variable sampled {{63 12 0.1}}
-    # Clocks from the start of the run to the step's sample. The loop rings from clr's
-    # state to its offset state, which at these codes lies far off (q - p is about 2e/gamma
-    # for a constant error e that Q integrates), and at code +63 the ringing's period is 35
-    # clocks. With the step 37 clocks after clr the notch was still 0.2 to 0.45 mV from its
-    # final level and read a gain at DC of 1.2 and 2.2 dB at codes +56 and +61; 57 clocks
-    # after clr, code +63 was 0.07 mV off and read a centre error of +1.31 % where the final
-    # level gives +0.25 % (tt, schematic). 77 clocks take that residue down by a factor of about 18.
-    variable settle 80
+    # Clocks from the start of the run to the step's sample. The loop rings from clr's state
+    # to its offset state (S about 190 mV from vref at code +63, tt), and the ringing falls
+    # by 0.866 a clock. At code +63 (tt, schematic, 146-clock run) the notch output came
+    # within 0.1 mV of its final level 42 clocks after clr and stayed within 10 uV of it from
+    # 52 clocks on; an earlier Q whose offset state lay far further off needed 77.
+    variable settle 64
     # Samples read after the step. At alpha 12 the response falls as 0.866^n, to 1e-4 of
     # itself in 64 samples; the exact biquad cut there keeps the centres of these codes
     # within 0.06% (+61: +0.055%, +63: -0.052%), where 48 samples leave +0.30% at +61.

@@ -9,13 +9,13 @@
 
 .subckt benlat_core vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd vss
 Xbias nbias pbias ncas pcas vdd vss bl_bias
-Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r pbias vdd vss bl_clkgen
+Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb pbias vdd vss bl_clkgen
 
 * inner section: p = D, -p = I, g/2 = G, q = Q, s2 = S
 XD v p p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_delay
 XI p i p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_neg
 XG v q g b0 b1 b2 b3 b4 b5 b6 p1 p1b p2 p2b p2e vref nbias pbias ncas pcas vdd vss bl_beta
-XQ g q clr p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_integ
+XQ g q clr p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb vref nbias pbias ncas pcas vdd vss bl_integ
 XS q g i s p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_sum
 
 * outer section and outputs
@@ -32,7 +32,9 @@ Xwp2 p2 vss cparasitic c=60f
 Xwp2b p2b vss cparasitic c=60f
 Xwp2e p2e vss cparasitic c=60f
 Xwp2eb p2eb vss cparasitic c=60f
-* p2r, G's early reset, waits for a Q that takes g's phi2 level; G resets on p2e
+* p2r and p2rb: Q's top plate on its summing node, from phi2's start until G has held its
+* reset level long enough; G resets on p2e
 Xwp2r p2r vss cparasitic c=30f
+Xwp2rb p2rb vss cparasitic c=30f
 Xwvref vref vss cparasitic c=80f
 .ends benlat_core

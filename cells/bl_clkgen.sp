@@ -91,11 +91,12 @@ xpl l lb t c vdd vss bl_clkgen_pair
 xi6 lb fbout vdd vss bl_clkgen_inv
 .ends bl_clkgen_phase
 
-* G's reset line: high from the start of phi2 until a bias-tracking delay has run out
+* Q's sampling line p2r and its complement: high from the start of phi2 until a
+* bias-tracking delay has run out, so that Q's settling time follows the OTA currents
 * A starved PMOS ramps the timing node from the phase's start. Two delay stages sharpen the
 * ramp into an ordinary edge before it reaches a gate: a small node switched by a slow
 * ramp, or a latch that snaps, made the simulator's Newton steps run away.
-.subckt bl_clkgen_reset eb r pbias vdd vss
+.subckt bl_clkgen_reset eb r rb pbias vdd vss
 xpsrc s eb src vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * a quarter of the bias branch, about 1.25 uA at tt
 xpbias src pbias vdd vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -105,15 +106,16 @@ xcs s vss cap_cmim w=9u l=9u
 xs1 s d1 vdd vss bl_clkgen_stage
 xs2 d1 d2 vdd vss bl_clkgen_stage
 xnor eb d2 rn vdd vss bl_clkgen_nor
-xi1 rn rb vdd vss bl_clkgen_inv
-xdrv rb r vdd vss bl_clkgen_pre
+xi1 rn rnb vdd vss bl_clkgen_inv
+* true and complement, for Q's top-plate pair
+xpair rn rnb r rb vdd vss bl_clkgen_pair
 .ends bl_clkgen_reset
 
-.subckt bl_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r pbias vdd vss
+.subckt bl_clkgen clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb pbias vdd vss
 xin1 clk clkb vdd vss bl_clkgen_inv
 xin2 clkb clkd vdd vss bl_clkgen_inv
 * phase 1 while clk is high, phase 2 while low
 xph1 clkb fb2 fb1 p1 p1b p1e p1eb e1 eb1 vdd vss bl_clkgen_phase
 xph2 clkd fb1 fb2 p2 p2b p2e p2eb e2 eb2 vdd vss bl_clkgen_phase
-xres eb2 p2r pbias vdd vss bl_clkgen_reset
+xres eb2 p2r p2rb pbias vdd vss bl_clkgen_reset
 .ends bl_clkgen

@@ -77,15 +77,12 @@ each weight is a ratio of two caps with 1%/sqrt(um2) of mismatch each. G's units
 the centre, so they are 5.2 fF and keep V's load near 1.6 pF.
 
 G's array keeps its top plate on G's summing node, and G's reset switch opens on the early
-line p2e, ahead of the bus from V. From then on the charge on that node is fixed with G's
-offset and the switch's charge in it. This is the stage that is drawn: with a Q that takes
-g's phi2 level, its reset would open early in phi2 on p2r, and the offset and charge would
-sit alike in both of g's levels and cancel. That Q is not in the core yet. A first run of G
-resetting on p2r, which opens about 190 ns into phi2, with the first Q broke the lattice at
-tt (bandwidth +32 % at beta -32, +16 % at beta 0, notch 14 and 19 dB, lattice bench with the
-extracted G), as did the first offset-compensated Q with it (+20.6 % at beta -32). So G
-resets on p2e, where V has settled, and p2r is built but drives nothing yet
-(``signoff/pending``, ``offset_storage``).
+line p2e at the end of phi2, ahead of the bus from V, so that the array holds V as it stands
+at the end of the phase. From then on the charge on that node is fixed with G's offset and
+the switch's charge in it. Q takes g's level while G is still in reset (its top plate leaves
+Q's summing node at p2r's fall) and g's phi1 level, so G's offset sits in both and cancels;
+a dummy switch of half the reset's width on the same node, on p2b, takes the reset's channel
+charge back (section Offset storage).
 
 Codes are static levels. A gamma group is on for a low bit b0..b5 and for a high b6, so
 gamma*64 = 64 - code and the inversions (`bl_inv`) are the only decode. A disabled group's
@@ -113,40 +110,49 @@ worst; unity-gain operating points, tt, seeds 1 to 6), and a 4 um reset switch r
 of what Q integrates.
 
 **G.** The gamma array C_G = (64 - code) units of 5.15 fF stays on G's summing node x, over
-the 128-unit feedback cap C_F. While the reset is closed, x = g = x0 = vref + v_G (G's
-offset). When it opens, at t_r, the charge on x is fixed with the array's bottom plates at
-V(t_r) and the switch's charge d on x; from then on, with x held at x0,
+the 128-unit feedback cap C_F. G resets through phi2, on p2e. While the reset is closed,
+x = g = x0 = vref + v_G (G's offset). When it opens at p2e's fall, the end of phi2, the charge
+on x is fixed with the array's bottom plates at V as it stands at the end of the phase and the
+switch's charge d on x; from then on, with x held at x0,
 
 ::
 
-   g = x0 - d/C_F + (gamma/2) (V(t_r) - u)      u: the bottom plates, V in phi2, q in phi1
-   g2 = g at the end of phi2 = x0 - d/C_F + (gamma/2) (V(t_r) - p)
-   g1 = g in phi1            = x0 - d/C_F + (gamma/2) (V(t_r) - q)
-   g1 - g2 = (gamma/2) (p - q)
+   g1 = g in phi1   = x0 - d/C_F + (gamma/2) (p - q)      p: V at the end of phi2
+   g0 = g in reset  = x0
+   g1 - g0 = (gamma/2) (p - q) - d/C_F
 
-G's offset and its reset's charge (d/C_F = 10.9 mV at tt and 13.0 mV at fast_hot by the
-figure above; g jumped 11.0 and 14.2 mV at the reset's opening in the block run below) sit
-in both levels and leave the difference. G's bus switches open after Q's samples (p2 after
-p2e, p1 after p1e), so their charge reaches neither. S, however, reads g1 itself, and g1
-holds V at t_r where D holds V at the end of phi2: V must have settled when the reset opens
-(``doc/failures/bl_beta-reset-before-v-settles.rst``).
+Q takes g0 while G is still in reset (its top plate leaves its summing node at p2r's fall,
+some 290 ns before p2e falls at tt) and g1 at the end of phi1, so G's offset leaves the
+difference. The reset's charge does not: d/C_F is 10.9 mV at tt and 13.0 mV at fast_hot by
+the figure above, and with the 4 um reset alone the core drove S to 1.23 V at code +63 and
+kept rising (``doc/failures/bl_beta-reset-charge-integrated.rst``). So a dummy NMOS of half
+the reset's width, drain and source on x, turns on at p2b's rise, a few ns after the reset
+opens, and takes the channel charge that the reset left on x back, before Q's sample of g1.
+Its overlap capacitance on both sides also cancels the reset's clock feedthrough. G's bus
+switches open after x is fixed (p2 after p2e) and after Q's and S's samples (p1 after p1e),
+so their charge reaches neither. S reads g1 itself, which carries x0 - d/C_F as an offset
+of S's 2G branch: an offset at S is not integrated and the loop only carries it through.
 
-**Q.** The offset-compensated Q, which is not in the core yet (see the end of this section),
-is an integrator with a held output after Temes and Enz,
+An earlier plan opened G's reset early in phi2 (p2r) and let Q take g's level after it;
+then g1 holds V at the reset's opening rather than at the end of phi2, and the lattice
+broke on V's settling (``doc/failures/bl_beta-reset-before-v-settles.rst``).
+
+**Q.** The offset-compensated Q is an integrator with a held output after Temes and Enz,
 "Circuit techniques for reducing the effects of op-amp imperfections: autozeroing,
 correlated double sampling, and chopper stabilization", the section on switched-capacitor
 integrators. Its OTA's input n is not the summing node: a cap C_S (600 fF) lies between n
 and the summing node x. C_F (600 fF) has one plate on q and the other, f, on x in phi2 and on
 n in phi1. The 2G branch C_I (two 600 fF units) has its bottom plate on g in both phases and
-its top plate t on vref in phi1 and on x in phi2.
+its top plate t on vref in phi1 and on x from phi2's start to p2r's fall, while G is in
+reset.
 
 ::
 
    phi1:  x = vref, f on n, t = vref   loop q - C_F - n holds n = vref + v_Q, C_S takes v_Q
           q1 = q2[n-1] + v_Q            t keeps C_I (vref - g1) when p1e falls
    phi2:  f on x, t on x, n isolated    x = n - v_Q = vref, a virtual ground at vref itself
-          C_F (q2 - q2[n-1]) = C_I (g1 - g2)
-          q2 = q2[n-1] + 2 (g1 - g2) = q2[n-1] + gamma (p - q1)
+          C_F (q2 - q2[n-1]) = C_I (g1 - g0)
+          q2 = q2[n-1] + 2 (g1 - g0) = q2[n-1] + gamma (p - q1)
 
 so q1 advances as q1 + gamma (p - q1), the lattice's q+ = q + g, for q = q1, which is what
 G's bus and S read. Q's offset appears once in q1, as a constant that every reader of q sees
@@ -185,13 +191,13 @@ integrated 14 mV a clock at tt (``doc/failures/bl_integ-switch-charge.rst``).
      - 2 / 3.4
    * - top plate to x
      - t, x
-     - p2e
+     - p2r
      - 2 / 3.4
 
-Q needs no line beyond p1, p1e, p2 and p2e: its top plate leaves x on p2e's fall, before the
-feedback cap leaves x and before G's bus leaves V on p2's fall. G's reset must open on p2r
-early enough for G to settle from it before p2e falls (five of G's time constants, about
-60 ns at slow_cold) and late enough for V to have settled.
+Q's top plate leaves x on p2r's fall (191 ns into phi2 at tt, 244 ns at slow_cold, 145 ns at
+fast_hot; clock bench), which follows the OTA currents, so Q's step has settled by then at
+every corner, and which comes some 240 to 340 ns before G's reset opens on p2e's fall. The
+clock generator gives p2r and its complement p2rb from one delay (``bl_clkgen_reset``).
 
 .. list-table:: Constant errors that Q integrates, referred to G's output
    :header-rows: 1
@@ -201,12 +207,12 @@ early enough for G to settle from it before p2e falls (five of G's time constant
      - with offset storage
    * - G's offset
      - 2.9 mV rms, 6.5 mV worst of 24 draws
-     - in g1 and g2 alike: 0
+     - in g1 and g0 alike: 0
    * - G's reset switch (4 um) on x
      - 10.9 / 13.0 mV (estimate), 11.0 / 14.2 mV (block run)
-     - in g1 and g2 alike: 0
+     - taken back by the dummy switch on p2b
    * - G's bus switches
-     - open after Q's samples
+     - open after x is fixed and after Q's samples
      - 0
    * - Q's offset
      - 2.9 mV rms, 6.5 mV worst
@@ -217,55 +223,59 @@ early enough for G to settle from it before p2e falls (five of G's time constant
    * - Q's switches as pairs
      - +0.16 / -0.43 mV (block run; +0.49 mV at slow_cold)
      - as measured
-   * - all, with the kit's mismatch
-     - 0.05 to 0.19 mV (block run, tt, seeds 1 to 6)
-     -
+   * - all, in the whole core at code +63
+     - 1.31 / 0.95 mV (topcode runs below)
+     - within the 4 mV budget
 
 The block run holds G and Q with the clock generator, S's 2G and 2Q branches as loads, and V
-from a stiff source at vref, at code 0 (schematic): e = gamma (q1 - V)/2 once q has settled.
-In the whole core at code +63 the zero-input levels put q1 161 mV above V at tt and 109 mV at
-fast_hot, e = 1.26 and 0.85 mV (60-clock runs, schematic, G's reset on p2r at 191 ns).
+from a stiff source at vref, at code 0 (schematic). In the whole core, e = gamma (q1 - V)/2
+once the loop has settled with zero input.
 
-The offset-compensated Q is not in the core. With p2r as built (191 ns at tt) the lattice
-broke on V's settling, and G now resets on p2e, where Q's sample of g's phi2 level would
-fall on the reset's opening. With p2r opened later in a copy of the clock generator (293 ns
-at tt, 378 ns at slow_cold, 219 ns at fast_hot), the core with this Q read, at tt
-(schematic, 122-clock runs):
-
-.. list-table:: The core with the offset-compensated Q and a later p2r (schematic, G schematic)
+.. list-table:: The core with the offset-compensated Q, G's reset on p2e and its dummy on p2b (``signoff sim signoff/benlat.toml topcode`` and ``lattice``, schematic G)
    :header-rows: 1
 
    * - run
-     - p2r opens at
      - figures
-   * - lattice, beta -32, alpha 12, tt
-     - 293 ns
-     - centre -0.05 %, bandwidth +2.8 %, bandpass gain -0.21 dB, notch 33.0 dB
+   * - topcode, code +63, tt (146 clocks)
+     - swing 0.270 V (S), centre -0.14 %; zero-input levels (mV) D -115.5, I +129.7, G -4.0,
+       Q +30.1, S +188.8, V -140.1, BP -17.4, N +27.3; q1 - V = 168 mV, e = 1.31 mV
+   * - topcode, code +63, fast_hot (146 clocks)
+     - swing 0.226 V (S), centre -0.63 %; zero-input levels (mV) D -65.9, I +83.1, G -3.7,
+       Q +25.1, S +132.2, V -96.6, BP -8.5, N +21.1; e = 0.95 mV
    * - lattice, beta 0, alpha 12, tt
-     - 293 ns
-     - centre -0.01 %, bandwidth +2.0 %, bandpass gain -0.14 dB, notch 36.0 dB
-   * - lattice, beta 0, alpha 12, tt
-     - 352 ns
-     - centre -0.04 %, bandwidth +0.96 %, bandpass gain -0.08 dB, notch 40.6 dB
-   * - topcode, code +63, tt
-     - 293 ns
-     - swing 0.271 V (S), centre +0.027 %; zero-input levels (mV) D -116.8, I +131.0,
-       G +7.0, Q +19.3, S +190.5, V -141.4, BP -17.6, N +27.5
-   * - topcode, code +63, fast_hot
-     - 219 ns
-     - swing 0.235 V (S), centre +0.077 %; zero-input levels (mV) D -72.9, I +90.1,
-       G +10.7, Q +11.9, S +141.6, V -103.7, BP -9.7, N +22.3
-   * - topcode, code +63, tt, mismatch seeds 1 to 6
-     - 293 ns
-     - swing 0.260, 0.280, 0.285, 0.269, 0.289, 0.264 V (S); centre +0.24, +0.45, +0.14,
-       -0.20, +0.24, -0.07 %; S at 179 to 208 mV with zero input
+     - centre -0.075 %, bandwidth +0.92 %, bandpass gain -0.07 dB, notch 42.5 dB
+   * - lattice, beta 48, alpha 12, tt
+     - centre -0.041 %, bandwidth +0.92 %, bandpass gain -0.08 dB
 
-The first circuit read a bandwidth error of +0.81 % and a notch of 44.3 dB at beta 0 (README),
-so the later the reset opens, the closer the lattice comes back to it. S's zero-input level
-barely moves with the mismatch seeds, so the 1.3 mV that the core integrates at tt is not an
-offset but comes from the core's own timing or loads (the block run with V from a source
-gave 0.16 mV); it takes about a third of the 4 mV budget. The topcode runs read 64 samples
-after 77 clocks of zero input, 146 clocks in all.
+Without the dummy, with the extracted G, the same topcode run at tt took S to 1.23 V at 24 us
+and still rising (the run then stopped on its time step). S's zero-input level barely moved
+with the mismatch seeds in earlier runs, so the 1.3 mV that the core integrates at tt is not
+an offset but comes from the core's own timing or loads (the block run with V from a source
+gave 0.16 mV); it takes about a third of the 4 mV budget. The signed-off figures of every
+corner and mismatch sample, with the extracted G and its dummy, are the README's.
+
+Attempts on the way, each a whole-core run at tt with the extracted or schematic G:
+
+.. list-table::
+   :header-rows: 1
+
+   * - circuit
+     - figures
+   * - G reset on p2r (191 ns), first Q (g against vref)
+     - lattice broke: beta -32 bandwidth +31.9 %, notch 14.1 dB
+   * - G reset on p2r (191 ns), a first offset-compensated Q
+     - beta -32 bandwidth +20.6 %
+   * - G reset on a later p2r (293 ns), offset-compensated Q taking g after the reset
+     - beta -32 bandwidth +2.8 %; beta 0 notch 36.0 dB; code +63 swing 0.271 V
+   * - the same at 352 ns
+     - beta 0 bandwidth +0.96 %, notch 40.6 dB; leaves G under 150 ns to settle
+   * - G reset on p2e, Q taking g's reset level on p2r, no dummy (extracted G)
+     - code +63: S at 1.23 V and rising
+   * - the same with a 1 um reset and no dummy (extracted G)
+     - the drawn reset's drain missed g's via at 1 um and G's output sat at +190 mV (LVS of
+       that layout: port g lacks a source/drain); not pursued
+   * - G reset on p2e with the dummy on p2b, Q on p2r (the circuit above)
+     - as in the table above
 
 OTA and bias
 ------------
@@ -288,12 +298,12 @@ chains loading cap_cmim, and an earlier RC delay stalled the simulator
 (``doc/failures/core-timestep-gear.rst``). The stack nodes of the NOR and NAND gates carry a
 small cap_cmim for the simulator's sake (``doc/failures/core-timestep-nan.rst``).
 
-The third line, p2r, is an early reset for G, for the Q that takes g's phi2 level; it drives
-nothing yet. It rises with phi2 and falls when a PMOS fed from the
-bias (a quarter of the bias branch) has ramped a 9 x 9 um cap_cmim past an inverter's
-threshold, so its length follows the OTA currents: 191 ns at tt, 244 ns at slow_cold and
-145 ns at fast_hot, which leaves G 292, 238 and 339 ns to settle before Q samples at p2e's
-fall (clock bench, ``signoff sim signoff/benlat.toml clock``, schematic).
+The third line, p2r with its complement p2rb, is Q's sampling line: Q's top plate is on its
+summing node while it is high. It rises with phi2 and falls when a PMOS fed from the bias (a
+quarter of the bias branch) has ramped a 9 x 9 um cap_cmim past an inverter's threshold, so
+its length follows the OTA currents: 191 ns at tt, 244 ns at slow_cold and 145 ns at
+fast_hot, 292, 238 and 339 ns before G's reset opens at p2e's fall (clock bench with Q's
+top-plate pair as p2r's load, ``signoff sim signoff/benlat.toml clock``, schematic).
 
 Simulation
 ----------

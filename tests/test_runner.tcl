@@ -65,6 +65,11 @@ test project_decks_define_each_subckt_once {
         lassign $run beta alpha N
         lappend decks [::lattice::deck $beta $alpha $N $dir/header.spice $dir/cells.spice $root tt]
     }
+    source [file join $root benches topcode.tcl]
+    foreach run $::topcode::runs {
+        lassign $run beta alpha amp
+        lappend decks [::topcode::deck $beta $alpha $amp $dir/header.spice $dir/cells.spice $root tt]
+    }
     foreach {text index} [concat {*}[lmap deck $decks {list $deck 0}]] {
         set path $dir/deck.sp
         ::cases::write $path $text

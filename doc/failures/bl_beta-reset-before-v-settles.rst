@@ -32,9 +32,10 @@ Fix tried
    settled, which gives up the cancellation in Q (the offset-compensated Q samples g's
    phi2 level after G has settled from the reset, and on p2e there is no time for that).
 
-Still open
-   The reset needs to open where V has settled to about 0.1 % (about 330 ns into phi2 at
-   tt) and at least about 60 ns (five of G's time constants at slow_cold) before p2e's
-   fall, at every corner, a window that a delay following the bias current cannot hold
-   over the corners. A delay that follows the OTAs' C/gm, like an RC of the kit's rppd and
-   cap_cmim, would.
+Fix
+   G resets through phi2 and opens at p2e's fall, where V has settled, and Q takes g's
+   level while G is still in reset (its top plate leaves its summing node on p2r's fall)
+   instead of after the reset. G's offset stays in both of g's levels; the reset's charge
+   does not, and a dummy switch takes it back
+   (``doc/failures/bl_beta-reset-charge-integrated.rst``, ``doc/design.rst``, Offset
+   storage).
