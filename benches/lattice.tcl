@@ -107,38 +107,17 @@ proc ::lattice::spread {values} {
 proc ::lattice::main {} {
     variable runs
     global root
-    set header [file normalize [runner::need SIGNOFF_HEADER]]
-    set netlist [file normalize [runner::need SIGNOFF_NETLIST]]
-    set top [file normalize [runner::need SIGNOFF_DIR]]
-    set corner [runner::need SIGNOFF_CORNER]
-    set command [runner::simulator]
+    lassign [runner::settings] header netlist top corner command
+    set decks {}
     set dirs {}
     foreach run $runs {
         lassign $run beta alpha N
         set dir [file join $top [name $beta $alpha]]
-        file mkdir $dir
-        set chan [open [file join $dir deck.sp] w]
-        puts -nonewline $chan [deck $beta $alpha $N $header $netlist $root $corner]
-        close $chan
+        lappend decks "$beta $alpha" $dir [deck $beta $alpha $N $header $netlist $root $corner]
         lappend dirs $dir
     }
-    foreach dir $dirs {
-        set found [runner::deck_problems [file join $dir deck.sp] $netlist]
-        if {[llength $found]} {
-            puts stderr "lattice: [file join $dir deck.sp]: [join $found {; }]"
-            exit 1
-        }
-    }
-    set problems [runner::simulate_all $dirs $command]
+    runner::run_or_exit lattice $decks $netlist $command
     set failed 0
-    foreach run $runs dir $dirs {
-        set problem [dict get $problems $dir]
-        if {$problem ne {}} {
-            puts stderr "lattice: run [lindex $run 0] [lindex $run 1] failed: $problem; see [file join $dir ngspice.log]"
-            set failed 1
-        }
-    }
-    if {$failed} { exit 1 }
     set results [dict create]
     foreach run $runs dir $dirs {
         set wave [file join $dir wave.txt]

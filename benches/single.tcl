@@ -19,28 +19,13 @@ proc ::single::main {bench} {
         exit 1
     }
     lassign [dict get $benches $bench] body post parameters
-    set header [file normalize [::runner::need SIGNOFF_HEADER]]
-    set netlist [file normalize [::runner::need SIGNOFF_NETLIST]]
-    set top [file normalize [::runner::need SIGNOFF_DIR]]
-    set command [runner::simulator]
+    lassign [::runner::settings] header netlist top corner command
     set dir [file join $top run_$bench]
-    file mkdir $dir
-    set chan [open [file join $dir deck.sp] w]
-    puts $chan [join [list "* benlat $bench, corner [::runner::need SIGNOFF_CORNER]" \
+    set text [join [list "* benlat $bench, corner $corner" \
         ".include \"$header\"" ".include \"$netlist\"" {*}$parameters \
         ".param tmax=[lindex $::runner::steps 0]" \
-        ".include \"[file join $root benches $body]\"" ".end"] \n]
-    close $chan
-    set found [::runner::deck_problems [file join $dir deck.sp] $netlist]
-    if {[llength $found]} {
-        puts stderr "single: [file join $dir deck.sp]: [join $found {; }]"
-        exit 1
-    }
-    set problem [dict get [::runner::simulate_all [list $dir] $command] $dir]
-    if {$problem ne {}} {
-        puts stderr "single: the $bench run failed: $problem; see [file join $dir ngspice.log]"
-        exit 1
-    }
+        ".include \"[file join $root benches $body]\"" ".end"] \n]\n
+    ::runner::run_or_exit single [list $bench $dir $text] $netlist $command
     # figures that the deck prints itself (the carrier's power_mw)
     set chan [open [file join $dir ngspice.log] r]
     foreach line [split [read $chan] \n] {

@@ -182,48 +182,18 @@ proc ::topcode::main {} {
     variable runs
     variable sampled
     global root
-    set header [file normalize [runner::need SIGNOFF_HEADER]]
-    set netlist [file normalize [runner::need SIGNOFF_NETLIST]]
-    set top [file normalize [runner::need SIGNOFF_DIR]]
-    set corner [runner::need SIGNOFF_CORNER]
+    lassign [runner::settings] header netlist top corner command
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}} { set runs $sampled }
-    set command [runner::simulator]
+    set decks {}
     set dirs {}
     foreach run $runs {
         lassign $run beta alpha amp
         set dir [file join $top [name $beta $alpha]]
-        file mkdir $dir
-        set chan [open [file join $dir deck.sp] w]
-        puts -nonewline $chan [deck $beta $alpha $amp $header $netlist $root $corner]
-        close $chan
+        lappend decks "$beta $alpha" $dir [deck $beta $alpha $amp $header $netlist $root $corner]
         lappend dirs $dir
     }
-    foreach dir $dirs {
-        set found [runner::deck_problems [file join $dir deck.sp] $netlist]
-        if {[llength $found]} {
-            puts stderr "topcode: [file join $dir deck.sp]: [join $found {; }]"
-            exit 1
-        }
-    }
-    # BENLAT_JOBS, where set, bounds how many runs go at once on a shared machine.
-    set jobs [llength $dirs]
-    if {[info exists ::env(BENLAT_JOBS)] && [string is integer -strict $::env(BENLAT_JOBS)] && $::env(BENLAT_JOBS) > 0} {
-        set jobs $::env(BENLAT_JOBS)
-    }
-    set problems [dict create]
-    for {set k 0} {$k < [llength $dirs]} {incr k $jobs} {
-        set part [lrange $dirs $k [expr {$k + $jobs - 1}]]
-        set problems [dict merge $problems [runner::simulate_all $part $command]]
-    }
+    runner::run_or_exit topcode $decks $netlist $command
     set failed 0
-    foreach run $runs dir $dirs {
-        set problem [dict get $problems $dir]
-        if {$problem ne {}} {
-            puts stderr "topcode: run [lrange $run 0 1] failed: $problem; see [file join $dir ngspice.log]"
-            set failed 1
-        }
-    }
-    if {$failed} { exit 1 }
     set results [dict create]
     foreach run $runs dir $dirs {
         lassign $run beta alpha amp

@@ -100,10 +100,12 @@ Second review
        of 3 mV puts S at 0.44 V from vref and 6 mV at 0.88 V, past the swing. Mismatch seeds
        run only at beta = 0, so no planned run shows it.
      - serious
-     - Offset storage in G and Q is the fix, and it must come before G is drawn. Not built
-       yet; until then the datasheet's largest input at codes above +56 is not given.
-     - pending key ``offset_storage``: a run of code +63 over the mismatch seeds, reading
-       the swing at S.
+     - Offset storage in G and Q: G resets through phi2 and Q, an offset-compensated
+       integrator, takes g's reset level and its phi1 level, so G's and Q's offsets cancel;
+       a dummy switch takes G's reset charge back (``doc/design.rst``, Offset storage).
+     - topcode bench, rows ``topcode_swing``, ``topcode_f0`` (every corner) and
+       ``topcode_swing_mismatch``, ``topcode_f0_mismatch`` (code +63, 6 seeds, tt), with
+       the extracted G; ``make crossings-topcode`` at ss 3.0 V 105 C.
    * - R2.2
      - No run makes the code level shifters switch. At ss, -40 C, vddd 1.08 V and vdd 3.6 V
        the hv NMOS has a few hundred mV of overdrive against a PMOS about 1.6 times stronger
@@ -144,21 +146,19 @@ Third review
        closed, the charge of G's reset and top-plate switches (about 5.7 mV at G's output at
        tt, 10.5 mV at fast_hot) reaches g only in phi1, and S carries about 145 times it.
      - serious
-     - Half built. G keeps its array on its summing node, so its offset and switch charge
-       are fixed in g once its reset opens, and the clock generator has p2r, which opens
-       G's reset about 190 ns into phi2 (145 to 244 ns over the corners). Run with the first
-       Q, and with the first offset-compensated Q that takes g's phi2 level, a reset on p2r
-       broke the lattice (bandwidth +32 % and +20.6 % at tt, beta -32), so G resets on p2e
-       and Q still takes g against vref. The cause is V's settling when the reset opens, not
-       Q: with p2r opening at 293 and 352 ns the offset-compensated Q gave +2.8 % at beta -32
-       and a notch of 36.0 and 40.6 dB at beta 0, and code +63 a swing of 0.271 V and a
-       centre error of +0.03 % (tt, schematic). p2r needs a delay that follows the OTAs'
-       settling (``doc/design.rst``, Offset storage).
-     - clock rows ``clock_reset`` and ``clock_reset_lead``; bl_beta's LVS and stage bench;
-       ``benches/topcode.tcl``, written but not yet in the configuration;
+     - G keeps its array on its summing node and resets through phi2 on p2e, where V has
+       settled; Q takes g's reset level while the reset is still closed (its top plate on
+       p2r) and g's phi1 level, so G's offset cancels. The reset's channel charge does reach
+       g only in phi1, as this case says: with the 4 um reset alone S ran to 1.23 V at code
+       +63 (tt, extracted G). A dummy NMOS of half the reset's width on G's summing node,
+       on p2b, takes it back; the core then integrates 1.31 mV at tt and 0.95 mV at fast_hot
+       (schematic G, topcode runs). Opening the reset early on p2r instead broke the lattice
+       on V's settling (bandwidth +32 % and +20.6 % at tt, beta -32).
+     - topcode rows (every corner, and code +63 over the 6 seeds) with the extracted G and
+       its dummy; clock rows ``clock_reset`` and ``clock_reset_lead``; bl_beta's LVS and
+       stage bench; ``doc/failures/bl_beta-reset-charge-integrated.rst``,
        ``doc/failures/bl_beta-reset-before-v-settles.rst``,
-       ``doc/failures/bl_integ-switch-charge.rst``; pending keys ``offset_storage`` and
-       ``topcode``.
+       ``doc/failures/bl_integ-switch-charge.rst``.
    * - R3.2
      - 21 impulse runs of 296 clocks, with carrier, model and a fault's rerun, are about
        7,000 whole-core clocks; at the first circuit's 650 time points a clock that is about

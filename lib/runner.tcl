@@ -131,6 +131,59 @@ proc ::runner::simulate_all {dirs command} {
     return $problems
 }
 
+# Write each deck (a flat list: label, folder, text), check it against the netlist, run them
+# all, BENLAT_JOBS at a time where that is set (a shared machine), with restarts as in
+# simulate_all. Returns the problems as lines for stderr, prefixed by the bench's name;
+# none when every run finished.
+proc ::runner::run_decks {bench decks netlist command} {
+    set dirs {}
+    foreach {label dir text} $decks {
+        file mkdir $dir
+        set chan [open [file join $dir deck.sp] w]
+        puts -nonewline $chan $text
+        close $chan
+        lappend dirs $dir
+    }
+    set lines {}
+    foreach dir $dirs {
+        set found [deck_problems [file join $dir deck.sp] $netlist]
+        if {[llength $found]} { lappend lines "$bench: [file join $dir deck.sp]: [join $found {; }]" }
+    }
+    if {[llength $lines]} { return $lines }
+    set jobs [llength $dirs]
+    if {[info exists ::env(BENLAT_JOBS)] && [string is integer -strict $::env(BENLAT_JOBS)] && $::env(BENLAT_JOBS) > 0} {
+        set jobs $::env(BENLAT_JOBS)
+    }
+    set problems [dict create]
+    for {set k 0} {$k < [llength $dirs]} {incr k $jobs} {
+        set part [lrange $dirs $k [expr {$k + $jobs - 1}]]
+        set problems [dict merge $problems [simulate_all $part $command]]
+    }
+    foreach {label dir text} $decks {
+        set problem [dict get $problems $dir]
+        if {$problem ne {}} {
+            lappend lines "$bench: run $label failed: $problem; see [file join $dir ngspice.log]"
+        }
+    }
+    return $lines
+}
+
+# run_decks, or its problems on stderr and exit 1.
+proc ::runner::run_or_exit {bench decks netlist command} {
+    set lines [run_decks $bench $decks $netlist $command]
+    if {[llength $lines]} {
+        foreach line $lines { puts stderr $line }
+        exit 1
+    }
+}
+
+# What signoff gives a command bench: header, netlist, run folder and corner, normalised,
+# and the simulator's command line.
+proc ::runner::settings {} {
+    return [list [file normalize [need SIGNOFF_HEADER]] [file normalize [need SIGNOFF_NETLIST]] \
+        [file normalize [need SIGNOFF_DIR]] [need SIGNOFF_CORNER] [simulator]]
+}
+
 proc ::runner::need {name} {
     if {![info exists ::env($name)] || $::env($name) eq {}} {
         puts stderr "$::argv0: $name is not set; signoff sets it for a command bench"
