@@ -8,6 +8,9 @@ Xarray x one e0 e1 e2 e3 e4 e5 e6 x g vss bl_cbeta
 * reset: once it opens, the charge on x is fixed with G's offset and the switch's own charge
 * in it, and g follows the bus; the core opens it on p2e, ahead of the bus
 XMreset g p2r x vss sg13_hv_nmos w=4u l=0.45u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* dummy: half the reset's width, both ends on x; p2b rises just after the reset opens and
+* takes the reset's channel charge back off x
+XMdummy x p2b x vss sg13_hv_nmos w=2u l=0.45u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bus: V in phi2, then Q in phi1
 Xbus0 v one p2 p2b vdd vss bl_tg

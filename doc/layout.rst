@@ -85,6 +85,15 @@ comes down a via stack inside a vss Metal4 ring, and reaches the reset switch an
 input pair on a Metal2 bar that lies under a vss Metal3 cover between two vss Metal2
 guards.
 
+The dummy switch (``XMdummy``, half the reset's width, drain and source both on x) sits on
+the same bar 0.37 um left of the reset, under the cover, with its gate pad below the lower
+guard. It is there for the reset's channel charge: when the reset opens it leaves that
+charge on x (about 11 mV at g at tt, ``doc/design.rst``, Offset storage), and the dummy,
+whose gate p2b rises after the reset has opened, takes it back. Its gate line p2b comes on
+Metal2 from the pad of the bus transmission gate on p2 and p2b in the switch block, along
+under the array's lower edge and up the channel, and meets x only at the dummy's own gate.
+The script reads the dummy's gate net, width and length from ``cells/bl_beta.sp``.
+
 With the grid in place the extraction gives nearly the same coupling from x to each
 group's bottom plates for each unit (extracted netlist of ``signoff run
 signoff/bl_beta.toml --only drc,lvs,pex`` at commit c910809):
@@ -153,8 +162,8 @@ commit c910809) prints ``lu_b_violations = 0`` and ``metal_space_violations = 0`
 Figures
 -------
 
-From ``signoff run signoff/bl_beta.toml --only drc,lvs,pex`` at commit c910809, on the
-working tree's schematic:
+From ``signoff run signoff/bl_beta.toml`` with the dummy switch drawn (SIGNOFF PASS); the
+stage rows simulate the extraction:
 
 .. list-table::
    :header-rows: 1
@@ -163,17 +172,28 @@ working tree's schematic:
      - value
    * - DRC (kit's KLayout deck)
      - no violation
+   * - LVS (Magic and netgen)
+     - match, 377 devices and 22 ports
    * - area (``bl_beta.area_um2``)
      - 8133.1 um2
    * - wiring capacitance (``bl_beta.wiring_fF``)
-     - 1459.4 fF
-   * - largest wiring loads
-     - vss 544 fF, e5 437 fF, e6 428 fF, g 412 fF, e4 328 fF, e3 203 fF, x 134 fF
+     - 1463.2 fF
+   * - largest wiring loads (each net's capacitors in the extracted netlist, summed)
+     - vss 547 fF, e5 437 fF, e6 427 fF, g 412 fF, e4 328 fF, e3 203 fF, x 134 fF
+   * - stage DC gain, tt / slow_cold / fast_hot
+     - 77.4 / 75.1 / 78.0 dB
+   * - stage phase margin, tt / slow_cold / fast_hot
+     - 93.6 / 94.8 / 92.1 deg
+   * - own LU.b and wide-metal checks (rules bench)
+     - 0 and 0
+   * - planted fault ``gamma_unit_open``
+     - caught by lvs
+
+Magic extracts the dummy with one terminal for both its ends and gives the other end x's
+Metal1 area and perimeter as its junction (as = 5.14p, ps = 47.4u, against 0.68p and 4.68u
+drawn). The stage deck of that run at tt, run again with the schematic's as and ps on the
+dummy, gives 77.4 dB and 93.7 deg, within 0.05 deg of the run's own margin.
 
 Most of g's and the code groups' wiring is the bottom plates themselves: each plate
 couples about 0.6 fF to the vss grid, 0.4 fF to the substrate and 0.26 fF to each
 neighbouring plate.
-
-In that run LVS does not pass, because ``cells/bl_beta.sp`` still holds its three
-estimated wire loads (Xwx, Xwg, Xwone), which a drawn cell can't match. With those lines
-removed, in a copy of the project, Magic and netgen match the layout uniquely.

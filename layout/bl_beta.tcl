@@ -384,6 +384,9 @@ proc read_schematic {} {
         lappend sw(slices) $b [dict get $role $en] [dict get $role $enb] [dict get $role $goff]
     }
     regexp -line {^XMreset (\S+) (\S+) (\S+) vss sg13_hv_nmos w=(\S+)u l=(\S+)u} $text -> sw(reset_d) sw(reset_g) sw(reset_s) sw(reset_w) sw(reset_l)
+    if {![regexp -line {^XMdummy (\S+) (\S+) (\S+) vss sg13_hv_nmos w=(\S+)u l=(\S+)u} $text -> sw(dummy_d) sw(dummy_g) sw(dummy_s) sw(dummy_w) sw(dummy_l)]} {
+        error "no XMdummy in bl_beta.sp"
+    }
     set text [read [open [file join $cells bl_tg.sp]]]
     regexp -line {^xn a en b vss sg13_hv_nmos w=(\S+)u l=(\S+)u} $text -> sw(tgn_w) sw(tgn_l)
     regexp -line {^xp a enb b vdd sg13_hv_pmos w=(\S+)u l=(\S+)u} $text -> sw(tgp_w) sw(tgp_l)
@@ -447,6 +450,32 @@ proc stage {} {
     wire m2 0.38 [expr {$xr + $stripe}] $yg $xg $yg
     via1 $xr [dict get $gr vtop]
     port_at $sw(reset_g) m2 $xr [expr {[dict get $gr vtop] + 0.1}]
+
+    # Dummy on x left of the reset, its diffusion 0.37 um from the reset's so that their
+    # thick-oxide boxes merge. The bar of x crosses both stripes; the gate pad sits below
+    # the lower guard, under the cover.
+    if {$sw(dummy_d) ne $sw(reset_s) || $sw(dummy_s) ne $sw(reset_s)} {
+        error "XMdummy's drain and source are not the reset's $sw(reset_s)"
+    }
+    set xd [expr {$xr - ($sw(reset_l) + $sw(dummy_l)) / 2.0 - 1.05}]
+    # gate pad's landing 0.21 um under the lower guard
+    set vd [expr {$yx - 1.35}]
+    set yd [expr {$vd - 0.095 + $sw(dummy_w) / 2.0 + 0.29}]
+    place [mos_cell sg13_hv_nmos $sw(dummy_w) $sw(dummy_l) 1 bottom] $xd $yd
+    set gd [mos_geometry $sw(dummy_w) $sw(dummy_l) 1 $xd $yd bottom]
+    if {[dict get $gd top] < $yx + 0.22} {error "XMdummy is too narrow for the bar of x"}
+    foreach xv [lrange [dict get $gd stripes] 0 1] {via1 $xv $yx}
+    via1 $xd $vd
+
+    # its gate line from the bus gate's pad on that net: up past the vdd line, left under
+    # the array, and up the channel to the pad
+    set pad [array names strap bus*p,$sw(dummy_g)]
+    if {[llength $pad] != 1} {error "XMdummy's gate $sw(dummy_g) is not one bus gate"}
+    lassign $strap($pad) xp - yp
+    set ylane [expr {$sw(yntap) + 1.8}]
+    wire m2 0.38 $xp $yp $xp $ylane
+    wire m2 0.38 $xp $ylane $xd $ylane
+    wire m2 0.38 $xd $ylane $xd $vd
 
     # x shield: metal3 cover and metal2 guards, a metal4 ring round the stack, a metal5
     # plate under the TopMetal2 bridge, all on vss
