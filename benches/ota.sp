@@ -82,7 +82,9 @@ XGl vref nbias pbias ncas pcas vdd gl_x gl_inn gl_out fixture_beta cgamma=5.15f 
 XGh vref nbias pbias ncas pcas vdd gh_x gh_inn gh_out fixture_beta cgamma=5.15f cl=2.41p shift=-0.8
 XGr vref nbias pbias ncas pcas vdd gr_x gr_inn gr_out fixture_beta_reset cgamma=659f cl=25f
 
-* Q: integrator, phi2 update with its output unloaded; phi1 hold into G's bus and S's 2Q caps
+* Q: integrator, phi2 update with its output unloaded; phi1 hold into G's bus and S's 2Q caps.
+* Q stores its offset on a 600 fF cap in series with its input: its loop's feedback factor is
+* about 0.31 in phi2 (0.33 here) and 0.48 in phi1, where the hold fixture takes 1, the worse.
 XQm vref nbias pbias ncas pcas vdd qm_x qm_inn qm_out fixture_transfer cf=603f cin=1.21p cl=5f shift=0
 XQl vref nbias pbias ncas pcas vdd ql_x ql_inn ql_out fixture_transfer cf=603f cin=1.21p cl=5f shift=0.8
 XQh vref nbias pbias ncas pcas vdd qh_x qh_inn qh_out fixture_transfer cf=603f cin=1.21p cl=5f shift=-0.8
