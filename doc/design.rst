@@ -315,7 +315,7 @@ starts from rest (``uic``), because a DC operating point of the whole core faile
 slow_cold and left the run crawling (``doc/failures/core-operating-point.rst``). A run can
 still stop with "Timestep too small" at a clock edge (``doc/failures/core-timestep-gear.rst``
 and, for the cause, ``doc/failures/core-timestep-nan.rst``). The benches then run it again from the start with a smaller maximum step (25 ns, then
-20.5 ns, then 16.5 ns), print a note that says so, and take the figures from the complete
+20.5, 16.5 and 13.5 ns), print a note that says so, and take the figures from the complete
 run only.
 
 In an impulse run clr is held to 3 us, the input rises by 100 mV for sample 39 only, and

@@ -7,7 +7,7 @@ namespace eval ::runner {
     # from the start with another step grid, and the figures come from that complete run.
     # 25 ns bounds the step between the clock edges, where the circuit is settled; near the
     # edges the error control sets it (a run at 5 ns is compared in doc/design.rst).
-    variable steps {25n 20.5n 16.5n}
+    variable steps {25n 20.5n 16.5n 13.5n}
     variable pending 0
 }
 

@@ -44,3 +44,12 @@ Seen later
    clean-clone CI run's tt carrier at 32.6968 us, each 197 ns after a falling bench clock
    edge. Both finished when run again with the next maximum step. The delay's ramp into its
    first stage is the likeliest trigger; a delay without a slow ramp is still to be found.
+
+   With the offset-compensated Q and p2r driving it, whole-core runs stopped more often:
+   of 13 runs at tt (schematic G, lattice, topcode and notch benches), three stopped at
+   0.4496 us in the power-up, where the clock generator's delay chains switch at a supply
+   near 1.4 V, one at p2r's fall (32.6968 us, again) and one at 1.69 us. A deck that stopped
+   at 0.4496 us ran through once the step was held to 2.5 ns during the power-up, so every
+   whole-core bench now has a source whose edges are breakpoints every 2.5 ns for the first
+   microsecond (``benches/core_bench.sp``; it drives only its own resistor), and the runner
+   has a fourth maximum step, 13.5 ns.

@@ -25,16 +25,17 @@ transfer of the code.
 
  bl_bias: constant-gm on rppd with start-up  -> nbias pbias ncas pcas (all eight OTAs)
  bl_clkgen: cross-coupled NOR, non-overlap  -> p1 p1e p2 p2e and complements (all switches),
-            and p2r, an early reset for G from a bias-tracking delay (not used yet)
+            and p2r/p2rb, Q's sampling line from a bias-tracking delay
 ```
 
 Each stage is one single-ended folded-cascode OTA (`bl_ota`) with its transmission gates
 (`bl_tg`) and caps. gamma = 1 - beta is one 128-unit common-centroid array (`bl_cbeta`) over
 a 128-unit feedback cap, and alpha is a 16-unit array (`bl_calpha`). G (`bl_beta`) is drawn
 in Magic (`layout/bl_beta.tcl`, `doc/layout.rst`) and every whole-core run simulates its
-extraction. G keeps its array on its summing node; the offset-compensated Q that would cancel
-G's offset with it is not in the core yet (`signoff/pending`). The phase plan and the
-reasons for it are in `doc/design.rst`.
+extraction. G keeps its array on its summing node and resets through phi2; Q is an
+offset-compensated integrator that takes g's reset level and its phi1 level, so that G's and
+Q's offsets cancel, and a dummy switch in G takes its reset's charge back (`doc/design.rst`,
+Offset storage). The phase plan and the reasons for it are in `doc/design.rst`.
 
 ![The drawn beta stage: OTA and switches on the left, the gamma array and its feedback cap
 in common centroid with a ring of dummies on the right, code switches below](doc/plots/bl_beta_layout.png)
