@@ -5,11 +5,13 @@ source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
 
 namespace eval ::topcode {
-    # (beta code, alpha code, input sample in V): the lattice bench's 100 mV at the top
-    # codes, and code -63 at its largest input for a swing of vref +- 0.8 V.
-    variable runs {{56 12 0.1} {61 12 0.1} {63 12 0.1} {-63 12 0.006}}
+    # (beta code, alpha code, input sample in V, figure group): the lattice bench's 100 mV at
+    # the top codes, and code -63 at its largest input for a swing of vref +- 0.8 V. Each
+    # group prints its own figures: top as swing_v and f0_err_pct, m63 as m63_swing_v and
+    # m63_f0_err_pct.
+    variable runs {{56 12 0.1 top} {61 12 0.1 top} {63 12 0.1 top} {-63 12 0.006 m63}}
     # A mismatch sample runs code +63 alone, where the offsets are multiplied the most.
-    variable sampled {{63 12 0.1}}
+    variable sampled {{63 12 0.1 top}}
     # Clocks from the start of the run to the step's sample. The loop rings from clr's state
     # to its offset state (S about 190 mV from vref at code +63, tt), and the ringing falls
     # by 0.866 a clock. At code +63 (tt, schematic, 146-clock run) the notch output came
@@ -144,36 +146,58 @@ proc ::topcode::measure_run {path amp} {
     return $r
 }
 
-# Figure and note lines from a dict "beta alpha" -> measure_run result.
-proc ::topcode::figures {results} {
+# Figure and note lines from the runs and a dict "beta alpha" -> measure_run result, or
+# {failed LINE} for a run that did not finish. A group's figure is nan when one of its
+# runs failed or did not count.
+proc ::topcode::figures {runs results} {
+    set groups {}
+    foreach run $runs {
+        set group [lindex $run 3]
+        if {$group ni $groups} { lappend groups $group }
+    }
     set lines {}
     set notes {}
-    set worst 0.0
-    set err {}
-    set void 0
-    dict for {key r} $results {
-        lassign $key beta alpha
-        set worst [expr {max($worst, [dict get $r swing])}]
-        lappend notes [format "note: code %d alpha %d: largest excursion %.3f V at %s" \
-            $beta $alpha [dict get $r swing] [dict get $r at]]
-        set levels {}
-        dict for {name v} [dict get $r levels] { lappend levels [format "%s %+.1f" $name [expr {$v * 1e3}]] }
-        lappend notes "note: code $beta alpha $alpha: zero-input levels from vref (mV): [join $levels {, }]"
-        if {[dict exists $r invalid]} {
-            lappend notes "note: code $beta alpha $alpha does not count: [dict get $r invalid]"
-            set void 1
-            continue
+    foreach group $groups {
+        set prefix [expr {$group eq "top" ? "" : "${group}_"}]
+        set worst 0.0
+        set err {}
+        set void 0
+        set lost 0
+        foreach run $runs {
+            lassign $run beta alpha amp g
+            if {$g ne $group} continue
+            set r [dict get $results [list $beta $alpha]]
+            if {[dict exists $r failed]} {
+                lappend notes "note: code $beta alpha $alpha has no figures: [dict get $r failed]"
+                set lost 1
+                continue
+            }
+            set worst [expr {max($worst, [dict get $r swing])}]
+            lappend notes [format "note: code %d alpha %d: largest excursion %.3f V at %s" \
+                $beta $alpha [dict get $r swing] [dict get $r at]]
+            set levels {}
+            dict for {name v} [dict get $r levels] { lappend levels [format "%s %+.1f" $name [expr {$v * 1e3}]] }
+            lappend notes "note: code $beta alpha $alpha: zero-input levels from vref (mV): [join $levels {, }]"
+            if {[dict exists $r invalid]} {
+                lappend notes "note: code $beta alpha $alpha does not count: [dict get $r invalid]"
+                set void 1
+                continue
+            }
+            set w [measure::ideal_w0 [expr {$beta / 64.0}]]
+            set e [expr {([dict get [dict get $r response] f0] - $w) / $w * 100.0}]
+            lappend notes [format "note: code %d alpha %d: centre error %+.4f%%" $beta $alpha $e]
+            if {$err eq {} || abs($e) > abs($err)} { set err $e }
         }
-        set w [measure::ideal_w0 [expr {$beta / 64.0}]]
-        set e [expr {([dict get [dict get $r response] f0] - $w) / $w * 100.0}]
-        lappend notes [format "note: code %d alpha %d: centre error %+.4f%%" $beta $alpha $e]
-        if {$err eq {} || abs($e) > abs($err)} { set err $e }
-    }
-    lappend lines [format "swing_v = %.4f" $worst]
-    if {$void || $err eq {}} {
-        lappend lines "f0_err_pct = nan"
-    } else {
-        lappend lines [format "f0_err_pct = %.4f" $err]
+        if {$lost} {
+            lappend lines "${prefix}swing_v = nan"
+        } else {
+            lappend lines [format "${prefix}swing_v = %.4f" $worst]
+        }
+        if {$lost || $void || $err eq {}} {
+            lappend lines "${prefix}f0_err_pct = nan"
+        } else {
+            lappend lines [format "${prefix}f0_err_pct = %.4f" $err]
+        }
     }
     return [concat $lines $notes]
 }
@@ -192,11 +216,22 @@ proc ::topcode::main {} {
         lappend decks "$beta $alpha" $dir [deck $beta $alpha $amp $header $netlist $root $corner]
         lappend dirs $dir
     }
-    runner::run_or_exit topcode $decks $netlist $command
+    # A run that did not finish leaves its group's figures nan, and the others stand.
+    set result [runner::run_decks topcode $decks $netlist $command]
+    if {[llength [dict get $result decks]]} {
+        foreach line [dict get $result decks] { puts stderr $line }
+        exit 1
+    }
     set failed 0
     set results [dict create]
     foreach run $runs dir $dirs {
         lassign $run beta alpha amp
+        set label "$beta $alpha"
+        if {[dict exists $result runs $label]} {
+            puts stderr [dict get $result runs $label]
+            dict set results [list $beta $alpha] [dict create failed [dict get $result runs $label]]
+            continue
+        }
         if {[catch {measure_run [file join $dir wave.txt] $amp} r]} {
             puts stderr "topcode: run $beta $alpha can't be measured: $r"
             set failed 1
@@ -205,7 +240,7 @@ proc ::topcode::main {} {
         dict set results [list $beta $alpha] $r
     }
     if {$failed} { exit 1 }
-    foreach line [figures $results] { puts $line }
+    foreach line [figures $runs $results] { puts $line }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -133,8 +133,9 @@ proc ::runner::simulate_all {dirs command} {
 
 # Write each deck (a flat list: label, folder, text), check it against the netlist, run them
 # all, BENLAT_JOBS at a time where that is set (a shared machine), with restarts as in
-# simulate_all. Returns the problems as lines for stderr, prefixed by the bench's name;
-# none when every run finished.
+# simulate_all. Returns a dict: decks, the problems of the decks as lines for stderr (then
+# nothing was run), and runs, label -> line for each run that did not finish; each line
+# begins with the bench's name.
 proc ::runner::run_decks {bench decks netlist command} {
     set dirs {}
     foreach {label dir text} $decks {
@@ -149,7 +150,7 @@ proc ::runner::run_decks {bench decks netlist command} {
         set found [deck_problems [file join $dir deck.sp] $netlist]
         if {[llength $found]} { lappend lines "$bench: [file join $dir deck.sp]: [join $found {; }]" }
     }
-    if {[llength $lines]} { return $lines }
+    if {[llength $lines]} { return [dict create decks $lines runs {}] }
     set jobs [llength $dirs]
     if {[info exists ::env(BENLAT_JOBS)] && [string is integer -strict $::env(BENLAT_JOBS)] && $::env(BENLAT_JOBS) > 0} {
         set jobs $::env(BENLAT_JOBS)
@@ -159,18 +160,20 @@ proc ::runner::run_decks {bench decks netlist command} {
         set part [lrange $dirs $k [expr {$k + $jobs - 1}]]
         set problems [dict merge $problems [simulate_all $part $command]]
     }
+    set failed [dict create]
     foreach {label dir text} $decks {
         set problem [dict get $problems $dir]
         if {$problem ne {}} {
-            lappend lines "$bench: run $label failed: $problem; see [file join $dir ngspice.log]"
+            dict set failed $label "$bench: run $label failed: $problem; see [file join $dir ngspice.log]"
         }
     }
-    return $lines
+    return [dict create decks {} runs $failed]
 }
 
 # run_decks, or its problems on stderr and exit 1.
 proc ::runner::run_or_exit {bench decks netlist command} {
-    set lines [run_decks $bench $decks $netlist $command]
+    set result [run_decks $bench $decks $netlist $command]
+    set lines [concat [dict get $result decks] [dict values [dict get $result runs]]]
     if {[llength $lines]} {
         foreach line $lines { puts stderr $line }
         exit 1

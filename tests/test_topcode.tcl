@@ -71,3 +71,24 @@ test topcode_levels_need_a_baseline {
     set wave [topcode_wave 30 $::topcode_levels]
     check_error {::topcode::levels $wave 3.75e-6} {MEASURE BENCH} {fewer than}
 }
+
+# Each group prints its own figures; a run that did not finish leaves its group's nan.
+test topcode_figures_groups {
+    set runs {{63 12 0.1 top} {-63 12 0.006 m63}}
+    set good [dict create swing 0.27 at S levels {S 0.19} response [dict create f0 [measure::ideal_w0 [expr {63 / 64.0}]]]]
+    set results [dict create {63 12} $good {-63 12} [dict create failed "topcode: run -63 12 failed: stopped"]]
+    set lines [::topcode::figures $runs $results]
+    foreach want {"swing_v = 0.2700" "f0_err_pct = 0.0000" "m63_swing_v = nan" "m63_f0_err_pct = nan"} {
+        check {$want in $lines} "no line '$want' in: $lines"
+    }
+    check {[lsearch -glob $lines "note: code -63 alpha 12 has no figures: *"] >= 0} "no note on the failed run"
+}
+
+test topcode_figures_invalid_run {
+    set runs {{56 12 0.1 top} {63 12 0.1 top}}
+    set good [dict create swing 0.1 at S levels {S 0.02} response [dict create f0 [measure::ideal_w0 [expr {56 / 64.0}]]]]
+    set bad [dict create swing 0.3 at S levels {S 0.19} invalid "notch gain at DC is -4 dB"]
+    set lines [::topcode::figures $runs [dict create {56 12} $good {63 12} $bad]]
+    check {"swing_v = 0.3000" in $lines} "swing: $lines"
+    check {"f0_err_pct = nan" in $lines} "centre: $lines"
+}

@@ -9,7 +9,10 @@ What was seen
    ends of phi1 of samples 3 to 10, where it levels off, and g the opposite. With G's
    reset on p2r and the offset-compensated Q the growth was faster (+264, -439, +576 mV)
    and the run stopped at 8.1 us with "Timestep too small". The topcode bench's run of
-   code -63 stopped three times near 6.1 us with the same message.
+   code -63 stopped three times near 6.1 us with the same message. With G reset through
+   phi2 and the offset-compensated Q taking its reset level (extracted G with its dummy,
+   tt), q read +7, +218, -354, +471, -518 and +563 mV at the ends of phi1 of samples 3 to
+   8 and the run stopped at 8.58 us, again three times.
 
 Cause
    Not found. At beta = -63/64 the summer hardly sees q: s2 = (2 - gamma) q +
@@ -21,4 +24,7 @@ Cause
    phase is the first suspect.
 
 Fix
-   None yet. Code -63 stays in the topcode bench, which fails while it stops.
+   None yet. Three circuits of G and Q (the first, G reset on p2r with the first
+   offset-compensated Q, and the circuit in the core) show it. Code -63 has rows of its own
+   in the topcode bench, topcode_m63_swing and topcode_m63_f0, which print nan while its run
+   stops and stay on the open list; the top codes' rows are judged apart from it.
