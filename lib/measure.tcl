@@ -108,7 +108,13 @@ proc ::measure::read_wave {path {need {}}} {
         }
         set fields [regexp -all -inline {\S+} $line]
         set t [lindex $fields $index(time)]
-        if {$last ne {} && $t <= $last} { fail FILE "$path line $row: time $t does not increase" }
+        if {$last ne {} && $t < $last} { fail FILE "$path line $row: time $t does not increase" }
+        # Points closer than the printed digits (1e-14 s, after a step cut at a breakpoint)
+        # print the same time: the last of them stands.
+        if {$last ne {} && $t == $last} {
+            foreach name $need { lset out($name) end [lindex $fields $index($name)] }
+            continue
+        }
         set last $t
         foreach name $need { lappend out($name) [lindex $fields $index($name)] }
     }

@@ -60,6 +60,21 @@ test read_short_row {
 test read_time_backwards {
     check_error {measure::read_wave $cases/bad_time.txt} {MEASURE FILE} {line 44: time .* does not increase}
 }
+# Points that print the same time (closer than the printed digits) are one point: the last.
+test read_repeated_time {
+    set dir [scratch read_repeated_time]
+    ::cases::write $dir/wave.txt [join {
+        " time p1 p2 vband vnotch vin vref"
+        " 1.0e-06 0 3.3 1.6 1.6 1.65 1.65"
+        " 1.0200500000e-04 0 3.3 1.61 1.6 1.65 1.65"
+        " 1.0200500000e-04 0 3.3 1.62 1.6 1.65 1.65"
+        " 1.0200500001e-04 0 3.3 1.63 1.6 1.65 1.65"
+    } \n]\n
+    set w [measure::read_wave $dir/wave.txt]
+    check {[llength [dict get $w time]] == 3} "times: [dict get $w time]"
+    check_close [lindex [dict get $w vband] 1] 1.62 1e-12 "vband at the repeated time"
+}
+
 test read_missing_column {
     check_error {measure::read_wave $cases/bad_column.txt} {MEASURE FILE} {no column vnotch}
 }
