@@ -337,6 +337,14 @@ alpha 8, 48 samples), once with a 5 ns and once with a 25 ns bound, gave a centr
 -0.025 % and +0.023 %, a bandwidth error of +0.38 % and +0.24 %, a bandpass gain of -0.028
 and -0.024 dB, and a notch of 51.9 and 53.6 dB. That is the simulator's own spread, and it
 is small against every limit; the 5 ns run had 21 % more time points.
+The topcode runs are 130 clocks: the input sample at 64 and 64 samples read. At the top
+codes the loop rings from clr's state to its offset state (S about 190 mV from vref at code
++63), and a residue of that ringing moves the centre: with the sample placed earlier in the
+same tt run of code +63 (the residue added back from its own zero-input stretch), the centre
+read +3.2 % with the sample at 45, +0.59 % at 50, +0.01 % at 55 and -0.13 % at 60, against
+-0.14 % at 79 (at fast_hot +0.36, -0.54, -0.71, -0.64 against -0.63 %). The exact biquad cut
+after 64 samples keeps the centres of codes +56 to +63 within 0.06 % (56 samples: -0.28 % at
++63).
 The carrier run is 106 clocks: 40 to settle and 64 read. Its window, its stop and clr's
 release follow from the settle count and the window length in ``lib/measure.tcl``.
 
