@@ -42,7 +42,9 @@ crossings:
 
 # the top codes at ss 3.0 V 105 C, the extracted beta stage (about 20 minutes of four cores)
 crossings-topcode: layout
-	$(SIGNOFF) sim runs/crossings.toml topcode --corner ss_3v0_hot 2>&1 | grep -E '^(row|note|topcode )' | tee runs/crossings_topcode.txt
+	$(SIGNOFF) sim runs/crossings.toml topcode --corner ss_3v0_hot 2>&1 | grep -E '^(row|topcode )' > runs/crossings_topcode.txt
+	grep -E '^(note|runner)' build/signoff/crossings.sim.topcode/spec/topcode/ss_3v0_hot/command.log >> runs/crossings_topcode.txt
+	cat runs/crossings_topcode.txt
 
 # the datasheet's response plot, from the lattice runs of a signoff run at tt
 plots:
