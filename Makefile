@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout test demo signoff clean crossings crossings-topcode plots
+.PHONY: all cells layout test demo signoff clean crossings crossings-topcode topcode-codes plots
 
 all: cells layout
 
@@ -39,6 +39,15 @@ crossings:
 	@for corner in $(CROSSINGS); do for bench in ota clock startup; do \
 	    $(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner | grep -E '^(row|$$bench )' ; \
 	done; done | tee runs/crossings.txt
+
+# codes +56, +61 and -63 at the sign-off corners, the extracted beta stage (nine whole-core
+# runs, about 20 minutes of nine cores); CI runs code +63
+topcode-codes: layout
+	$(SIGNOFF) sim runs/topcode_codes.toml topcode 2>&1 | grep -E '^(row|topcode )' > runs/topcode_codes.txt
+	for corner in tt slow_cold fast_hot; do echo "== $$corner"; \
+	    grep -E '^(note|runner)' build/signoff/topcode_codes.sim.topcode/spec/topcode/$$corner/command.log; \
+	done >> runs/topcode_codes.txt
+	cat runs/topcode_codes.txt
 
 # the top codes at ss 3.0 V 105 C, the extracted beta stage (about 20 minutes of four cores)
 crossings-topcode: layout

@@ -9,8 +9,10 @@ namespace eval ::topcode {
     # the top codes, and code -63 at its largest input for a swing of vref +- 0.8 V. Each
     # group prints its own figures: top as swing_v and f0_err_pct, m63 as m63_swing_v and
     # m63_f0_err_pct.
-    variable runs {{56 12 0.1 top} {61 12 0.1 top} {63 12 0.1 top} {-63 12 0.006 m63}}
-    # A mismatch sample runs code +63 alone, where the offsets are multiplied the most.
+    # Code +63, where the offsets are multiplied the most, at every corner and mismatch
+    # sample in CI; the other codes with "codes" as the argument (make topcode-codes).
+    variable runs {{63 12 0.1 top}}
+    variable codes {{56 12 0.1 top} {61 12 0.1 top} {-63 12 0.006 m63}}
     variable sampled {{63 12 0.1 top}}
     # Clocks from the start of the run to the step's sample. The loop rings from clr's state
     # to its offset state (S about 190 mV from vref at code +63, tt), and the ringing falls
@@ -202,11 +204,18 @@ proc ::topcode::figures {runs results} {
     return [concat $lines $notes]
 }
 
-proc ::topcode::main {} {
+proc ::topcode::main {{which {}}} {
     variable runs
+    variable codes
     variable sampled
     global root
     lassign [runner::settings] header netlist top corner command
+    if {$which eq "codes"} {
+        set runs $codes
+    } elseif {$which ne {}} {
+        puts stderr "topcode: no set of runs '$which'; give codes or nothing"
+        exit 1
+    }
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne {}} { set runs $sampled }
     set decks {}
     set dirs {}
@@ -244,5 +253,5 @@ proc ::topcode::main {} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    ::topcode::main
+    ::topcode::main [lindex $::argv 0]
 }

@@ -66,7 +66,7 @@ test project_decks_define_each_subckt_once {
         lappend decks [::lattice::deck $beta $alpha $N $dir/header.spice $dir/cells.spice $root tt]
     }
     source [file join $root benches topcode.tcl]
-    foreach run $::topcode::runs {
+    foreach run [concat $::topcode::runs $::topcode::codes] {
         lassign $run beta alpha amp
         lappend decks [::topcode::deck $beta $alpha $amp $dir/header.spice $dir/cells.spice $root tt]
     }
