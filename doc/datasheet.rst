@@ -88,8 +88,13 @@ Measured figures
 ----------------
 
 The figures of the sign-off rows at each corner are in the README's results table, which names
-the run that made them; all are from the schematic with estimated wire loads. The measured
-codes are beta -32, 0 and 48 at alpha 12, and beta 0 at alpha 8 and 15.
+the run that made them; every whole-core run simulates the extracted beta stage and the
+other blocks as schematics with estimated wire loads. The measured codes are beta -32, 0 and
+48 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner
+and over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre
+within 1 %). Codes +56, +61 and -63 are run by ``make topcode-codes``
+(``runs/topcode_codes.txt``). Code -63 is not usable yet: at tt its beta stage and integrator
+oscillate at fs/2 after clr (``doc/failures/code-m63-inner-oscillation.rst``).
 
 .. figure:: plots/response_tt.png
 

@@ -251,8 +251,18 @@ Without the dummy, with the extracted G, the same topcode run at tt took S to 1.
 and still rising (the run then stopped on its time step). S's zero-input level barely moved
 with the mismatch seeds in earlier runs, so the 1.3 mV that the core integrates at tt is not
 an offset but comes from the core's own timing or loads (the block run with V from a source
-gave 0.16 mV); it takes about a third of the 4 mV budget. The signed-off figures of every
-corner and mismatch sample, with the extracted G and its dummy, are the README's.
+gave 0.16 mV); it takes about a third of the 4 mV budget.
+
+With the extracted G and its dummy, code +63 over the six mismatch samples at tt
+(``signoff sim signoff/benlat.toml topcode --corner tt``, 130-clock runs) read swings of
+0.277, 0.269, 0.260, 0.243, 0.241 and 0.280 V, each at S, and centre errors of -0.19, -0.44,
+-0.94, -0.04, +0.29 and -0.18 %; S sat 159 to 199 mV from vref with zero input. Seed 3's
+-0.94 % is the closest any top-code run came to the 1 % limit. Code +63 runs in CI at every
+corner and mismatch sample; codes +56, +61 and -63 run at the three corners by
+``make topcode-codes`` (``runs/topcode_codes.txt``), and all four ran at ss, 3.0 V, 105 C by
+``make crossings-topcode`` (``runs/crossings_topcode.txt``: +56 -0.13 %, +61 -0.06 %, +63
+-0.26 %, -63 -0.38 %, largest excursion 0.224 V). Code -63 oscillates at tt
+(``doc/failures/code-m63-inner-oscillation.rst``); it did not at that crossing.
 
 Attempts on the way, each a whole-core run at tt with the extracted or schematic G:
 

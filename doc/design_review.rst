@@ -103,9 +103,10 @@ Second review
      - Offset storage in G and Q: G resets through phi2 and Q, an offset-compensated
        integrator, takes g's reset level and its phi1 level, so G's and Q's offsets cancel;
        a dummy switch takes G's reset charge back (``doc/design.rst``, Offset storage).
-     - topcode bench, rows ``topcode_swing``, ``topcode_f0`` (every corner) and
-       ``topcode_swing_mismatch``, ``topcode_f0_mismatch`` (code +63, 6 seeds, tt), with
-       the extracted G; ``make crossings-topcode`` at ss 3.0 V 105 C.
+     - topcode bench with the extracted G: rows ``topcode_swing``, ``topcode_f0`` (code +63,
+       every corner) and ``topcode_swing_mismatch``, ``topcode_f0_mismatch`` (code +63, 6
+       seeds, tt); codes +56, +61 and -63 by ``make topcode-codes``; ``make
+       crossings-topcode`` at ss 3.0 V 105 C.
    * - R2.2
      - No run makes the code level shifters switch. At ss, -40 C, vddd 1.08 V and vdd 3.6 V
        the hv NMOS has a few hundred mV of overdrive against a PMOS about 1.6 times stronger
@@ -154,7 +155,7 @@ Third review
        on p2b, takes it back; the core then integrates 1.31 mV at tt and 0.95 mV at fast_hot
        (schematic G, topcode runs). Opening the reset early on p2r instead broke the lattice
        on V's settling (bandwidth +32 % and +20.6 % at tt, beta -32).
-     - topcode rows (every corner, and code +63 over the 6 seeds) with the extracted G and
+     - topcode rows (code +63 at every corner and over the 6 seeds) with the extracted G and
        its dummy; clock rows ``clock_reset`` and ``clock_reset_lead``; bl_beta's LVS and
        stage bench; ``doc/failures/bl_beta-reset-charge-integrated.rst``,
        ``doc/failures/bl_beta-reset-before-v-settles.rst``,
