@@ -42,46 +42,46 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 500cfb9 with an empty HOME (83 minutes on
-8 cores shared with other simulations). Every whole-core run simulates the extracted G
-(`bl_beta`, drawn) and the other blocks as schematics with estimated wire loads; the model is
-not built. Limits are the specification's unless marked. That run's verdict on benlat was
-SIGNOFF FAIL only because its configuration still named a topcode bench whose file was not
-committed; commit 0b4ebd1 takes that bench out (pending `topcode`), and every other item
-failed only under a pending row. bl_beta gave SIGNOFF PASS. The full table of every row at
-every corner is the run's `build/signoff/benlat/spec/table.md`.
+Figures from `.ci/run` on a clean clone of commit bb440f3 with an empty HOME, started at
+01:10 on a machine of 8 cores shared with other simulations; this table holds what that run
+had finished when it was written (its benlat verdict was not reached in that time). Commit
+bb440f3 has the circuit of this README; later commits change the top-code bench's runs (CI
+runs code +63, `make topcode-codes` the other codes) and the docs. Every whole-core run
+simulates the extracted G (`bl_beta`, drawn, with its dummy switch) and the other blocks as
+schematics with estimated wire loads; the model is not built. Limits are the specification's
+unless marked. Rows marked (sim) come from `signoff sim` runs of the committed circuit with
+the extracted G, named in `doc/design.rst`, Offset storage.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.07 / +0.04 / +0.19% | -0.05 / +0.03 / +0.23% | -0.03 / +0.02 / +0.16% |
-| bandwidth error (lattice) | within 8% | +0.54 / +0.60 / +0.88% | +1.09 / +1.17 / +1.20% | +0.36 / +0.70 / +0.74% |
-| bandwidth spread (lattice) | at most 5% | 0.34% | 0.11% | 0.38% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.012% | 0.021% | 0.074% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.04 / -0.05 / -0.07 dB | -0.06 / -0.08 / -0.10 dB | -0.03 / -0.05 / -0.08 dB |
-| notch depth (lattice) | at least 35 dB | 45.2 dB | 41.5 dB | 44.9 dB |
-| notch depth, mismatch seeds 1 to 5 (notch) | at least 35 dB | 57.0, 37.2, 40.2, 45.1, 40.3 dB | - | - |
-| notch depth, stretch | 50 dB | not met (5 of 6 seeds below) | - | - |
-| beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 88.4 deg | 75.1 dB / 88.9 deg | 78.0 dB / 87.7 deg |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.13 / -0.10 / +0.08% | -0.13 / -0.06 / +0.04% | not finished |
+| bandwidth error (lattice) | within 8% | +0.96 / +0.98 / +0.85% | +1.33 / +1.24 / +1.24% | not finished |
+| bandwidth spread (lattice) | at most 5% | 0.13% | 0.09% | not finished |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.024% | 0.011% | not finished |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.07 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | not finished |
+| notch depth (lattice) | at least 35 dB | 42.7 dB | 40.2 dB | not finished |
+| notch depth, mismatch seeds 2 to 5 (notch) | at least 35 dB | 44.7, 46.0, 40.6, 39.4 dB | - | - |
+| code +63: largest OTA excursion / centre error (topcode, sim) | 0.8 V / within 1% | 0.28 V / -0.94 .. +0.29% (6 seeds) | 0.263 V / -0.31% | 0.226 V / +0.49% |
+| codes +56, +61, +63, -63 at ss 3.0 V 105 C (topcode, `make crossings-topcode`) | 0.8 V / within 1% | 0.224 V / -0.26 .. -0.06%; -63: 0.171 V / -0.38% | - | - |
+| beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
 | bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
-
-| notch depth, sixth seed (notch) | at least 35 dB | 38.1 dB | - | - |
-| carrier selection (carrier) | at least 15 dB | 16.91 dB | 16.87 dB | 16.92 dB |
-| supply power (carrier) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
 | start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
-| clock non-overlap (clock; the project's own row) | at least 5 ns | 13.1 ns | 14.1 ns | 12.3 ns |
-| p2r high / lead to p2e's fall (clock; the project's own rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
+| clock non-overlap (clock, sim; the project's own row) | at least 5 ns | 13.1 ns | 14.1 ns | 12.3 ns |
+| p2r high / lead to p2e's fall (clock, sim; the project's own rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
 
-The ota rows (60 dB, 60 deg, every OTA in its own position) were met at every corner in the
-same run. In that run the tt carrier stopped with "Timestep too small" and was run again with a
-smaller maximum step. The impulse runs are 122, 90 and 138 clocks, not the specification's 256
+The beta stage's rows come from `signoff run signoff/bl_beta.toml` on the layout with the
+dummy (SIGNOFF PASS). The carrier, the notch's first and sixth seeds, the ota rows and the
+lattice at fast_hot had not finished in that run; in the run of commit 500cfb9 (the circuit
+before offset storage) the carrier read 16.91 / 16.87 / 16.92 dB against 15 dB and the
+supply power 1.66 mW at tt against 2.1 mW. Code -63 oscillates at tt (`signoff/pending`,
+`topcode_codes`). The impulse runs are 122, 90 and 138 clocks, not the specification's 256
 (`doc/design.rst`, Time points).
 
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run of commit 9676881
 (first circuit), and the ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`; the largest are the model, the
-register and its flow, the offset-compensated Q that G's drawn offset storage waits for, the
-topcode bench, and the shortened impulse runs.
+register and its flow, code -63, and the shortened impulse runs.
 
 ## Set-up
 
