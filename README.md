@@ -60,7 +60,9 @@ the extracted G, named in `doc/design.rst`, Offset storage.
 | centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.024% | 0.011% | not finished |
 | bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.07 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | not finished |
 | notch depth (lattice) | at least 35 dB | 42.7 dB | 40.2 dB | not finished |
-| notch depth, mismatch seeds 2 to 5 (notch) | at least 35 dB | 44.7, 46.0, 40.6, 39.4 dB | - | - |
+| notch depth, mismatch seeds 2 to 6 (notch) | at least 35 dB | 44.7, 46.0, 40.6, 39.4, 43.8 dB | - | - |
+| carrier selection (carrier) | at least 15 dB | 16.88 dB | 16.84 dB | 16.88 dB |
+| supply power (carrier) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
 | code +63: largest OTA excursion / centre error (topcode, sim) | 0.8 V / within 1% | 0.28 V / -0.94 .. +0.29% (6 seeds) | 0.263 V / -0.31% | 0.226 V / +0.49% |
 | codes +56, +61, +63, -63 at ss 3.0 V 105 C (topcode, `make crossings-topcode`) | 0.8 V / within 1% | 0.224 V / -0.26 .. -0.06%; -63: 0.171 V / -0.38% | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
@@ -70,10 +72,9 @@ the extracted G, named in `doc/design.rst`, Offset storage.
 | p2r high / lead to p2e's fall (clock, sim; the project's own rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
 
 The beta stage's rows come from `signoff run signoff/bl_beta.toml` on the layout with the
-dummy (SIGNOFF PASS). The carrier, the notch's first and sixth seeds, the ota rows and the
-lattice at fast_hot had not finished in that run; in the run of commit 500cfb9 (the circuit
-before offset storage) the carrier read 16.91 / 16.87 / 16.92 dB against 15 dB and the
-supply power 1.66 mW at tt against 2.1 mW. Code -63 oscillates at tt (`signoff/pending`,
+dummy (SIGNOFF PASS). The notch's first seed (restarted at 108.7 us), the ota rows, the
+lattice at fast_hot (its beta 48 run restarted) and the topcode bench had not finished in
+that run when this table was written. Code -63 oscillates at tt (`signoff/pending`,
 `topcode_codes`). The impulse runs are 122, 90 and 138 clocks, not the specification's 256
 (`doc/design.rst`, Time points).
 
