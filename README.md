@@ -64,6 +64,8 @@ the extracted G, named in `doc/design.rst`, Offset storage.
 | carrier selection (carrier) | at least 15 dB | 16.88 dB | 16.84 dB | 16.88 dB |
 | supply power (carrier) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
 | code +63: largest OTA excursion / centre error (topcode, sim) | 0.8 V / within 1% | 0.28 V / -0.94 .. +0.29% (6 seeds) | 0.263 V / -0.31% | 0.226 V / +0.49% |
+| codes +56 / +61 (topcode in the clean-clone run of bb440f3) | 0.8 V / within 1% | not finished | 0.220, 0.190 V / +0.01, +0.17% | 0.267, 0.247 V / -0.05, +0.11% |
+| code -63 (same run) | 0.8 V / within 1% | not finished | 0.179 V / -0.38% | run stopped at every attempt (pending) |
 | codes +56, +61, +63, -63 at ss 3.0 V 105 C (topcode, `make crossings-topcode`) | 0.8 V / within 1% | 0.224 V / -0.26 .. -0.06%; -63: 0.171 V / -0.38% | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
 | bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
@@ -73,8 +75,8 @@ the extracted G, named in `doc/design.rst`, Offset storage.
 
 The beta stage's rows come from `signoff run signoff/bl_beta.toml` on the layout with the
 dummy (SIGNOFF PASS). The notch's first seed (restarted at 108.7 us), the ota rows, the
-lattice at fast_hot (its beta 48 run restarted) and the topcode bench had not finished in
-that run when this table was written. Code -63 oscillates at tt (`signoff/pending`,
+lattice at fast_hot (its beta 48 run restarted) and the topcode bench at tt had not
+finished in that run when this table was written. Code -63 oscillates at tt (`signoff/pending`,
 `topcode_codes`). The impulse runs are 122, 90 and 138 clocks, not the specification's 256
 (`doc/design.rst`, Time points).
 
