@@ -12,7 +12,9 @@ What was seen
    code -63 stopped three times near 6.1 us with the same message. With G reset through
    phi2 and the offset-compensated Q taking its reset level (extracted G with its dummy,
    tt), q read +7, +218, -354, +471, -518 and +563 mV at the ends of phi1 of samples 3 to
-   8 and the run stopped at 8.58 us, again three times.
+   8 and the run stopped at 8.58 us, again three times. In the clean-clone run of bb440f3
+   the run of code -63 also stopped at every attempt at fast_hot, and ran clean at
+   slow_cold (largest excursion 0.179 V, centre -0.38 %), as at ss, 3.0 V, 105 C.
 
 Cause
    Not found. At beta = -63/64 the summer hardly sees q: s2 = (2 - gamma) q +
