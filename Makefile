@@ -43,7 +43,8 @@ crossings:
 # codes +56, +61 and -63 at the sign-off corners, the extracted beta stage (nine whole-core
 # runs, about 20 minutes of nine cores); CI runs code +63
 topcode-codes: layout
-	$(SIGNOFF) sim runs/topcode_codes.toml topcode 2>&1 | grep -E '^(row|topcode )' > runs/topcode_codes.txt
+	echo "# made by make topcode-codes from runs/topcode_codes.toml; do not edit" > runs/topcode_codes.txt
+	$(SIGNOFF) sim runs/topcode_codes.toml topcode 2>&1 | grep -E '^(row|topcode )' >> runs/topcode_codes.txt
 	for corner in tt slow_cold fast_hot; do echo "== $$corner"; \
 	    grep -E '^(note|runner)' build/signoff/topcode_codes.sim.topcode/spec/topcode/$$corner/command.log; \
 	done >> runs/topcode_codes.txt
@@ -51,7 +52,8 @@ topcode-codes: layout
 
 # the top codes at ss 3.0 V 105 C, the extracted beta stage (about 20 minutes of four cores)
 crossings-topcode: layout
-	$(SIGNOFF) sim runs/crossings.toml topcode --corner ss_3v0_hot 2>&1 | grep -E '^(row|topcode )' > runs/crossings_topcode.txt
+	echo "# made by make crossings-topcode from runs/crossings.toml; do not edit" > runs/crossings_topcode.txt
+	$(SIGNOFF) sim runs/crossings.toml topcode --corner ss_3v0_hot 2>&1 | grep -E '^(row|topcode )' >> runs/crossings_topcode.txt
 	grep -E '^(note|runner)' build/signoff/crossings.sim.topcode/spec/topcode/ss_3v0_hot/command.log >> runs/crossings_topcode.txt
 	cat runs/crossings_topcode.txt
 
