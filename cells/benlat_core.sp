@@ -15,7 +15,7 @@ Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb pbias vdd vss bl_clkgen
 XD v p p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_delay
 XI p i p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_neg
 XG v q g b0 b1 b2 b3 b4 b5 b6 p1 p1b p2 p2b p2e vref nbias pbias ncas pcas vdd vss bl_beta
-XQ g q clr p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb vref nbias pbias ncas pcas vdd vss bl_integ
+XQ g q clr p1 p1b p1e p1eb p2 p2b p2r p2rb vref nbias pbias ncas pcas vdd vss bl_integ
 XS q g i s p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss bl_sum
 
 * outer section and outputs
