@@ -17,7 +17,7 @@
 Vstep vstep 0 PULSE(0 1m 0 2.5n 2.5n 0 5n {tramp/5n})
 Rstep vstep 0 1meg
 
-Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd 0 benlat_core
+Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch p1 p2 vdd 0 benlat_core
 
 * supply and mid-rail reference, each through its source impedance
 Vsupply vsupply 0 PWL(0 0 {tramp} {vdd})

@@ -7,7 +7,8 @@
 .include bl_bpout.sp
 .include bl_nout.sp
 
-.subckt benlat_core vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch vdd vss
+* p1 and p2 are brought out for the code register's level shifters
+.subckt benlat_core vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch p1 p2 vdd vss
 Xbias nbias pbias ncas pcas vdd vss bl_bias
 Xclock clk p1 p1b p1e p1eb p2 p2b p2e p2eb p2r p2rb pbias vdd vss bl_clkgen
 
