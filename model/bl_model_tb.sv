@@ -1,0 +1,70 @@
+// Impulse run of bl_model on the core bench's timing: one row a sample, "time x bp notch",
+// with the sample's p1 fall, vin at the end of phi1, vband at the end of phi2 and vnotch at
+// the end of the next phi1, all about vref. The run's codes, stimulus and model parameters
+// come from bl_model_run.svh, which the model bench writes.
+`timescale 1ns / 1ps
+module bl_model_tb;
+`include "bl_model_run.svh"
+
+    real vin;
+    logic p1, p2, clr;
+    logic [6:0] b;
+    logic [3:0] a;
+    real vband, vnotch;
+
+    bl_model #(`BL_MODEL_PARAMS) dut (
+        .vin(vin), .p1(p1), .p2(p2), .clr(clr), .b(b), .a(a),
+        .vband(vband), .vnotch(vnotch)
+    );
+
+    integer out;
+    integer sample;
+    real t_held, x_held, bp_held;
+
+    // phases as the clock generator gives them at tt: p1 falls 13 ns after the bench clock
+    // rises, p2 13 ns after it falls, with 12 ns between the phases
+    initial begin
+        p1 = 1'b1;
+        p2 = 1'b0;
+        clr = 1'b1;
+        b = CODE_B;
+        a = CODE_A;
+        vin = 0.0;
+        sample = 0;
+        out = $fopen(OUTPUT, "w");
+        if (out == 0) begin
+            $display("bl_model_tb: can't open %s", OUTPUT);
+            $finish;
+        end
+        $fwrite(out, "time x bp notch\n");
+        #13;
+        repeat (SAMPLES) begin
+            p1 = 1'b0;
+            #12 p2 = 1'b1;
+            #488 p2 = 1'b0;
+            #12 p1 = 1'b1;
+            #488;
+        end
+        $fclose(out);
+        $finish;
+    end
+
+    // clr held to tclear, one input sample of STEP_V raised at TSTEP for one period
+    initial begin
+        #(TCLEAR_NS) clr = 1'b0;
+    end
+    initial begin
+        #(TSTEP_NS) vin = STEP_V;
+        #1000 vin = 0.0;
+    end
+
+    always @(negedge p1) begin
+        if (sample > 0) $fwrite(out, "%.17e %.17e %.17e %.17e\n", t_held, x_held, bp_held, vnotch);
+        t_held <= $realtime * 1.0e-9;
+        x_held <= vin;
+        sample <= sample + 1;
+    end
+
+    always @(negedge p2) bp_held <= vband;
+
+endmodule
