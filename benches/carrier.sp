@@ -16,13 +16,11 @@ Rin vins vin 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.p1) v(xcore.p2) vband vnotch vin vref vsupply i(Vsupply)
+save p1 p2 vband vnotch vin vref vsupply i(Vsupply)
 run
 meas tran supply_a avg i(Vsupply) from=$&twin to=$&twend
 meas tran supply_v avg v(vsupply) from=$&twin to=$&twend
 echo $&twin > window.txt
-let p1 = v(xcore.p1)
-let p2 = v(xcore.p2)
 wrdata wave.txt p1 p2 vband vnotch vin vref
 let power_mw = -supply_a * supply_v * 1e3
 print power_mw

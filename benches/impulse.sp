@@ -13,9 +13,7 @@ Rin vins vin 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.p1) v(xcore.p2) vband vnotch vin vref
+save p1 p2 vband vnotch vin vref
 run
-let p1 = v(xcore.p1)
-let p2 = v(xcore.p2)
 wrdata wave.txt p1 p2 vband vnotch vin vref
 .endc

@@ -14,10 +14,8 @@ Rin vins vin 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xcore.p1) v(xcore.p2) vband vnotch vin vref v(xcore.p) v(xcore.i) v(xcore.g) v(xcore.q) v(xcore.s) v(xcore.v)
+save p1 p2 vband vnotch vin vref v(xcore.p) v(xcore.i) v(xcore.g) v(xcore.q) v(xcore.s) v(xcore.v)
 run
-let p1 = v(xcore.p1)
-let p2 = v(xcore.p2)
 let dout = v(xcore.p)
 let iout = v(xcore.i)
 let gout = v(xcore.g)
