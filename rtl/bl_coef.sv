@@ -1,3 +1,4 @@
+`timescale 1ns / 1ps
 // bl_coef: the filter's coefficient register on the 1.2 V standard cells.
 // It holds the beta code b and the alpha code a for the analog core, and loads them from
 // bin and ain while ld is high: b at p1's fall, a at p2's fall, so that each code changes
