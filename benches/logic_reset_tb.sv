@@ -1,8 +1,7 @@
 // Reset test of bl_coef in Icarus: every input starts unknown, rst_n goes low with the
 // phases running, and every output bit is read at each phase edge from the second sample
 // on, through the reset and for about nine samples after its release (ld low, codes left
-// unknown). Each bit that reads
-// x or z counts once a reading. Prints "logic.reset_unknowns = N".
+// unknown). Each bit that reads x or z counts once a reading. Prints "logic.reset_unknowns = N".
 `timescale 1ns / 1ps
 
 module logic_reset_tb;
