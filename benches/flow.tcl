@@ -2,9 +2,13 @@
 # in $SIGNOFF_DIR, then each Liberty corner alone on the routed design with a 5% derate
 # (flow/corner_sta.tcl). Prints the figures flow.violations (routing DRC plus antenna
 # nets), flow.slack_slow_ns and flow.slack_fast_ns (worst of setup and hold) as
-# "violations = N", "slack_slow_ns = X" and "slack_fast_ns = X".
+# "violations = N", "slack_slow_ns = X" and "slack_fast_ns = X". The routed netlist runs
+# the logic bench (benches/logic_tb.sv) in Icarus on the platform's cell models first.
 #   tclsh benches/flow.tcl             from the project's root
-# A flow that stops, a report that is missing or can't be read exits non-zero.
+# A flow that stops, a report that is missing or can't be read, or a routed netlist that
+# fails the logic bench exits non-zero.
+
+source [file join [file dirname [file normalize [info script]]] logic.tcl]
 
 namespace eval ::flow {
     variable minutes 15
@@ -88,7 +92,7 @@ proc ::flow::main {} {
     foreach name {SIGNOFF_DIR FLOW_HOME} {
         if {![info exists env($name)]} { fail "$name is not set" }
     }
-    foreach tool {make yosys openroad timeout} {
+    foreach tool {make yosys openroad timeout iverilog vvp} {
         if {[auto_execok $tool] eq {}} { fail "$tool is not on PATH" }
     }
     set root [pwd]
@@ -111,6 +115,15 @@ proc ::flow::main {} {
     foreach f {6_final.odb 6_final.sdc 6_final.spef 6_final.v} {
         if {![file exists [file join $results $f]]} { fail "the flow made no $f" }
     }
+
+    # the routed netlist in the logic bench, on the platform's cell models
+    set models [file join $env(FLOW_HOME) platforms ihp-sg13g2 verilog sg13g2_stdcell.v]
+    if {![file readable $models]} { fail "no $models" }
+    run $dir gates_build.log iverilog -g2012 -o [file join $dir gates_tb.vvp] -s logic_tb \
+        [file join $results 6_final.v] $models [file join $root benches logic_tb.sv]
+    set text [run $dir gates_sim.log vvp -n [file join $dir gates_tb.vvp]]
+    set failures [::logic::bench_failures $text "routed netlist"]
+    if {$failures} { fail "the routed netlist fails the logic bench in $failures checks (gates_sim.log)" }
 
     # routing DRC: the router's report and its metric must agree
     set drc [drc_count [read_text [file join $reports 5_route_drc.rpt]]]

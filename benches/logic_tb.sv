@@ -103,13 +103,18 @@ module logic_tb;
     endtask
 
     // windows where each output may move: b in the non-overlap after phi1, a and clr's
-    // release in the one after phi2, and the asynchronous clear at any time
+    // release in the one after phi2, and the asynchronous clear at any time, where bits
+    // only fall (one by one in a netlist with delays)
     logic nov1 = 0, nov2 = 0;
+    logic [6:0] b_was = 7'b0;
+    logic [3:0] a_was = 4'b0;
     always @(b) begin
-        if (!(nov1 || (!rst_n && b == 7'b0))) fail("b moved outside the non-overlap after phi1");
+        if (!(nov1 || (!rst_n && (b & ~b_was) == 7'b0))) fail("b moved outside the non-overlap after phi1");
+        b_was = b;
     end
     always @(a) begin
-        if (!(nov2 || (!rst_n && a == 4'b0))) fail("a moved outside the non-overlap after phi2");
+        if (!(nov2 || (!rst_n && (a & ~a_was) == 4'b0))) fail("a moved outside the non-overlap after phi2");
+        a_was = a;
     end
     always @(clr) begin
         if (!((clr === 1'b1 && !rst_n) || (clr === 1'b0 && nov2))) fail("clr moved at the wrong time");

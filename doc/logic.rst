@@ -101,7 +101,9 @@ and ``flow/bl_coef.sdc`` in the bench's run folder, then loads each Liberty corn
 (``flow/corner_sta.tcl``: slow 1.08 V 125 C, fast 1.32 V -40 C) on the routed design with
 its extracted parasitics and a 5% derate early and late. It prints ``violations`` (routing
 DRC from the router's report, which must agree with its metrics, plus antenna nets from
-``check_antennas``) and the worst of setup and hold slack at each corner.
+``check_antennas``) and the worst of setup and hold slack at each corner. Before that it runs the routed netlist
+(``6_final.v``) through ``benches/logic_tb.sv`` in Icarus on the platform's cell models,
+and stops if any check fails there.
 
 The SDC takes time 0 at p2's fall: p1 high from 13 to 500 ns, p2 from 513 to 1000 ns. Each
 code output must settle 5 ns before the next phase rises (``b`` before p2, ``a`` and
@@ -111,7 +113,8 @@ cells' grid and fill without decap cells. The die is 130 um square: the stock po
 grid's TopMetal straps need a core over about 60 um wide, and with a 120 um die the ring's
 Metal3 vias sat 0.2 um from a pin at the die's edge (one spacing violation).
 
-Figures of ``signoff sim`` with the ``logic`` and ``flow`` benches on commit e9962fb
+Figures of ``signoff sim`` with the ``logic`` and ``flow`` benches on commit e9962fb, and
+the routed netlist's logic run of the commit after it
 (RTL simulation and the routed gate netlist, not transistors):
 
 .. list-table::
@@ -131,6 +134,8 @@ Figures of ``signoff sim`` with the ``logic`` and ``flow`` benches on commit e99
      - 0.0956 (hold; setup 7.435)
    * - cells
      - 79, 13 of them flip-flops; 1,281 um2, 18% of the core
+   * - routed netlist in the logic bench
+     - 0 failures in 18,324 checks
    * - time
      - 51 s for the flow on two cores, 53 s for the bench; the logic bench 12 s
 
