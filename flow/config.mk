@@ -13,7 +13,7 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# 13 flops, about 900 um2 of cells; the stock power grid's TopMetal straps need a core
+# 13 flops, 924 um2 of cells after synthesis; the stock power grid's TopMetal straps need a core
 # over about 60 um wide. The ring takes 16.5 um outside the core; the die leaves 6 um more,
 # or the ring's vias on Metal3 sat 0.2 um from a pin at the die's edge.
 export DIE_AREA  = 0 0 130 130
@@ -24,7 +24,7 @@ export PLACE_DENSITY = 0.5
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
 
-# tracks on the cells' grid, and a gentler layer adjustment
+# tracks on the cells' grid; layer adjustment 0.3 (stock 0.05)
 export MAKE_TRACKS = $(FLOW_SRC)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_SRC)/fastroute.tcl
 
