@@ -13,9 +13,9 @@ export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# 13 flops, 924 um2 of cells after synthesis; the stock power grid's TopMetal straps need a core
-# over about 60 um wide. The ring takes 16.5 um outside the core; the die leaves 6 um more,
-# or the ring's vias on Metal3 sat 0.2 um from a pin at the die's edge.
+# 13 flops, 924 um2 of cells after synthesis. The stock power grid's TopMetal straps need
+# a core over about 60 um wide. The ring takes 16.5 um outside the core; the die leaves
+# 6 um more, or the ring's vias on Metal3 sat 0.2 um from a pin at the die's edge.
 export DIE_AREA  = 0 0 130 130
 export CORE_AREA = 22.5 22.5 107.5 107.5
 export PLACE_DENSITY = 0.5
