@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout test demo signoff clean crossings crossings-topcode topcode-codes plots
+.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps plots
 
 all: cells layout
 
@@ -20,12 +20,18 @@ layout:
 	    || { tail -5 build/layout/bl_beta.log; exit 1; }
 	test -s build/layout/bl_beta.gds
 
+# the code register's gate netlist, from a fresh run of its flow (about a minute)
+netlist:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow tclsh benches/flow.tcl
+	cp build/flow/bl_coef.sp cells/bl_coef.sp
+
 test:
 	tclsh tests/run.tcl
 
-# the carrier demo at the typical corner
+# the carrier demo at the typical corner, with its progress in simulated time
 demo: layout
-	$(SIGNOFF) sim signoff/benlat.toml carrier --corner tt
+	tclsh benches/demo.tcl
 
 signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done

@@ -17,7 +17,35 @@ Rin vins vin 1k
 set wr_singlescale
 set wr_vecnames
 save p1 p2 vband vnotch vin vref vsupply i(Vsupply)
+* The run pauses every 20 us of simulated time to write its progress for make demo to
+* progress.txt; ngspice in batch mode prints none of its own, and holds back what it prints
+* into a pipe. A pause adds a few time points, no more.
+stop when time > 20u
 run
+let now = time[length(time) - 1]
+echo progress: simulated $&now s > progress.txt
+delete all
+stop when time > 40u
+resume
+let now = time[length(time) - 1]
+echo progress: simulated $&now s >> progress.txt
+delete all
+stop when time > 60u
+resume
+let now = time[length(time) - 1]
+echo progress: simulated $&now s >> progress.txt
+delete all
+stop when time > 80u
+resume
+let now = time[length(time) - 1]
+echo progress: simulated $&now s >> progress.txt
+delete all
+stop when time > 100u
+resume
+let now = time[length(time) - 1]
+echo progress: simulated $&now s >> progress.txt
+delete all
+resume
 meas tran supply_a avg i(Vsupply) from=$&twin to=$&twend
 meas tran supply_v avg v(vsupply) from=$&twin to=$&twend
 echo $&twin > window.txt

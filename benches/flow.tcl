@@ -155,10 +155,12 @@ proc ::flow::main {} {
     set sp [file join $dir bl_coef.sp]
     run $dir gates.log tclsh [file join $root flow gates.tcl] [file join $results 6_final.v] $sp
     set committed [file join $root cells bl_coef.sp]
+    # The transistor benches simulate the committed netlist, so it must be this run's.
     if {[file exists $committed] && [read_text $committed] eq [read_text $sp]} {
-        puts "note: cells/bl_coef.sp is this run's netlist"
+        puts "netlist_differs = 0"
     } else {
-        puts "note: cells/bl_coef.sp differs from this run's netlist ($sp)"
+        puts "note: cells/bl_coef.sp differs from this run's netlist ($sp); make netlist"
+        puts "netlist_differs = 1"
     }
 
     puts "violations = [expr {$drc + [lindex $antenna 0]}]"

@@ -80,6 +80,7 @@ proc ::runner::simulate {dirs command} {
         fconfigure $chan -blocking 0 -translation binary
         fileevent $chan readable [list ::runner::drain $chan $log $dir]
         incr pending
+        event $dir started
     }
     while {$pending > 0} { vwait ::runner::pending }
     set out [dict create]
@@ -93,9 +94,17 @@ proc ::runner::simulate {dirs command} {
             if {[llength $found]} { set problem "printed: [lindex $found 0]" }
         }
         if {$problem eq {} && ![file exists [file join $dir wave.txt]]} { set problem "wrote no wave.txt" }
+        event $dir [expr {$problem eq {} ? "finished" : "failed: $problem"}]
         dict set out $dir $problem
     }
     return $out
+}
+
+# One line in events.txt beside the run folders, for whoever follows a long run.
+proc ::runner::event {dir text} {
+    set chan [open [file join [file dirname $dir] events.txt] a]
+    puts $chan "[clock format [clock seconds] -format %H:%M:%S] [file tail $dir]: $text"
+    close $chan
 }
 
 # simulate, then run again each folder whose run stopped with "Timestep too small", with the
@@ -116,6 +125,7 @@ proc ::runner::simulate_all {dirs command} {
         foreach dir $again {
             puts "note: [file tail $dir] stopped ([dict get $problems $dir]); run again with a maximum step of $step"
             puts stderr "runner: [file tail $dir] run again with a maximum step of $step"
+            event $dir "stopped ([dict get $problems $dir]); run again from the start with a maximum step of $step"
             set path [file join $dir deck.sp]
             set chan [open $path r]
             set text [read $chan]

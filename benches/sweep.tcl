@@ -1,0 +1,104 @@
+# benlat datasheet sweep: impulse runs at the codes of a list, each with its own input sample
+# and length, and their centre and bandwidth errors and largest OTA excursion.
+# Usage: tclsh benches/sweep.tcl LIST  (a signoff command bench; LIST holds "beta alpha amp"
+# lines, # starts a comment)
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root benches topcode.tcl]
+
+namespace eval ::sweep {
+    # Samples read at each alpha code: the response falls as sqrt(alpha/16)^n, and the
+    # figures need it within about 1e-4 of its start (64 up to alpha 12, 256 at alpha 15).
+    variable floor 1.2e-4
+    variable shortest 64
+    variable longest 256
+}
+
+proc ::sweep::samples {alpha} {
+    variable floor
+    variable shortest
+    variable longest
+    if {$alpha < 1} { return $shortest }
+    set radius [expr {sqrt($alpha / 16.0)}]
+    set n [expr {int(ceil(log($floor) / log($radius)))}]
+    return [expr {min($longest, max($shortest, $n))}]
+}
+
+# "beta alpha amp" lines; returns a list of {beta alpha amp}.
+proc ::sweep::read_list {path} {
+    if {![file readable $path]} { error "sweep: no list $path" }
+    set chan [open $path r]
+    set lines [split [read $chan] \n]
+    close $chan
+    set runs {}
+    foreach line $lines {
+        set line [string trim $line]
+        if {$line eq {} || [string match "#*" $line]} continue
+        if {[llength $line] != 3} { error "sweep: '$line' is not 'beta alpha amp'" }
+        lassign $line beta alpha amp
+        if {![string is integer -strict $beta] || ![string is integer -strict $alpha]
+            || ![string is double -strict $amp] || $amp <= 0} {
+            error "sweep: '$line' is not 'beta alpha amp'"
+        }
+        lappend runs [list $beta $alpha $amp]
+    }
+    if {![llength $runs]} { error "sweep: $path lists no run" }
+    return $runs
+}
+
+# One line a run: its errors against the ideal transfer of the code, or why it has none.
+proc ::sweep::line {beta alpha amp r} {
+    set head [format "sweep: beta %3d alpha %2d input %6.1f mV" $beta $alpha [expr {$amp * 1e3}]]
+    if {[dict exists $r failed]} { return "$head: no figures, [dict get $r failed]" }
+    set swing [format "largest excursion %.3f V at %s" [dict get $r swing] [dict get $r at]]
+    if {[dict exists $r invalid]} { return "$head: $swing; does not count, [dict get $r invalid]" }
+    set response [dict get $r response]
+    set w0 [measure::ideal_w0 [expr {$beta / 64.0}]]
+    set wb [measure::ideal_wb [expr {$alpha / 16.0}]]
+    set f0 [expr {([dict get $response f0] - $w0) / $w0 * 100.0}]
+    set bw [expr {([dict get $response wb] - $wb) / $wb * 100.0}]
+    return [format "%s: centre %+.3f%%, bandwidth %+.3f%%, gain %+.3f dB, %s" $head $f0 $bw \
+        [dict get $response gain] $swing]
+}
+
+proc ::sweep::main {list} {
+    global root
+    lassign [runner::settings] header netlist top corner command
+    set runs [read_list $list]
+    set decks {}
+    set dirs {}
+    foreach run $runs {
+        lassign $run beta alpha amp
+        set ::topcode::length [samples $alpha]
+        set dir [file join $top [::topcode::name $beta $alpha]]
+        lappend decks "$beta $alpha" $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner]
+        lappend dirs $dir
+    }
+    set result [runner::run_decks sweep $decks $netlist $command]
+    if {[llength [dict get $result decks]]} {
+        foreach line [dict get $result decks] { puts stderr $line }
+        exit 1
+    }
+    # A run that failed or can't be measured is listed as such; the others stand.
+    set worst 0.0
+    set bad 0
+    foreach run $runs dir $dirs {
+        lassign $run beta alpha amp
+        set ::topcode::length [samples $alpha]
+        if {[dict exists $result runs "$beta $alpha"]} {
+            set r [dict create failed [dict get $result runs "$beta $alpha"]]
+            incr bad
+        } elseif {[catch {::topcode::measure_run [file join $dir wave.txt] $amp} r]} {
+            set r [dict create failed "can't be measured: $r"]
+            incr bad
+        } else {
+            set worst [expr {max($worst, [dict get $r swing])}]
+        }
+        puts [line $beta $alpha $amp $r]
+    }
+    puts [format "swing_v = %.4f" $worst]
+    puts "failed_runs = $bad"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::sweep::main [lindex $::argv 0]
+}
