@@ -306,7 +306,7 @@ proc ::noise::stage_caps {} {
     set a [cmim 4]
     return [dict create \
         d [list $d $d] i [list $d $d] g1 [list [expr {128 * $g}] [expr {128 * $g}]] \
-        s [list $u [expr {5 * $u}]] v [list [expr {16 * $a}] [expr {32 * $a}]] \
+        s [list $u [expr {5 * $u}]] v [list [expr {16 * $a}] [expr {31 * $a}]] \
         bp [list [expr {2 * $d}] [expr {4 * $d}]] n [list [expr {2 * $u}] [expr {2 * $u}]]]
 }
 

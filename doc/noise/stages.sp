@@ -46,7 +46,7 @@ Xqs inp_qs out_qs nbias pbias ncas pcas vdd noise_stage cf=603f cin=1.21p cl=5f 
 Vs vref inp_s 0 AC 1
 Xs inp_s out_s nbias pbias ncas pcas vdd noise_stage cf=603f cin=3.02p cl=1.05p cx=30f co=30f
 Vv vref inp_v 0 AC 1
-Xv inp_v out_v nbias pbias ncas pcas vdd noise_stage cf=394f cin=788f cl=1.23p cx=20f co=40f
+Xv inp_v out_v nbias pbias ncas pcas vdd noise_stage cf=394f cin=764f cl=1.23p cx=20f co=40f
 Vbp vref inp_bp 0 AC 1
 Xbp inp_bp out_bp nbias pbias ncas pcas vdd noise_stage cf=303f cin=606f cl=1p cx=18f co=30f
 Vn vref inp_n 0 AC 1
