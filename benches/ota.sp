@@ -75,8 +75,10 @@ XIl vref nbias pbias ncas pcas vdd il_x il_inn il_out fixture_transfer cf=152f c
 XIh vref nbias pbias ncas pcas vdd ih_x ih_inn ih_out fixture_transfer cf=152f cin=152f cl=603f shift=-0.8
 XIr vref nbias pbias ncas pcas vdd ir_x ir_inn ir_out fixture_reset cf=152f cl=20f
 
-* G: beta stage at gamma = 1/64 (feedback factor near 1), phi1 into Q's and S's 2G caps;
-* in reset the whole array of code -64 hangs on x
+* G: beta stage, phi1 into Q's and S's 2G caps. All 128 array units stay on x at every code
+* (a disabled group's bottom plates sit at vref), so G's feedback factor is about 0.5; this
+* fixture hangs one unit on x, a feedback factor near 1 and the worse case for the margin.
+* In reset the whole array hangs on x.
 XGm vref nbias pbias ncas pcas vdd gm_x gm_inn gm_out fixture_beta cgamma=5.15f cl=2.41p shift=0
 XGl vref nbias pbias ncas pcas vdd gl_x gl_inn gl_out fixture_beta cgamma=5.15f cl=2.41p shift=0.8
 XGh vref nbias pbias ncas pcas vdd gh_x gh_inn gh_out fixture_beta cgamma=5.15f cl=2.41p shift=-0.8
