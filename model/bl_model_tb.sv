@@ -1,7 +1,8 @@
-// Impulse run of bl_model on the core bench's timing: one row a sample, "time x bp notch",
-// with the sample's p1 fall, vin at the end of phi1, vband at the end of phi2 and vnotch at
-// the end of the next phi1, all about vref. The run's codes, stimulus and model parameters
-// come from bl_model_run.svh, which the model bench writes.
+// Impulse run of bl_model on the core bench's timing: one row a sample, with the sample's
+// p1 fall, vin at the end of phi1, vband at the end of phi2, vnotch at the end of the next
+// phi1, and each stage's output at the end of its valid phase, all about vref. The run's
+// codes, stimulus and model parameters come from bl_model_run.svh, which the model bench
+// writes.
 `timescale 1ns / 1ps
 module bl_model_tb;
 `include "bl_model_run.svh"
@@ -20,6 +21,7 @@ module bl_model_tb;
     integer out;
     integer sample;
     real t_held, x_held, bp_held;
+    real d_held, i_held, g_held, q_held, s_held, v_held;
 
     // phases as the clock generator gives them at tt: p1 falls 13 ns after the bench clock
     // rises, p2 13 ns after it falls, with 12 ns between the phases
@@ -36,7 +38,7 @@ module bl_model_tb;
             $display("bl_model_tb: can't open %s", OUTPUT);
             $finish;
         end
-        $fwrite(out, "time x bp notch\n");
+        $fwrite(out, "time x bp notch d i g q s v\n");
         #13;
         repeat (SAMPLES) begin
             p1 = 1'b0;
@@ -59,12 +61,23 @@ module bl_model_tb;
     end
 
     always @(negedge p1) begin
-        if (sample > 0) $fwrite(out, "%.17e %.17e %.17e %.17e\n", t_held, x_held, bp_held, vnotch);
+        if (sample > 0) begin
+            $fwrite(out, "%.17e %.17e %.17e %.17e %.17e %.17e %.17e %.17e %.17e %.17e\n",
+                    t_held, x_held, bp_held, vnotch, d_held, i_held, g_held, q_held, s_held, v_held);
+        end
         t_held <= $realtime * 1.0e-9;
         x_held <= vin;
+        d_held <= dut.d;
+        i_held <= dut.i;
+        g_held <= dut.g;
+        q_held <= dut.q;
         sample <= sample + 1;
     end
 
-    always @(negedge p2) bp_held <= vband;
+    always @(negedge p2) begin
+        bp_held <= vband;
+        s_held <= dut.s;
+        v_held <= dut.v;
+    end
 
 endmodule

@@ -1,0 +1,399 @@
+# benlat model bench: the model's parameters from block runs, a whole-core impulse run, and
+# the model in Icarus and Verilator against it, at one corner.
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib measure.tcl]
+source [file join $root lib runner.tcl]
+source [file join $root benches lattice.tcl]
+
+namespace eval ::model {
+    # Code of the comparison: beta -0.5 puts the inner loop's G at its largest weight of the
+    # lattice bench's codes (gamma 1.5), the one most sensitive to G's and Q's settling, and
+    # its centre at 0.67 pi leaves long skirts on both sides of the band.
+    variable beta -32
+    variable alpha 12
+    variable samples 80
+    # comparison band and grid (rad/sample)
+    variable band {0.05 0.95}
+    variable points 2000
+    # Icarus and Verilator must agree to rounding.
+    variable agree 1e-9
+    # stages: fixture name in benches/ota.sp, model parameter suffix, time to settle in the
+    # phase (s). Every phase is 488 ns high at tt less about 12 ns to the sampling edge; Q's
+    # top plate leaves its summing node at p2r's fall, 191 ns into phi2 (clock bench, tt).
+    variable stages {
+        d D 476e-9
+        i I 476e-9
+        g G 476e-9
+        q Q 191e-9
+        s S 476e-9
+        v V 476e-9
+        b BP 476e-9
+        n N 476e-9
+    }
+    # OTA input gate capacitance on G's summing node, an estimate: the extraction holds the
+    # wiring but not the device's own gate.
+    variable gate_ff 20.0
+}
+
+proc ::model::fail {kind message} {
+    return -code error -errorcode [list MODEL $kind] $message
+}
+
+# The OTA deck: benches/ota.sp's fixtures in their positions, with the cells from the netlist
+# that signoff hands over, printing each stage's DC gain as ota.sp reads it (the least over
+# three output levels, loop closed at DC) and the loop's crossover at mid-rail.
+proc ::model::ota_deck {header netlist root corner} {
+    set chan [open [file join $root benches ota.sp] r]
+    set text [read $chan]
+    close $chan
+    set body {}
+    set control 0
+    foreach line [lrange [split $text \n] 1 end] {
+        set key [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
+        if {$key eq ".control"} { set control 1 }
+        if {!$control && $key ni {.include .inc .end}} { lappend body $line }
+        if {$key eq ".endc"} { set control 0 }
+    }
+    set fixtures [lmap {stage suffix window} $::model::stages {set stage}]
+    set saved [lmap stage $fixtures {format "db(-v(%sm_x)/v(%sm_inn))" $stage $stage}]
+    return [join [list \
+        "* benlat model: OTA gains and loop crossovers in their positions, corner $corner" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        {*}$body \
+        ".control" \
+        "set wr_vecnames" \
+        "run" \
+        "foreach stage $fixtures" \
+        "  let worst = 1e9" \
+        "  foreach level m l h" \
+        "    let t = -v({\$stage}{\$level}_x)/v({\$stage}{\$level}_inn)" \
+        "    let a = 20*log10(abs(t\[0\]))" \
+        "    if a < worst" \
+        "      let worst = a" \
+        "    end" \
+        "  end" \
+        "  echo \"gain_db_\$stage = \$&worst\"" \
+        "  let t = -v({\$stage}m_x)/v({\$stage}m_inn)" \
+        "  let tdb = db(t)" \
+        "  let crossover = -1" \
+        "  meas ac crossover when tdb=0 fall=1" \
+        "  echo \"fc_hz_\$stage = \$&crossover\"" \
+        "end" \
+        "wrdata wave.txt [join $saved]" \
+        ".endc" \
+        ".end"] \n]\n
+}
+
+# Gains (dB) and crossovers (Hz) from the OTA deck's log: a dict stage -> {gain_db fc_hz}.
+# A crossover that the deck could not find prints as -1, since a failed meas would keep the
+# previous stage's value.
+proc ::model::ota_figures {path} {
+    if {![file exists $path]} { fail FILE "no OTA log $path" }
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    set out [dict create]
+    foreach {stage suffix window} $::model::stages {
+        set pair {}
+        foreach name {gain_db fc_hz} {
+            set found [regexp -all -inline -line "^${name}_$stage = (\\S*)\\s*\$" $text]
+            if {[llength $found] != 2} { fail FILE "$path: [expr {[llength $found] / 2}] lines of ${name}_$stage, not 1" }
+            set value [lindex $found 1]
+            if {![regexp "^$number\$" $value]} { fail FILE "$path: ${name}_$stage is '$value', not a number" }
+            lappend pair $value
+        }
+        lassign $pair gain fc
+        if {$fc <= 0.0} { fail FILE "$path: crossover of $stage is $fc Hz" }
+        dict set out $stage $pair
+    }
+    return $out
+}
+
+# Capacitance (F) of a kit cap_cmim: area at cap_carea, edge at 40 aF/um.
+proc ::model::cmim {w l carea} {
+    set w [expr {$w * 1e6}]
+    set l [expr {$l * 1e6}]
+    return [expr {$carea * $w * $l + 40e-18 * 2.0 * ($w + $l)}]
+}
+
+# SPICE number with a scale suffix, in SI units.
+proc ::model::spice_value {text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
+    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*$} $text -> value unit]} {
+        fail NETLIST "'$text' is not a SPICE number"
+    }
+    if {$unit eq {}} { return [expr {double($value)}] }
+    return [expr {$value * [dict get $scales [string tolower $unit]]}]
+}
+
+# cap_carea of the header's cap_cmim corner section.
+proc ::model::carea {header} {
+    set chan [open $header r]
+    set text [read $chan]
+    close $chan
+    if {![regexp -line {^\.lib\s+(\S*cornerCAP\.lib)\s+(\S+)} $text -> lib section]} {
+        fail NETLIST "$header names no cornerCAP.lib section"
+    }
+    set chan [open $lib r]
+    set text [read $chan]
+    close $chan
+    set pattern "(?wi)^\\.lib\\s+[string map {. \\.} $section]\\s*\$(.*?)^\\.endl"
+    if {![regexp $pattern $text -> part] || ![regexp -line {^\.param\s+cap_carea\s*=\s*(\S+)} $part -> value]} {
+        fail NETLIST "$lib has no cap_carea in section $section"
+    }
+    return [spice_value $value]
+}
+
+# The gamma array of the extracted bl_beta: capacitance (F) from G's summing node x to each
+# group's bottom plate e0..e6, to the unit always on (one) and to the output g (the feedback
+# cap), each with its wiring, and the rest of x's capacitance. Returns a dict with keys
+# one e0 .. e6 fb other.
+proc ::model::gamma_caps {netlist carea} {
+    if {![file readable $netlist]} { fail NETLIST "can't read $netlist" }
+    set chan [open $netlist r]
+    set lines [split [read $chan] \n]
+    close $chan
+    set inside 0
+    set seen 0
+    set caps [dict create]
+    foreach name {one e0 e1 e2 e3 e4 e5 e6 g other} { dict set caps $name 0.0 }
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq ".subckt" && [lindex $words 1] eq "bl_beta"} { set inside 1; incr seen; continue }
+        if {!$inside} continue
+        if {$key eq ".ends"} { set inside 0; continue }
+        set a [lindex $words 1]
+        set b [lindex $words 2]
+        if {$a ne "x" && $b ne "x"} continue
+        set other [expr {$a eq "x" ? $b : $a}]
+        if {[string match -nocase x* $key] && [lindex $words 3] eq "cap_cmim"} {
+            set w {}
+            set l {}
+            foreach word [lrange $words 4 end] {
+                regexp -nocase {^w=(\S+)$} $word -> w
+                regexp -nocase {^l=(\S+)$} $word -> l
+            }
+            if {$w eq {} || $l eq {}} { fail NETLIST "cap_cmim without w or l: $line" }
+            set c [cmim [spice_value $w] [spice_value $l] $carea]
+        } elseif {[string match -nocase c* $key]} {
+            set c [spice_value [lindex $words 3]]
+        } else {
+            # a device gate or a switch on x: not a capacitor of the array
+            continue
+        }
+        if {$other eq "x"} continue
+        if {![dict exists $caps $other] || $other eq "other"} { set other other }
+        dict set caps $other [expr {[dict get $caps $other] + $c}]
+    }
+    if {$seen != 1} { fail NETLIST "$netlist holds $seen definitions of bl_beta, not 1" }
+    foreach name {one e0 e1 e2 e3 e4 e5 e6 g} {
+        if {[dict get $caps $name] <= 0.0} { fail NETLIST "bl_beta in $netlist has no capacitance from x to $name" }
+    }
+    dict set caps fb [dict get $caps g]
+    dict unset caps g
+    return $caps
+}
+
+# Model parameters (name -> value) from the OTA figures and the gamma array.
+proc ::model::parameters {ota caps} {
+    variable stages
+    variable gate_ff
+    set out [dict create]
+    set pi [expr {acos(-1.0)}]
+    foreach {stage suffix window} $stages {
+        lassign [dict get $ota $stage] gain_db fc
+        dict set out GAIN_$suffix [expr {pow(10.0, $gain_db / 20.0)}]
+        dict set out RES_$suffix [expr {exp(-$window * 2.0 * $pi * $fc)}]
+    }
+    set array 0.0
+    foreach {name parameter} {one CG_ONE e0 CG_0 e1 CG_1 e2 CG_2 e3 CG_3 e4 CG_4 e5 CG_5 e6 CG_6 fb CG_FB} {
+        set c [dict get $caps $name]
+        dict set out $parameter [expr {$c * 1e15}]
+        if {$name ne "fb"} { set array [expr {$array + $c}] }
+    }
+    set fb [dict get $caps fb]
+    dict set out FB_G [expr {$fb / ($fb + $array + [dict get $caps other] + $gate_ff * 1e-15)}]
+    return $out
+}
+
+# gamma of a beta code from the array's parameters, as bl_model takes it: the unit always on,
+# groups 0..5 for a low bit and group 6 for a high bit, over half the feedback cap.
+proc ::model::gamma {parameters code} {
+    set bits [expr {$code & 0x7f}]
+    set on [dict get $parameters CG_ONE]
+    for {set k 0} {$k < 6} {incr k} {
+        if {!(($bits >> $k) & 1)} { set on [expr {$on + [dict get $parameters CG_$k]}] }
+    }
+    if {($bits >> 6) & 1} { set on [expr {$on + [dict get $parameters CG_6]}] }
+    return [expr {2.0 * $on / [dict get $parameters CG_FB]}]
+}
+
+# bl_model_run.svh for the harness: the run's codes, stimulus, output and parameters.
+proc ::model::run_header {parameters beta alpha count} {
+    set lines [list \
+        "localparam integer SAMPLES = $count;" \
+        "localparam real TCLEAR_NS = [format %.17g [expr {$measure::clear * $measure::period * 1e9}]];" \
+        "localparam real TSTEP_NS = [format %.17g [expr {[measure::step_time] * 1e9}]];" \
+        "localparam real STEP_V = $measure::step_amp;" \
+        "localparam logic \[6:0\] CODE_B = 7'd[expr {$beta & 0x7f}];" \
+        "localparam logic \[3:0\] CODE_A = 4'd$alpha;" \
+        "localparam OUTPUT = \"model.txt\";"]
+    set pairs {}
+    dict for {name value} $parameters { lappend pairs ".$name\([format %.17g $value]\)" }
+    lappend lines "`define BL_MODEL_PARAMS [join $pairs {, }]"
+    return [join $lines \n]\n
+}
+
+# Compile and run the harness in one simulator, in its own folder; returns model.txt's path.
+proc ::model::simulate {simulator dir root header} {
+    file mkdir $dir
+    set chan [open [file join $dir bl_model_run.svh] w]
+    puts -nonewline $chan $header
+    close $chan
+    set sources [list [file join $root model bl_model.sv] [file join $root model bl_model_tb.sv]]
+    file delete [file join $dir model.txt]
+    set here [pwd]
+    cd $dir
+    set failed [catch {
+        switch $simulator {
+            icarus {
+                exec iverilog -g2012 -Wall -I . -o bl_model_tb.vvp {*}$sources >& compile.log
+                exec vvp -n bl_model_tb.vvp >& run.log
+            }
+            verilator {
+                exec verilator --binary --timing -Wall -I. --top-module bl_model_tb -Mdir obj \
+                    -o bl_model_tb {*}$sources >& compile.log
+                exec [file join obj bl_model_tb] >& run.log
+            }
+        }
+    } message]
+    cd $here
+    if {$failed} { fail SIM "$simulator failed: $message; see $dir" }
+    return [file join $dir model.txt]
+}
+
+# Samples of a model run (the harness's "time x bp notch"), as measure::sample gives them.
+proc ::model::read_output {path} {
+    set wave [measure::read_wave $path {time x bp notch}]
+    return [dict create t [dict get $wave time] x [dict get $wave x] bp [dict get $wave bp] notch [dict get $wave notch]]
+}
+
+# Largest relative difference of two runs' sample lists, over every column.
+proc ::model::disagreement {a b} {
+    set worst 0.0
+    foreach name {t x bp notch} {
+        set la [dict get $a $name]
+        set lb [dict get $b $name]
+        if {[llength $la] != [llength $lb]} { fail DIFFER "$name has [llength $la] samples in one run and [llength $lb] in the other" }
+        foreach u $la v $lb {
+            set scale [expr {max(abs($u), abs($v), 1e-12)}]
+            set worst [expr {max($worst, abs($u - $v) / $scale)}]
+        }
+    }
+    return $worst
+}
+
+# Largest |dB difference| of |H_bp| between two impulse responses over lo..hi (fractions
+# of pi) on a grid of points + 1. Returns a dict: err_db (model over transistors, the
+# signed value at the worst point), at (rad/sample).
+proc ::model::bp_error {model transistors lo hi points} {
+    set pi [expr {acos(-1.0)}]
+    set worst -1.0
+    set signed 0.0
+    set at {}
+    for {set k 0} {$k <= $points} {incr k} {
+        set w [expr {$pi * ($lo + ($hi - $lo) * $k / $points)}]
+        set m [measure::magnitude $model $w]
+        set t [measure::magnitude $transistors $w]
+        if {$m <= 0.0 || $t <= 0.0} { fail INVALID "bandpass magnitude is zero at [format %.4f $w] rad/sample" }
+        set d [expr {[measure::db $m] - [measure::db $t]}]
+        if {abs($d) > $worst} { set worst [expr {abs($d)}]; set signed $d; set at $w }
+    }
+    return [dict create err_db $worst signed_db $signed at $at]
+}
+
+proc ::model::main {} {
+    variable beta
+    variable alpha
+    variable samples
+    variable band
+    variable points
+    variable agree
+    global root
+    lassign [runner::settings] header netlist top corner command
+
+    # block runs and the whole-core impulse run, in parallel
+    set ota_dir [file join $top ota]
+    set core_dir [file join $top [lattice::name $beta $alpha]]
+    set decks [list \
+        ota $ota_dir [ota_deck $header $netlist $root $corner] \
+        core $core_dir [lattice::deck $beta $alpha $samples $header $netlist $root $corner]]
+    runner::run_or_exit model $decks $netlist $command
+
+    if {[catch {
+        set ota [ota_figures [file join $ota_dir ngspice.log]]
+        set caps [gamma_caps $netlist [carea $header]]
+        set parameters [parameters $ota $caps]
+        set core [measure::impulse [measure::sample [measure::read_wave [file join $core_dir wave.txt]]] \
+            [measure::step_time] $samples]
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+
+    # the model in both simulators, same code and stimulus
+    set text [run_header $parameters $beta $alpha [expr {$measure::settle + $samples + 2}]]
+    set runs {}
+    foreach simulator {icarus verilator} {
+        if {[catch {
+            set path [simulate $simulator [file join $top $simulator] $root $text]
+            dict set runs $simulator [read_output $path]
+        } message]} {
+            puts stderr "model: $message"
+            exit 1
+        }
+    }
+    set differ [disagreement [dict get $runs icarus] [dict get $runs verilator]]
+    if {$differ > $agree} {
+        puts stderr "model: Icarus and Verilator differ by [format %.3g $differ] (relative), more than $agree"
+        exit 1
+    }
+    if {[catch {
+        set response [measure::impulse [dict get $runs icarus] [measure::step_time] $samples]
+        set error [bp_error [dict get $response bp] [dict get $core bp] {*}$band $points]
+    } message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+
+    puts "bp_err_db = [format %.4f [dict get $error err_db]]"
+    foreach {stage suffix window} $::model::stages {
+        puts "gain_[string tolower $suffix]_db = [format %.2f [lindex [dict get $ota $stage] 0]]"
+    }
+    puts "note: worst bandpass difference [format %+.4f [dict get $error signed_db]] dB (model over transistors) at [format %.4f [expr {[dict get $error at] / acos(-1.0)}]] pi; beta code $beta, alpha code $alpha, $samples samples"
+    puts "note: Icarus and Verilator agree within [format %.3g $differ] (relative)"
+    puts "note: gamma of code $beta from the extracted beta stage [format %.5f [gamma $parameters $beta]] (drawn [expr {1.0 - $beta / 64.0}])"
+    set shown {}
+    dict for {name value} $parameters { lappend shown "$name=[format %.6g $value]" }
+    puts "note: model parameters [join $shown { }]"
+    write_parameters [file join $top params.txt] $parameters $corner
+}
+
+# The parameters of this run, for model/code_table.tcl: NAME = value lines.
+proc ::model::write_parameters {path parameters corner} {
+    global root
+    set source {}
+    catch {set source [exec git -C $root rev-parse --short HEAD]}
+    set lines [list "# bl_model parameters from benches/model.tcl at corner $corner[expr {$source ne {} ? ", source $source" : {}}]"]
+    dict for {name value} $parameters { lappend lines "$name = [format %.10g $value]" }
+    set chan [open $path w]
+    puts $chan [join $lines \n]
+    close $chan
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    ::model::main
+}

@@ -1,0 +1,202 @@
+# The model bench: its comparison, its readers of the block runs and the netlist, and the
+# model itself on known biquads.
+source [file join $root benches model.tcl]
+
+proc model_impulse {length args} {
+    set h [lrepeat $length 0.0]
+    foreach {index value} $args { lset h $index $value }
+    return $h
+}
+
+# A response twice the other: 6.02 dB at every frequency, either way round.
+test model_bp_error_factor_two {
+    lassign [::cases::lattice -0.5 0.75 [concat 1.0 [lrepeat 79 0.0]]] bp
+    set doubled [lmap v $bp {expr {2.0 * $v}}]
+    set want [expr {20.0 * log10(2.0)}]
+    set e [::model::bp_error $doubled $bp 0.05 0.95 400]
+    check_close [dict get $e err_db] $want 1e-9 "model twice the transistors"
+    check_close [dict get $e signed_db] $want 1e-9 "signed difference"
+    set e [::model::bp_error $bp $doubled 0.05 0.95 400]
+    check_close [dict get $e err_db] $want 1e-9 "transistors twice the model"
+    check_close [dict get $e signed_db] [expr {-$want}] 1e-9 "signed difference, swapped"
+}
+
+# 1 + c z^-2 against a flat response: 20 log10(1 + c) at the band's edges, 20 log10(1 - c) at
+# pi/2, which is the larger difference. With -c the two swap places. The worst is found in
+# either order of the responses and wherever it lies in the band.
+test model_bp_error_picks_worst {
+    set c 0.2
+    set flat [model_impulse 8 0 1.0]
+    set pi [expr {acos(-1.0)}]
+    set lower [expr {20.0 * log10(1.0 - $c)}]
+    set e [::model::bp_error [model_impulse 8 0 1.0 2 $c] $flat 0.05 0.95 1000]
+    check_close [dict get $e err_db] [expr {-$lower}] 1e-9 "dip at pi/2"
+    check_close [dict get $e at] [expr {$pi / 2}] 1e-9 "place of the dip"
+    check_close [dict get $e signed_db] $lower 1e-9 "dip, signed"
+    set e [::model::bp_error $flat [model_impulse 8 0 1.0 2 $c] 0.05 0.95 1000]
+    check_close [dict get $e err_db] [expr {-$lower}] 1e-9 "dip, responses swapped"
+    check_close [dict get $e signed_db] [expr {-$lower}] 1e-9 "dip swapped, signed"
+    # -c: the dip moves to the band's edges, 0.05 pi and 0.95 pi
+    set edge [expr {20.0 * log10(hypot(1.0 - $c * cos(0.1 * $pi), $c * sin(0.1 * $pi)))}]
+    set e [::model::bp_error [model_impulse 8 0 1.0 2 [expr {-$c}]] $flat 0.05 0.95 1000]
+    check_close [dict get $e err_db] [expr {-$edge}] 1e-9 "dip at the edges"
+    check {abs([dict get $e at] - 0.05 * $pi) < 1e-9 || abs([dict get $e at] - 0.95 * $pi) < 1e-9} "place [dict get $e at]"
+}
+
+test model_bp_error_zero_magnitude {
+    check_error {::model::bp_error [model_impulse 4] [model_impulse 4 0 1.0] 0.05 0.95 10} {MODEL INVALID} {zero}
+}
+
+# The two simulators' sample lists: equal lists agree, a part in a million does not, a
+# missing sample fails.
+test model_disagreement {
+    set a [dict create t {1e-6 2e-6} x {0.1 0.0} bp {0.0125 -0.01} notch {0.0875 0.01}]
+    check {[::model::disagreement $a $a] == 0.0} "equal runs"
+    set b $a
+    dict set b bp {0.0125 -0.01000001}
+    check_close [::model::disagreement $a $b] 1e-6 1e-9 "one sample off"
+    check_close [::model::disagreement $b $a] 1e-6 1e-9 "one sample off, swapped"
+    dict set b bp {0.0125}
+    check_error {::model::disagreement $a $b} {MODEL DIFFER} {samples}
+}
+
+# Model output files: a good one reads, a missing, garbled or short one fails.
+test model_read_output {
+    set dir [scratch model_output]
+    set good "time x bp notch\n1.3e-08 0 0 0\n1.013e-06 0.1 0.0125 0.0875\n"
+    set chan [open $dir/good.txt w]; puts -nonewline $chan $good; close $chan
+    set s [::model::read_output $dir/good.txt]
+    check {[dict get $s x] eq {0 0.1}} "x: [dict get $s x]"
+    check {[dict get $s t] eq {1.3e-08 1.013e-06}} "t: [dict get $s t]"
+    check_error {::model::read_output $dir/none.txt} {MEASURE FILE} {no waveform}
+    foreach {name text pattern} {
+        garbled "time x bp notch\n1.3e-08 0 0 0\n1.013e-06 0.1 nan 0.0875\n" {not a number}
+        cut "time x bp notch\n1.3e-08 0 0 0\n1.013e-06 0.1 0.0125\n" {fields}
+        column "time x bp\n1.3e-08 0 0\n1.013e-06 0.1 0.0125\n" {no column notch}
+        empty "" {empty}
+    } {
+        set chan [open $dir/$name.txt w]; puts -nonewline $chan $text; close $chan
+        check_error {::model::read_output $dir/$name.txt} {MEASURE FILE} $pattern
+    }
+}
+
+# The OTA deck's log: every stage's gain and crossover, once each, as numbers.
+test model_ota_figures {
+    set dir [scratch model_ota]
+    set lines {}
+    foreach stage {d i g q s v b n} {
+        lappend lines "gain_db_$stage = 72.7923" "crossover           =  1.0e+07" "fc_hz_$stage = 1.0E+07"
+    }
+    set chan [open $dir/good.log w]; puts $chan [join $lines \n]; close $chan
+    set f [::model::ota_figures $dir/good.log]
+    check {[dict get $f q] eq {72.7923 1.0E+07}} "q: [dict get $f q]"
+    check_error {::model::ota_figures $dir/none.log} {MODEL FILE} {no OTA log}
+    set chan [open $dir/missing.log w]; puts $chan [join [lrange $lines 3 end] \n]; close $chan
+    check_error {::model::ota_figures $dir/missing.log} {MODEL FILE} {0 lines of gain_db_d}
+    set chan [open $dir/garbled.log w]; puts $chan [join [lreplace $lines 2 2 "fc_hz_d = 1.0E+0x"] \n]; close $chan
+    check_error {::model::ota_figures $dir/garbled.log} {MODEL FILE} {not a number}
+    set chan [open $dir/twice.log w]; puts $chan [join [concat $lines [list "gain_db_s = 40.0"]] \n]; close $chan
+    check_error {::model::ota_figures $dir/twice.log} {MODEL FILE} {2 lines of gain_db_s}
+    # a gain of 72.79 dB is 4361 V/V; the crossover sets the residue exp(-2 pi fc t)
+    set caps [dict create one 5e-15 e0 5e-15 e1 10e-15 e2 20e-15 e3 40e-15 e4 80e-15 e5 160e-15 e6 320e-15 fb 640e-15 other 0.0]
+    set p [::model::parameters $f $caps]
+    check_close [dict get $p GAIN_Q] 4361.29 0.01 "Q's gain"
+    check_close [dict get $p RES_Q] [expr {exp(-2.0 * acos(-1.0) * 1e7 * 191e-9)}] 1e-15 "Q's residue"
+    check_close [dict get $p CG_6] 320.0 1e-9 "group 6 (fF)"
+    check_close [dict get $p FB_G] [expr {640.0 / (640.0 + 640.0 + 20.0)}] 1e-12 "G's feedback factor"
+    # gamma = 1 - code/64 with exact units
+    foreach {code want} {-64 2.0 -32 1.5 -1 1.015625 0 1.0 48 0.25 63 0.015625} {
+        check_close [::model::gamma $p $code] $want 1e-12 "gamma of code $code"
+    }
+}
+
+# The gamma array of an extracted beta stage: units and wiring from x to each group, the
+# feedback cap and the rest; devices on x are not counted.
+test model_gamma_caps {
+    set dir [scratch model_netlist]
+    set lines [list "* extracted" ".subckt bl_beta v q g b0 b1 b2 b3 b4 b5 b6 vss"]
+    set k 0
+    foreach {node count} {one 1 e0 1 e1 2 e2 4 e3 8 e4 16 e5 32 e6 64 g 128} {
+        for {set i 0} {$i < $count} {incr i} { lappend lines "X[incr k] x $node cap_cmim l=1.8u w=1.8u" }
+    }
+    lappend lines "X[incr k] vss vss cap_cmim l=1.8u w=1.8u" "Cw1 e6 x 1.9e-14" "Cw2 g x 3.9e-14" \
+        "Cw3 vss x 5e-14" "X[incr k] tail x fold vss sg13_hv_nmos w=6u l=0.7u" ".ends bl_beta"
+    set chan [open $dir/cells.spice w]; puts $chan [join $lines \n]; close $chan
+    set caps [::model::gamma_caps $dir/cells.spice 1.5e-15]
+    set unit [expr {1.5e-15 * 3.24 + 40e-18 * 7.2}]
+    check_close [expr {[dict get $caps one] * 1e15}] [expr {$unit * 1e15}] 1e-9 "unit always on (fF)"
+    check_close [expr {[dict get $caps e3] * 1e15}] [expr {8 * $unit * 1e15}] 1e-9 "group 3 (fF)"
+    check_close [expr {[dict get $caps e6] * 1e15}] [expr {64 * $unit * 1e15 + 19.0}] 1e-9 "group 6 with wiring (fF)"
+    check_close [expr {[dict get $caps fb] * 1e15}] [expr {128 * $unit * 1e15 + 39.0}] 1e-9 "feedback (fF)"
+    check_close [expr {[dict get $caps other] * 1e15}] 50.0 1e-9 "rest of x (fF)"
+    # a stage with no feedback cap, and a netlist without the stage
+    set chan [open $dir/nofb.spice w]; puts $chan [join [lsearch -all -inline -not -regexp $lines { (x g|g x) }] \n]; close $chan
+    check_error {::model::gamma_caps $dir/nofb.spice 1.5e-15} {MODEL NETLIST} {no capacitance from x to g}
+    set chan [open $dir/none.spice w]; puts $chan "* nothing"; close $chan
+    check_error {::model::gamma_caps $dir/none.spice 1.5e-15} {MODEL NETLIST} {0 definitions}
+}
+
+# The OTA deck takes ota.sp's fixtures without its includes, and the cells from the netlist.
+test model_ota_deck {
+    set text [::model::ota_deck /h/header.spice /h/cells.spice $root tt]
+    set lines [split $text \n]
+    check {[string match {\* *} [lindex $lines 0]]} "title: [lindex $lines 0]"
+    check {[llength [lsearch -all -regexp $lines {^\.include}]] == 2} "includes: [lsearch -all -inline -regexp $lines {^\.include}]"
+    check {[lsearch $lines {XSm vref *}] >= 0} "S's fixture is missing"
+    check {[llength [lsearch -all $lines {.control}]] == 1} "one control section"
+    check {[lsearch $lines {wrdata wave.txt *}] >= 0} "no wave.txt"
+}
+
+# The model with ideal OTAs and exact ratios is the lattice: its impulse response equals the
+# difference equation's, at two codes (group 6 on and off).
+test model_known_biquad {
+    set ideal [dict create]
+    foreach suffix {D I G Q S V BP N} {
+        dict set ideal GAIN_$suffix 1e300
+        dict set ideal RES_$suffix 0.0
+    }
+    foreach {name units} {CG_ONE 1 CG_0 1 CG_1 2 CG_2 4 CG_3 8 CG_4 16 CG_5 32 CG_6 64 CG_FB 128} {
+        dict set ideal $name [expr {5.0 * $units}]
+    }
+    foreach {beta alpha} {-32 12 48 8} {
+        set dir [scratch model_known_[string map {- m} $beta]]
+        set header [::model::run_header $ideal $beta $alpha 100]
+        set s [::model::read_output [::model::simulate icarus $dir $root $header]]
+        set r [measure::impulse $s [measure::step_time] 48]
+        check_close [dict get $r amp] 0.1 1e-12 "step"
+        lassign [::cases::lattice [expr {$beta / 64.0}] [expr {$alpha / 16.0}] [concat 1.0 [lrepeat 47 0.0]]] bp notch
+        set k 0
+        foreach got [dict get $r bp] want $bp gotn [dict get $r notch] wantn $notch {
+            check_close $got $want 1e-12 "code $beta $alpha bandpass sample $k"
+            check_close $gotn $wantn 1e-12 "code $beta $alpha notch sample $k"
+            incr k
+        }
+    }
+}
+
+# The code table's readers: its parameter file and the peak of a response.
+source [file join $root model code_table.tcl]
+
+test code_table_parameters {
+    set dir [scratch code_table]
+    set chan [open $dir/good.txt w]
+    puts $chan "# bl_model parameters from benches/model.tcl at corner tt\nGAIN_D = 4361.29\nCG_FB = 697.919"
+    close $chan
+    lassign [::table::read_parameters $dir/good.txt] p comments
+    check {[dict get $p CG_FB] == 697.919} "CG_FB: [dict get $p CG_FB]"
+    check {[lindex $comments 0] eq "bl_model parameters from benches/model.tcl at corner tt"} "comment: $comments"
+    check_error {::table::read_parameters $dir/none.txt} {} {no parameter file}
+    foreach {name text} {garbled "GAIN_D = 43x1" colon "GAIN_D: 4361" empty "# nothing"} {
+        set chan [open $dir/$name.txt w]; puts $chan $text; close $chan
+        check_error {::table::read_parameters $dir/$name.txt} {} {not NAME = number|no parameters}
+    }
+}
+
+# 1 + 0.5 z^-1 peaks at 1.5 (w = 0), 1 - 0.5 z^-1 also at 1.5 (w = pi), and a resonance off
+# the grid is found by the refinement.
+test code_table_peak {
+    check_close [::table::peak {1.0 0.5}] 1.5 1e-9 "peak at dc"
+    check_close [::table::peak {1.0 -0.5}] 1.5 1e-9 "peak at pi"
+    lassign [::cases::lattice -0.37 0.9375 [concat 1.0 [lrepeat 1023 0.0]]] bp
+    check_close [::table::peak $bp] 1.0 1e-6 "bandpass peak"
+}
