@@ -150,6 +150,9 @@ proc ::model::carea {header} {
 # group's bottom plate e0..e6, to the unit always on (one) and to the output g (the feedback
 # cap), each with its wiring, and the rest of x's capacitance. Returns a dict with keys
 # one e0 .. e6 fb other.
+# Inner nets are found by their connections, since an extraction need not keep their names:
+# x is the top plate of the cap_cmim units on the port g, each group is the net with 2^k
+# units from x, and of the two single units e0 is the one that b0's switch ties to vref.
 proc ::model::gamma_caps {netlist carea} {
     if {![file readable $netlist]} { fail NETLIST "can't read $netlist" }
     set chan [open $netlist r]
@@ -157,19 +160,16 @@ proc ::model::gamma_caps {netlist carea} {
     close $chan
     set inside 0
     set seen 0
-    set caps [dict create]
-    foreach name {one e0 e1 e2 e3 e4 e5 e6 g other} { dict set caps $name 0.0 }
+    set units {}
+    set wires {}
+    set devices {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} $line]
         set key [string tolower [lindex $words 0]]
         if {$key eq ".subckt" && [lindex $words 1] eq "bl_beta"} { set inside 1; incr seen; continue }
         if {!$inside} continue
         if {$key eq ".ends"} { set inside 0; continue }
-        set a [lindex $words 1]
-        set b [lindex $words 2]
-        if {$a ne "x" && $b ne "x"} continue
-        set other [expr {$a eq "x" ? $b : $a}]
-        if {[string match -nocase x* $key] && [lindex $words 3] eq "cap_cmim"} {
+        if {[string match x* $key] && [lindex $words 3] eq "cap_cmim"} {
             set w {}
             set l {}
             foreach word [lrange $words 4 end] {
@@ -177,23 +177,71 @@ proc ::model::gamma_caps {netlist carea} {
                 regexp -nocase {^l=(\S+)$} $word -> l
             }
             if {$w eq {} || $l eq {}} { fail NETLIST "cap_cmim without w or l: $line" }
-            set c [cmim [spice_value $w] [spice_value $l] $carea]
-        } elseif {[string match -nocase c* $key]} {
-            set c [spice_value [lindex $words 3]]
-        } else {
-            # a device gate or a switch on x: not a capacitor of the array
-            continue
+            lappend units [lindex $words 1] [lindex $words 2] [cmim [spice_value $w] [spice_value $l] $carea]
+        } elseif {[string match c* $key]} {
+            lappend wires [lindex $words 1] [lindex $words 2] [spice_value [lindex $words 3]]
+        } elseif {[string match x* $key] && [string match -nocase *mos [lindex $words 5]]} {
+            lappend devices [lrange $words 1 3]
         }
-        if {$other eq "x"} continue
-        if {![dict exists $caps $other] || $other eq "other"} { set other other }
-        dict set caps $other [expr {[dict get $caps $other] + $c}]
     }
     if {$seen != 1} { fail NETLIST "$netlist holds $seen definitions of bl_beta, not 1" }
-    foreach name {one e0 e1 e2 e3 e4 e5 e6 g} {
+
+    # x: the net with the most units on g
+    set count [dict create]
+    foreach {a b c} $units {
+        if {$a eq "g" && $b ne "g"} { dict incr count $b }
+        if {$b eq "g" && $a ne "g"} { dict incr count $a }
+    }
+    set x {}
+    set most 0
+    dict for {net n} $count { if {$n > $most} { set most $n; set x $net } }
+    if {$x eq {}} { fail NETLIST "bl_beta in $netlist has no cap_cmim on g" }
+
+    # units from x, by net
+    set nets [dict create]
+    foreach {a b c} $units {
+        if {$a ne $x && $b ne $x} continue
+        set other [expr {$a eq $x ? $b : $a}]
+        if {$other eq $x} continue
+        dict update nets $other entry { lassign [expr {[info exists entry] ? $entry : {0 0.0}}] n total }
+        dict set nets $other [list [incr n] [expr {$total + $c}]]
+    }
+    set names [dict create g fb]
+    set singles {}
+    dict for {net entry} $nets {
+        set n [lindex $entry 0]
+        if {$net eq "g"} continue
+        if {$n == 1} { lappend singles $net; continue }
+        set k [expr {round(log($n) / log(2))}]
+        if {$n == (1 << $k) && $k >= 1 && $k <= 6} {
+            if {[dict exists [lreverse $names] e$k]} { fail NETLIST "bl_beta in $netlist has two nets of $n units on x" }
+            dict set names $net e$k
+        }
+    }
+    if {[llength $singles] != 2} { fail NETLIST "bl_beta in $netlist has [llength $singles] single units on x, not 2" }
+    set gated {}
+    foreach single $singles {
+        foreach device $devices {
+            lassign $device drain gate source
+            if {$gate eq "b0" && [lsort [list $drain $source]] eq [lsort [list $single vref]]} { lappend gated $single; break }
+        }
+    }
+    if {[llength $gated] != 1} { fail NETLIST "bl_beta in $netlist: [llength $gated] single units tied to vref by a device on b0, not 1" }
+    dict set names [lindex $gated 0] e0
+    dict set names [lindex $singles [expr {1 - [lsearch $singles [lindex $gated 0]]}]] one
+
+    set caps [dict create]
+    foreach name {one e0 e1 e2 e3 e4 e5 e6 fb other} { dict set caps $name 0.0 }
+    foreach {a b c} [concat $units $wires] {
+        if {$a ne $x && $b ne $x} continue
+        set other [expr {$a eq $x ? $b : $a}]
+        if {$other eq $x} continue
+        set name [expr {[dict exists $names $other] ? [dict get $names $other] : "other"}]
+        dict set caps $name [expr {[dict get $caps $name] + $c}]
+    }
+    foreach name {one e0 e1 e2 e3 e4 e5 e6 fb} {
         if {[dict get $caps $name] <= 0.0} { fail NETLIST "bl_beta in $netlist has no capacitance from x to $name" }
     }
-    dict set caps fb [dict get $caps g]
-    dict unset caps g
     return $caps
 }
 

@@ -111,27 +111,51 @@ test model_ota_figures {
 }
 
 # The gamma array of an extracted beta stage: units and wiring from x to each group, the
-# feedback cap and the rest; devices on x are not counted.
-test model_gamma_caps {
-    set dir [scratch model_netlist]
-    set lines [list "* extracted" ".subckt bl_beta v q g b0 b1 b2 b3 b4 b5 b6 vss"]
+# feedback cap and the rest; devices on x are not counted. The inner nets are found by their
+# connections, with the extractor's names or with generated ones.
+proc model_beta_netlist {path names} {
+    set lines [list "* extracted" ".subckt bl_beta v q g b0 b1 b2 b3 b4 b5 b6 vref vss"]
     set k 0
     foreach {node count} {one 1 e0 1 e1 2 e2 4 e3 8 e4 16 e5 32 e6 64 g 128} {
-        for {set i 0} {$i < $count} {incr i} { lappend lines "X[incr k] x $node cap_cmim l=1.8u w=1.8u" }
+        set net [expr {[dict exists $names $node] ? [dict get $names $node] : $node}]
+        for {set i 0} {$i < $count} {incr i} { lappend lines "X[incr k] [dict get $names x] $net cap_cmim l=1.8u w=1.8u" }
     }
-    lappend lines "X[incr k] vss vss cap_cmim l=1.8u w=1.8u" "Cw1 e6 x 1.9e-14" "Cw2 g x 3.9e-14" \
-        "Cw3 vss x 5e-14" "X[incr k] tail x fold vss sg13_hv_nmos w=6u l=0.7u" ".ends bl_beta"
-    set chan [open $dir/cells.spice w]; puts $chan [join $lines \n]; close $chan
-    set caps [::model::gamma_caps $dir/cells.spice 1.5e-15]
+    set x [dict get $names x]
+    set one [expr {[dict exists $names one] ? [dict get $names one] : "one"}]
+    set e0 [expr {[dict exists $names e0] ? [dict get $names e0] : "e0"}]
+    set e6 [expr {[dict exists $names e6] ? [dict get $names e6] : "e6"}]
+    lappend lines "X[incr k] vss vss cap_cmim l=1.8u w=1.8u" "Cw1 $e6 $x 1.9e-14" "Cw2 g $x 3.9e-14" \
+        "Cw3 vss $x 5e-14" "Cw4 $one $x 3e-16" "X[incr k] tail $x fold vss sg13_hv_nmos w=6u l=0.7u" \
+        "X[incr k] $one b0 $e0 vdd sg13_hv_pmos w=1u l=0.45u" \
+        "X[incr k] vref b0 $e0 vss sg13_hv_nmos w=1u l=0.45u" ".ends bl_beta"
+    set chan [open $path w]; puts $chan [join $lines \n]; close $chan
+    return $lines
+}
+
+test model_gamma_caps {
+    set dir [scratch model_netlist]
     set unit [expr {1.5e-15 * 3.24 + 40e-18 * 7.2}]
-    check_close [expr {[dict get $caps one] * 1e15}] [expr {$unit * 1e15}] 1e-9 "unit always on (fF)"
-    check_close [expr {[dict get $caps e3] * 1e15}] [expr {8 * $unit * 1e15}] 1e-9 "group 3 (fF)"
-    check_close [expr {[dict get $caps e6] * 1e15}] [expr {64 * $unit * 1e15 + 19.0}] 1e-9 "group 6 with wiring (fF)"
-    check_close [expr {[dict get $caps fb] * 1e15}] [expr {128 * $unit * 1e15 + 39.0}] 1e-9 "feedback (fF)"
-    check_close [expr {[dict get $caps other] * 1e15}] 50.0 1e-9 "rest of x (fF)"
-    # a stage with no feedback cap, and a netlist without the stage
-    set chan [open $dir/nofb.spice w]; puts $chan [join [lsearch -all -inline -not -regexp $lines { (x g|g x) }] \n]; close $chan
-    check_error {::model::gamma_caps $dir/nofb.spice 1.5e-15} {MODEL NETLIST} {no capacitance from x to g}
+    foreach names {{x x} {x net_7 one net_24 e0 net_32 e6 net_75}} {
+        set lines [model_beta_netlist $dir/cells.spice $names]
+        set caps [::model::gamma_caps $dir/cells.spice 1.5e-15]
+        check_close [expr {[dict get $caps one] * 1e15}] [expr {$unit * 1e15 + 0.3}] 1e-9 "unit always on (fF)"
+        check_close [expr {[dict get $caps e0] * 1e15}] [expr {$unit * 1e15}] 1e-9 "group 0 (fF)"
+        check_close [expr {[dict get $caps e3] * 1e15}] [expr {8 * $unit * 1e15}] 1e-9 "group 3 (fF)"
+        check_close [expr {[dict get $caps e6] * 1e15}] [expr {64 * $unit * 1e15 + 19.0}] 1e-9 "group 6 with wiring (fF)"
+        check_close [expr {[dict get $caps fb] * 1e15}] [expr {128 * $unit * 1e15 + 39.0}] 1e-9 "feedback (fF)"
+        check_close [expr {[dict get $caps other] * 1e15}] 50.0 1e-9 "rest of x (fF)"
+    }
+    # the always-on unit and group 0 told apart by b0's switch to vref: move it to the other
+    set text [join [lmap line $lines {string map {"vref b0 net_32" "vref b0 net_24"} $line}] \n]
+    set chan [open $dir/swapped.spice w]; puts $chan $text; close $chan
+    set caps [::model::gamma_caps $dir/swapped.spice 1.5e-15]
+    check_close [expr {[dict get $caps e0] * 1e15}] [expr {$unit * 1e15 + 0.3}] 1e-9 "group 0, switch moved (fF)"
+    check_close [expr {[dict get $caps one] * 1e15}] [expr {$unit * 1e15}] 1e-9 "unit always on, switch moved (fF)"
+    # a stage with no feedback cap, one with no switch on b0, and a netlist without the stage
+    set chan [open $dir/nofb.spice w]; puts $chan [join [lsearch -all -inline -not -regexp $lines { (net_7 g|g net_7) }] \n]; close $chan
+    check_error {::model::gamma_caps $dir/nofb.spice 1.5e-15} {MODEL NETLIST} {no cap_cmim on g|no capacitance from x to fb}
+    set chan [open $dir/noswitch.spice w]; puts $chan [join [lsearch -all -inline -not $lines {X* b0 *}] \n]; close $chan
+    check_error {::model::gamma_caps $dir/noswitch.spice 1.5e-15} {MODEL NETLIST} {0 single units tied to vref}
     set chan [open $dir/none.spice w]; puts $chan "* nothing"; close $chan
     check_error {::model::gamma_caps $dir/none.spice 1.5e-15} {MODEL NETLIST} {0 definitions}
 }
