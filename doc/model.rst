@@ -79,10 +79,18 @@ from the signoff netlist) and the lattice bench's impulse run at beta code -32 a
 12, 40 settling clocks and 80 samples read. It reads the gamma array from the extracted
 bl_beta, writes ``bl_model_run.svh`` with the parameters, the codes and the same stimulus, and
 runs ``model/bl_model_tb.sv`` in Icarus and in Verilator. A difference between the two beyond
-1e-9 (relative) fails the bench. Both responses go through the same sampling and DTFT code,
-``lib/measure.tcl``, and the bench prints the largest difference of the bandpass magnitude
-over 0.05 pi to 0.95 pi (2001 points), ``bp_err_db``, and the gain that it took for each OTA,
-``gain_d_db`` to ``gain_n_db``. It writes the parameters to ``params.txt`` in its run folder.
+1e-9 (relative) fails the bench. The transistor run's samples are read from its waveform at
+the ends of the phases, and the harness writes the model's at the same instants. Both then go
+through the same impulse and DTFT code of ``lib/measure.tcl``, and the bench prints the
+largest difference of the bandpass magnitude over 0.05 pi to 0.95 pi (2001 points),
+``bp_err_db``, and the gain that it took for each OTA, ``gain_d_db`` to ``gain_n_db``. It
+writes the parameters to ``params.txt`` in its run folder.
+
+The gamma array's inner nets are found by their connections and not by their names: x is the
+top plate of the units on g, each group is the net with its number of units on x, and of the
+two single units e0 is the one that b0's switch ties to vref. The extraction in a fault copy
+of the project named those nets net_... where the project's own build named them x, one and
+e0 to e6.
 
 Beta -0.5 puts G at the largest weight of the lattice bench's codes (gamma = 1.5), so the
 inner loop's gain and settling errors count most there, and its centre at 0.67 pi leaves

@@ -5,30 +5,32 @@
 // Reset stages are zero in their reset phase; vband is valid in phi2 and vnotch in phi1, as
 // in the core.
 module bl_model #(
+    // defaults: the model bench's run at tt (model/params_tt.txt)
+
     // OTA DC gains (V/V) in each stage's position
-    parameter real GAIN_D = 4365.0,
-    parameter real GAIN_I = 4365.0,
-    parameter real GAIN_G = 4365.0,
-    parameter real GAIN_Q = 4365.0,
-    parameter real GAIN_S = 4365.0,
-    parameter real GAIN_V = 4365.0,
-    parameter real GAIN_BP = 4365.0,
-    parameter real GAIN_N = 4365.0,
+    parameter real GAIN_D = 4361.29,
+    parameter real GAIN_I = 4361.29,
+    parameter real GAIN_G = 4361.29,
+    parameter real GAIN_Q = 4361.29,
+    parameter real GAIN_S = 4361.29,
+    parameter real GAIN_V = 4361.29,
+    parameter real GAIN_BP = 4361.29,
+    parameter real GAIN_N = 4361.29,
 
     // fraction of each stage's step left at the end of its phase
-    parameter real RES_D = 0.0,
-    parameter real RES_I = 0.0,
-    parameter real RES_G = 0.0,
-    parameter real RES_Q = 0.0,
-    parameter real RES_S = 0.0,
-    parameter real RES_V = 0.0,
-    parameter real RES_BP = 0.0,
-    parameter real RES_N = 0.0,
+    parameter real RES_D = 8.007e-56,
+    parameter real RES_I = 3.077e-32,
+    parameter real RES_G = 3.91e-23,
+    parameter real RES_Q = 6.445e-13,
+    parameter real RES_S = 2.878e-06,
+    parameter real RES_V = 7.176e-11,
+    parameter real RES_BP = 1.035e-14,
+    parameter real RES_N = 1.603e-17,
 
     // feedback factors: Cf over all the capacitance on the summing node in the valid phase
     parameter real FB_D = 0.45,
     parameter real FB_I = 0.45,
-    parameter real FB_G = 0.48,
+    parameter real FB_G = 0.474068,
     parameter real FB_Q = 0.31,
     parameter real FB_S = 0.164,
     parameter real FB_V = 0.33,
@@ -36,15 +38,15 @@ module bl_model #(
     parameter real FB_N = 0.49,
 
     // gamma array (fF): the unit always on, groups 0..6, and the feedback cap
-    parameter real CG_ONE = 5.148,
-    parameter real CG_0 = 5.148,
-    parameter real CG_1 = 10.296,
-    parameter real CG_2 = 20.592,
-    parameter real CG_3 = 41.184,
-    parameter real CG_4 = 82.368,
-    parameter real CG_5 = 164.736,
-    parameter real CG_6 = 329.472,
-    parameter real CG_FB = 658.944,
+    parameter real CG_ONE = 5.46205,
+    parameter real CG_0 = 5.47346,
+    parameter real CG_1 = 10.9326,
+    parameter real CG_2 = 21.8564,
+    parameter real CG_3 = 43.6897,
+    parameter real CG_4 = 87.3422,
+    parameter real CG_5 = 174.42,
+    parameter real CG_6 = 348.466,
+    parameter real CG_FB = 697.919,
 
     // alpha array in units of V's 16-unit feedback cap
     parameter real ALPHA_UNIT = 1.0 / 16.0
