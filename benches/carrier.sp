@@ -1,7 +1,8 @@
-* benlat carrier selection: tones at fs/4 and fs/8 through the bandpass
+* benlat carrier selection: tones at fs/4 and fs/8 through the bandpass of the IP, whose
+* register loads its codes at the start of the run
 * the including deck gives the code levels (beta = 0, alpha = 0.75), the maximum time step,
-* clr's release, the window twin to twend and the stop
-.include core_bench.sp
+* rst_n's release, ld's rise, the window twin to twend and the stop
+.include top_bench.sp
 
 * two 20 mV tones, each a whole number of periods over any window of 64 samples
 Vcarrier vins vmid SIN(0 20m 250k)
@@ -16,7 +17,7 @@ Rin vins vin 1k
 .control
 set wr_singlescale
 set wr_vecnames
-save p1 p2 vband vnotch vin vref vsupply i(Vsupply)
+save v(xtop.p1) v(xtop.p2) vband vnotch vin vref vsupply i(Vsupply) vdigital i(Vdigital)
 * The run pauses every 20 us of simulated time to write its progress for make demo to
 * progress.txt; ngspice in batch mode prints none of its own, and holds back what it prints
 * into a pipe. A pause adds a few time points, no more.
@@ -48,9 +49,13 @@ delete all
 resume
 meas tran supply_a avg i(Vsupply) from=$&twin to=$&twend
 meas tran supply_v avg v(vsupply) from=$&twin to=$&twend
+meas tran digital_a avg i(Vdigital) from=$&twin to=$&twend
+meas tran digital_v avg v(vdigital) from=$&twin to=$&twend
 echo $&twin > window.txt
+let p1 = v(xtop.p1)
+let p2 = v(xtop.p2)
 wrdata wave.txt p1 p2 vband vnotch vin vref
-let power_mw = -supply_a * supply_v * 1e3
+let power_mw = -(supply_a * supply_v + digital_a * digital_v) * 1e3
 print power_mw
 .endc
 

@@ -1,35 +1,10 @@
-* benlat bench core: the IP powered up from rest, its supply, reference, clock, clr and code
-* sources, each through its source impedance, and the next stage's loads. Included by the
-* impulse and carrier benches; the including deck gives vdd, the code levels b6v..b0v,
-* a3v..a0v, and drives vin itself.
+* benlat bench core: benlat_core powered up from rest with its clr and code sources, each
+* through its source impedance. Included by the impulse and top-code benches; the including
+* deck gives vdd, the code levels b6v..b0v, a3v..a0v, tclear, and drives vin itself.
 .include ../cells/benlat_core.sp
-
-* Power-up: every source rises from 0 over tramp and the run starts from rest (uic), as the
-* chip does. A DC operating point of the whole core, with its latching clock generator
-* and self-biased bias, failed every gmin and source step at slow_cold and left the run
-* crawling (doc/failures/core-operating-point.rst).
-.param tramp=1u
-
-* Time steps of at most 2.5 ns through the power-up: this source's edges are breakpoints of
-* the simulator and it drives nothing but its own resistor. With steps of up to 25 ns there,
-* the delay chains switching at a supply near 1.4 V stopped whole-core runs
-* (doc/failures/core-timestep-nan.rst).
-Vstep vstep 0 PULSE(0 1m 0 2.5n 2.5n 0 5n {tramp/5n})
-Rstep vstep 0 1meg
+.include bench_power.sp
 
 Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch p1 p2 vdd 0 benlat_core
-
-* supply and mid-rail reference, each through its source impedance
-Vsupply vsupply 0 PWL(0 0 {tramp} {vdd})
-Rsupply vsupply vdd 2
-Csupply vdd 0 10n
-Vref vrefs 0 PWL(0 0 {tramp} {vdd/2})
-Rref vrefs vref 20
-Cref vref 0 2n
-
-* bench clock: 1 MHz, rising edge of sample n at n us, from the end of the ramp
-Vclk clks 0 PULSE(0 {vdd} {tramp} 5n 5n 495n 1u)
-Rclk clks clk 1k
 
 * clr held for the first samples; codes as static levels, risen with the supply
 Vclr clrs 0 PWL(0 0 {tramp} {vdd} {tclear} {vdd} {tclear+5n} 0)
@@ -56,8 +31,3 @@ Ra3 a3s a3 1k
 Ra2 a2s a2 1k
 Ra1 a1s a1 1k
 Ra0 a0s a0 1k
-
-* next-stage loads: 1 pF on each output
-XLband vband 0 cap_cmim w=25.8u l=25.8u
-XLnotch vnotch 0 cap_cmim w=25.8u l=25.8u
-

@@ -5,10 +5,10 @@ source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
 
 namespace eval ::single {
-    # bench -> {body post parameters}
+    # bench -> {body post parameters}; the carrier runs the IP with its code register
     variable benches [dict create \
         notch [list impulse.sp notch_post.tcl [list [::runner::bits 0 12] {*}[measure::impulse_params]]] \
-        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12] {*}[measure::carrier_params]]]]
+        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12 vddd] {*}[measure::carrier_params]]]]
 }
 
 proc ::single::main {bench} {

@@ -4,6 +4,9 @@ namespace eval ::measure {
     # Bench timing: sample n's clock rises at n * period; clr is released at clear periods.
     variable period 1e-6
     variable clear 3
+    # The carrier bench's host raises ld early in phi1 of the second sample after clr falls,
+    # and holds it two samples (clr falls at the second p2 fall after rst_n's release).
+    variable load 2.1
     # The step comes 37 clocks after clr is released: the loop's ringing from its
     # reset state to its offset state has fallen to 0.866^37 = 0.005 of itself at
     # alpha = 0.75. After 17 clocks (0.09) that ringing, 3 mV at beta = 0.75 at slow_cold,
@@ -57,16 +60,18 @@ proc ::measure::impulse_params {{N {}}} {
         ".param tstop=[format %.10g [stop_time $N]]"]
 }
 
-# The carrier run's: clr's release, the window of carrier_len samples from the settle
-# count on, and the stop one spare clock after the window.
+# The carrier run's: rst_n's release, ld's rise, the window of carrier_len samples from
+# the settle count on, and the stop one spare clock after the window.
 proc ::measure::carrier_params {} {
     variable period
     variable clear
+    variable load
     variable settle
     variable carrier_len
     set start [expr {$settle * $period}]
     set end [expr {($settle + $carrier_len) * $period}]
     return [list ".param tclear=[format %.10g [expr {$clear * $period}]]" \
+        ".param tload=[format %.10g [expr {($clear + $load) * $period}]]" \
         ".param twin=[format %.10g $start] twend=[format %.10g $end]" \
         ".param tstop=[format %.10g [expr {$end + 2 * $period}]]"]
 }

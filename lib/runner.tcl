@@ -11,17 +11,18 @@ namespace eval ::runner {
     variable pending 0
 }
 
-# .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0.
-proc ::runner::bits {beta alpha} {
+# .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0, each 0 or
+# the named supply (vdd for the core's inputs, vddd for the register's).
+proc ::runner::bits {beta alpha {level vdd}} {
     if {$beta < -64 || $beta > 63} { error "beta code $beta is outside -64..63" }
     if {$alpha < 0 || $alpha > 15} { error "alpha code $alpha is outside 0..15" }
     set u [expr {$beta & 0x7f}]
     set words {}
     for {set i 6} {$i >= 0} {incr i -1} {
-        lappend words "b${i}v=[expr {($u >> $i) & 1 ? {{vdd}} : 0}]"
+        lappend words "b${i}v=[expr {($u >> $i) & 1 ? "{$level}" : 0}]"
     }
     for {set i 3} {$i >= 0} {incr i -1} {
-        lappend words "a${i}v=[expr {($alpha >> $i) & 1 ? {{vdd}} : 0}]"
+        lappend words "a${i}v=[expr {($alpha >> $i) & 1 ? "{$level}" : 0}]"
     }
     return ".param [join $words]"
 }
@@ -252,8 +253,10 @@ proc ::runner::deck_subckts {path {found {}}} {
 proc ::runner::deck_problems {path netlist} {
     set found [deck_subckts $path]
     set problems {}
+    # The netlist that signoff hands over repeats a kit cell's .subckt, word for word, for
+    # each leaf that uses it; only definitions that differ leave the choice to ngspice.
     dict for {name places} $found {
-        if {[llength $places] > 1} {
+        if {[llength [lsort -unique [lmap place $places {lindex $place 1}]]] > 1} {
             set files [lsort -unique [lmap place $places {lindex $place 0}]]
             lappend problems ".subckt $name is defined [llength $places] times ([join $files {, }])"
         }

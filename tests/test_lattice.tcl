@@ -46,8 +46,9 @@ test deck_text {
 test carrier_params {
     set lines [measure::carrier_params]
     check {[lindex $lines 0] eq ".param tclear=3e-06"} "clr: [lindex $lines 0]"
-    check {[lindex $lines 1] eq ".param twin=4e-05 twend=0.000104"} "window: [lindex $lines 1]"
-    check {[lindex $lines 2] eq ".param tstop=0.000106"} "stop: [lindex $lines 2]"
+    check {[lindex $lines 1] eq ".param tload=5.1e-06"} "ld: [lindex $lines 1]"
+    check {[lindex $lines 2] eq ".param twin=4e-05 twend=0.000104"} "window: [lindex $lines 2]"
+    check {[lindex $lines 3] eq ".param tstop=0.000106"} "stop: [lindex $lines 3]"
 }
 
 test log_errors {

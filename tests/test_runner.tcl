@@ -20,6 +20,19 @@ test deck_extracted_beta_passes {
     check {[lsort [dict keys $found]] eq {benlat_core bl_beta bl_delay bl_ota}} "found [dict keys $found]"
 }
 
+# A kit cell that the netlist brings twice, word for word, is one definition; a second
+# definition that differs in one device is two.
+test deck_repeated_kit_cell_passes {
+    set inv ".subckt sg13g2_inv_1 Y A VDD VSS\nXN Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u\n.ends\n"
+    set dir [deck_case kit_twice "$::flat_beta$inv$inv"]
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {[llength $problems] == 0} "problems: $problems"
+    set other [string map {w=0.74u w=0.84u} $inv]
+    set dir [deck_case kit_differs "$::flat_beta$inv$other"]
+    set problems [::runner::deck_problems $dir/deck.sp $dir/netlist.spice]
+    check {[llength $problems] == 1 && [string match "*sg13g2_inv_1 is defined 2 times*" [lindex $problems 0]]} "problems: $problems"
+}
+
 test deck_second_beta_fails {
     set dir [deck_case twice $::flat_beta ".include beta_schematic.sp\n"]
     ::cases::write $dir/beta_schematic.sp $::schematic_beta
