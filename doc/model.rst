@@ -175,3 +175,13 @@ within 0.24 dB of these transistors, so the row is not hard to meet at this code
 The code table of the datasheet, ``doc/code_table.rst``, is written from these parameters by
 ``model/code_table.tcl`` (``model/params_tt.txt``). It runs the model in Icarus for all 128
 beta codes at alpha code 12 and all 16 alpha codes at beta code 0, with 512 samples.
+
+Planted fault
+-------------
+
+With ``tests/faults/ota_cascode_bias.patch`` (the NMOS cascode gates of bl_ota on nbias), the
+same bench at tt printed a gain of 44.18 dB for each of the eight OTAs, which fails the rows
+on the gains that the model takes (at least 60 dB), and bp_err_db = 34.93 dB. The second
+figure moves only because V's fixture then crosses 0 dB at 7.9 Hz, so that the model's V
+keeps 0.99998 of its step. The fault entry names a gain row. The core run of the faulted copy
+stopped on its time step with the 25 ns bound and completed with 20.5 ns.
