@@ -1,61 +1,19 @@
-* benlat carrier selection: tones at fs/4 and fs/8 through the bandpass of the IP, whose
-* register loads its codes at the start of the run
+* benlat carrier selection: tones at fs/4 and fs/8 through the core's bandpass
 * the including deck gives the code levels (beta = 0, alpha = 0.75), the maximum time step,
-* rst_n's release, ld's rise, the window twin to twend and the stop
-.include top_bench.sp
-
-* two 20 mV tones, each a whole number of periods over any window of 64 samples
-Vcarrier vins vmid SIN(0 20m 250k)
-Vtone vmid vbase SIN(0 20m 125k)
-Vbase vbase 0 PWL(0 0 {tramp} {vdd/2})
-Rin vins vin 1k
-
-.csparam twin={twin}
-.csparam twend={twend}
-.tran {tmax} {tstop} uic
+* clr's release, the window twin to twend and the stop
+.include core_bench.sp
+.include carrier_tones.sp
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xtop.p1) v(xtop.p2) vband vnotch vin vref vsupply i(Vsupply) vdigital i(Vdigital)
-* The run pauses every 20 us of simulated time to write its progress for make demo to
-* progress.txt; ngspice in batch mode prints none of its own, and holds back what it prints
-* into a pipe. A pause adds a few time points, no more.
-stop when time > 20u
+save p1 p2 vband vnotch vin vref vsupply i(Vsupply)
 run
-let now = time[length(time) - 1]
-echo progress: simulated $&now s > progress.txt
-delete all
-stop when time > 40u
-resume
-let now = time[length(time) - 1]
-echo progress: simulated $&now s >> progress.txt
-delete all
-stop when time > 60u
-resume
-let now = time[length(time) - 1]
-echo progress: simulated $&now s >> progress.txt
-delete all
-stop when time > 80u
-resume
-let now = time[length(time) - 1]
-echo progress: simulated $&now s >> progress.txt
-delete all
-stop when time > 100u
-resume
-let now = time[length(time) - 1]
-echo progress: simulated $&now s >> progress.txt
-delete all
-resume
 meas tran supply_a avg i(Vsupply) from=$&twin to=$&twend
 meas tran supply_v avg v(vsupply) from=$&twin to=$&twend
-meas tran digital_a avg i(Vdigital) from=$&twin to=$&twend
-meas tran digital_v avg v(vdigital) from=$&twin to=$&twend
 echo $&twin > window.txt
-let p1 = v(xtop.p1)
-let p2 = v(xtop.p2)
 wrdata wave.txt p1 p2 vband vnotch vin vref
-let power_mw = -(supply_a * supply_v + digital_a * digital_v) * 1e3
+let power_mw = -supply_a * supply_v * 1e3
 print power_mw
 .endc
 

@@ -1,4 +1,4 @@
-# benlat demo: the carrier bench at tt through signoff sim, with its progress as it runs.
+# benlat demo: the top bench at tt through signoff sim, with its progress as it runs.
 # Usage: tclsh benches/demo.tcl (from the project's root; make demo)
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -9,7 +9,7 @@ namespace eval ::demo {
     variable events 0
 }
 
-# The last simulated time in a run's progress.txt, which the carrier deck writes; empty if
+# The last simulated time in a run's progress.txt, which the top bench's deck writes; empty if
 # none.
 proc ::demo::simulated {path} {
     if {![file readable $path]} { return {} }
@@ -76,10 +76,10 @@ proc ::demo::main {} {
     variable done
     variable output
     cd $root
-    set top [file join $root build signoff benlat.sim.carrier spec carrier tt]
-    puts "demo: the carrier bench at tt (tones of 20 mV at fs/4 and fs/8, beta 0, alpha 12), one whole-core run of about 110 us simulated; a run takes some 15 minutes of one core"
+    set top [file join $root build signoff benlat.sim.top spec top tt]
+    puts "demo: the IP at tt, its register loading beta 0 and alpha 12 after reset, filtering tones of 20 mV at fs/4 and fs/8; one run of 106 us simulated, about an hour of one core"
     flush stdout
-    set chan [open |[list signoff sim signoff/benlat.toml carrier --corner tt 2>@1] r]
+    set chan [open |[list signoff sim signoff/benlat.toml top --corner tt 2>@1] r]
     fconfigure $chan -blocking 0
     fileevent $chan readable [list ::demo::read_output $chan]
     while {!$done} {
@@ -89,7 +89,7 @@ proc ::demo::main {} {
     }
     report $top
     foreach line [split [string trim $output] \n] {
-        if {[regexp {^(carrier|row|Not a sign-off)} $line]} { puts $line }
+        if {[regexp {^(top |row |Not a sign-off)} $line]} { puts $line }
     }
     set wave [glob -nocomplain [file join $top run_* wave.txt]]
     if {$done != 1 || ![llength $wave]} {

@@ -1,21 +1,23 @@
 # benlat notch and carrier benches: one whole-core run each, restarted as the lattice's are.
-# Usage: tclsh benches/single.tcl notch|carrier  (a signoff command bench)
+# Usage: tclsh benches/single.tcl notch|carrier|top  (a signoff command bench)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
 
 namespace eval ::single {
-    # bench -> {body post parameters}; the carrier runs the IP with its code register
+    # bench -> {body post parameters}; top is the carrier through the IP with its code
+    # register, which loads the codes after reset
     variable benches [dict create \
         notch [list impulse.sp notch_post.tcl [list [::runner::bits 0 12] {*}[measure::impulse_params]]] \
-        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12 vddd] {*}[measure::carrier_params]]]]
+        carrier [list carrier.sp carrier_post.tcl [list [::runner::bits 0 12] {*}[measure::carrier_params]]] \
+        top [list top_carrier.sp carrier_post.tcl [list [::runner::bits 0 12 vddd] {*}[measure::carrier_params]]]]
 }
 
 proc ::single::main {bench} {
     variable benches
     global root
     if {![dict exists $benches $bench]} {
-        puts stderr "single: no bench $bench; give notch or carrier"
+        puts stderr "single: no bench $bench; give notch, carrier or top"
         exit 1
     }
     lassign [dict get $benches $bench] body post parameters
