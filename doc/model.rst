@@ -184,4 +184,8 @@ same bench at tt printed a gain of 44.18 dB for each of the eight OTAs, which fa
 on the gains that the model takes (at least 60 dB), and bp_err_db = 34.93 dB. The second
 figure moves only because V's fixture then crosses 0 dB at 7.9 Hz, so that the model's V
 keeps 0.99998 of its step. The fault entry names a gain row. The core run of the faulted copy
-stopped on its time step with the 25 ns bound and completed with 20.5 ns.
+stopped on its time step with the 25 ns bound and completed with 20.5 ns. The clean copy
+that signoff runs beside it stopped there too, and with 20.5 ns it printed bp_err_db =
+0.1779 dB (at 0.062 pi) with the same gains, against 0.2119 dB with 25 ns above: that is the
+simulator's own spread. The fault check (``signoff run CONFIG --only faults``) passed and
+took 38 minutes for the two copies.
