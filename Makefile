@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps noise plots
+.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps noise code-table plots
 
 all: cells layout
 
@@ -62,6 +62,10 @@ crossings-topcode: layout
 	$(SIGNOFF) sim runs/crossings.toml topcode --corner ss_3v0_hot 2>&1 | grep -E '^(row|topcode )' >> runs/crossings_topcode.txt
 	grep -E '^(note|runner)' build/signoff/crossings.sim.topcode/spec/topcode/ss_3v0_hot/command.log >> runs/crossings_topcode.txt
 	cat runs/crossings_topcode.txt
+
+# the datasheet's code table from the model at tt, with the parameters of a model bench run
+code-table:
+	tclsh model/code_table.tcl model/params_tt.txt doc/code_table.rst
 
 # the datasheet's noise estimate at tt (.noise of every OTA position and kT/C), doc/noise.rst
 noise:
