@@ -392,10 +392,12 @@ proc ::lshift::deck {vdd vddd header netlist corner} {
         ".param tmax=[lindex $::runner::steps 0]" \
         "" \
         "* supplies and mid-rail, ramped from zero: the latches of the clock generator, the" \
-        "* register and the shifters have no single operating point" \
-        "Vdd vdd 0 PWL(0 0 50n {vdda})" \
-        "Vddd vddd 0 PWL(0 0 50n {vddl})" \
-        "Vref vrefs 0 PWL(0 0 50n {vdda/2})" \
+        "* register and the shifters have no single operating point. Over the start-up" \
+        "* bench's 1 us the bias starts during the ramp; after a 50 ns ramp the tt run" \
+        "* stopped twice on its time step at the bias's pbias." \
+        "Vdd vdd 0 PWL(0 0 1u {vdda})" \
+        "Vddd vddd 0 PWL(0 0 1u {vddl})" \
+        "Vref vrefs 0 PWL(0 0 1u {vdda/2})" \
         "Rref vrefs vref 100" \
         "" \
         "* bench clock, 1 MHz, 5 ns edges, 1 kOhm source" \

@@ -86,8 +86,8 @@ the clock bench's 1 pF loads; the down-shifters clock the register's gate netlis
 (``cells/bl_coef.sp``) and the up-shifters drive the devices that each enable drives in the
 core (an inverter, a transmission gate's PMOS and an off switch for ``b5..b0``; an
 inverter and a transmission gate's NMOS for ``b6`` and ``a3..a0``; Q's 2 um clear switch
-for ``clr``; channels at ``vref``). The supplies ramp from zero in 50 ns: the latches have no
-single operating point.
+for ``clr``; channels at ``vref``). The supplies ramp from zero over 1 us, the start-up
+bench's ramp: the latches have no single operating point.
 
 The register's inputs change at mid phi1 with 1 ns edges, 14 clocks: a reset and its
 release, all enables 0 to 1 (-1, alpha 15), a held load, all enables 1 to 0, -64 (read as
@@ -110,8 +110,8 @@ Results
 -------
 
 ``signoff sim`` of the bench at each corner, schematic, 25 December 2026, on the cells of
-the commit that added this page and ``cells/bl_coef.sp`` of 97cde7e; 43 changes timed in
-each run.
+commit da390f9 with the bench of the commit that updated this page, and
+``cells/bl_coef.sp`` of 97cde7e; 43 changes timed in each run.
 
 .. list-table::
    :header-rows: 1
@@ -126,36 +126,38 @@ each run.
      - 3.3 / 1.2
      - 0
      - 3.145
-     - 8.946
+     - 8.948
      - 5.097
    * - slow_cold (ss -40 C)
      - 3.0 / 1.08
      - 0
      - 3.786
-     - 9.341
-     - 5.785
+     - 9.342
+     - 5.782
    * - slow_cold (ss -40 C)
      - 3.6 / 1.08
      - 0
-     - 3.448
-     - 6.957
-     - 5.222
+     - 3.453
+     - 6.960
+     - 5.220
    * - fast_hot (ff 105 C)
      - 3.6 / 1.32
      - 0
      - 2.789
-     - 8.517
-     - 4.792
+     - 8.493
+     - 4.791
 
-From ``p1``'s half-supply fall at the load of code -1, the shifted line's half-supply fall
-came 3.42 ns later at tt and the enable ``b5``'s half-supply crossing 0.83 ns after that
-(register and up-shifter); 3.30 and 0.60 ns at fast_hot, 3.58 and 1.38 ns at slow_cold,
-3.09 and 1.47 ns at the hard pair. The least margin is at the hard pair: at slow_cold,
-``vdd`` 3.6 V instead of 3.0 V cut it by 2.4 ns.
+In the runs of da390f9's bench (50 ns supply ramp, same cells) the figures were within
+0.03 ns of these. There, from ``p1``'s half-supply fall at the load of code -1, the shifted
+line's half-supply fall came 3.42 ns later at tt and the enable ``b5``'s half-supply
+crossing 0.83 ns after that (register and up-shifter); 3.30 and 0.60 ns at fast_hot, 3.58
+and 1.38 ns at slow_cold, 3.09 and 1.47 ns at the hard pair. The least margin is at the
+hard pair: at slow_cold, ``vdd`` 3.6 V instead of 3.0 V cut it by 2.4 ns.
 
-Each run is about 13,200 to 13,800 accepted and 5,900 to 6,100 rejected time points for
-14.2 us, 480 to 510 s of one core on a shared machine (ngspice ``rusage``). For
+Each run is about 12,800 to 13,300 accepted and 5,600 to 5,900 rejected time points for
+14.2 us, 460 to 495 s of one core on a shared machine (ngspice ``rusage``). For
 comparison, the clock bench (the generator with the same loads) took 89 s for 5 us at tt.
-The tt run stopped twice on its time step at 87 ns, at the bias's node ``pbias`` while
-the bias started after the 50 ns supply ramp, and the runner's third maximum step (16.5 ns)
-finished it.
+The fast_hot run stopped once on its time step at 8.13 us, at an inner node of one of the
+register's ``sg13g2_mux2_1`` cells just after a p2 fall, and the runner's second maximum
+step (20.5 ns) finished it; about 5 minutes lost. With the 50 ns supply ramp the tt run had
+stopped twice at 87 ns, at the bias's ``pbias`` as it started.
