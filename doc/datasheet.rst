@@ -2,12 +2,13 @@ benlat datasheet
 ================
 
 benlat is a second-order switched-capacitor bandpass and notch filter, sampled at 1 MHz,
-whose centre and bandwidth are set by two independent codes. This page gives its pins, its
-codes and the figures measured so far; each figure names the run that made it and whether
-it comes from the schematic, an extracted layout or the model.
+whose centre and bandwidth are set by two independent codes. A code register on the kit's
+1.2 V standard cells loads both codes through level shifters. This page gives its pins, its
+timing, its codes and the figures measured so far; each figure names the run that made it
+and whether it comes from the schematic, an extracted layout or the model.
 
-Pins of benlat_core
--------------------
+Pins of benlat
+--------------
 
 .. list-table::
    :header-rows: 1
@@ -23,16 +24,19 @@ Pins of benlat_core
      - mid-rail reference, vdd/2, from the bench or the host chip
    * - clk
      - in
-     - 1 MHz sampling clock; phi1 while high, phi2 while low
-   * - clr
+     - 1 MHz sampling clock, 3.3 V levels; phi1 while high, phi2 while low
+   * - rst_n
      - in
-     - high empties the integrator Q; a static level
-   * - b6 .. b0
+     - 1.2 V; low clears both codes and holds the integrator Q empty (asynchronous)
+   * - ld
      - in
-     - beta code, two's complement, beta = code/64; static levels
-   * - a3 .. a0
+     - 1.2 V; high loads bin and ain (see Timing)
+   * - bin6 .. bin0
      - in
-     - alpha code, alpha = code/16; static levels
+     - 1.2 V; beta code, two's complement, beta = code/64; -64 loads as -63
+   * - ain3 .. ain0
+     - in
+     - 1.2 V; alpha code, alpha = code/16
    * - vband
      - out
      - bandpass (1 - A)/2, valid at the end of phi2; drives 1 pF
@@ -41,48 +45,137 @@ Pins of benlat_core
      - notch (1 + A)/2, valid at the end of the next phi1; drives 1 pF
    * - vdd, vss
      - supply
-     - 3.0 to 3.6 V
+     - 3.0 to 3.6 V, the analog core and the level shifters
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V, the code register
 
-Operation
----------
+The core alone, ``benlat_core``, takes the codes and clr as static 3.3 V levels and brings its
+phase lines p1 and p2 out for the shifters; the benches of the lattice, notch and top codes
+run it that way.
 
-Hold clr high for a few samples after power-up, then low. The outputs are sampled data:
-read vband at the end of phi2 and vnotch at the end of phi1, in the same sample period for
-vband and one half period later for vnotch. Each output is reset near vref in its other
-phase. Code -64 puts a pole on the unit circle at z = -1, and the core rings at fs/2 there.
-The ideal centre and bandwidth of every code are in ``doc/codes.rst``.
+Pins of benlat_core
+-------------------
 
-The inner state grows toward beta = -1 and with alpha near 1, so the largest input that keeps
-every node within vref +- 0.8 V falls with the code. The plan's estimate, in mV, is below;
-transistor runs of the whole table are not made yet.
+The core has the top's vin, vref, clk, vband, vnotch, vdd and vss, and in place of the
+register's pins:
 
 .. list-table::
    :header-rows: 1
 
-   * - alpha \\ beta
-     - -63/64
-     - -0.5
-     - 0
-     - 0.75
-     - 63/64
-   * - 0.5
-     - 6
-     - 150
-     - 266
-     - 266
-     - 266
-   * - 0.75
-     - 6
-     - 66
-     - 114
-     - 114
-     - 114
-   * - 15/16
-     - 2.3
-     - 15
-     - 26
-     - 26
-     - 26
+   * - pin
+     - direction
+     - description
+   * - clr
+     - in
+     - 3.3 V; high empties the integrator Q; a static level
+   * - b6 .. b0
+     - in
+     - 3.3 V; beta code, two's complement, beta = code/64; static levels
+   * - a3 .. a0
+     - in
+     - 3.3 V; alpha code, alpha = code/16; static levels
+   * - p1, p2
+     - out
+     - the phase lines, for the register's level shifters
+
+Operation
+---------
+
+After power-up, hold rst_n low for at least one sample, then release it. The register holds
+Q empty (clr high) until the second fall of phi2 after rst_n rises, and loads no code before
+that. Then raise ld for at least one sample with the codes stable: the beta code takes effect
+at the fall of phi1 and the alpha code at the fall of phi2 that see ld high, each in the
+non-overlap before the phase whose array reads it, so no array sees two codes in one sample.
+The register and its gate netlist are described in ``doc/logic.rst``, the shifters in
+``doc/lshift.rst``.
+
+The outputs are sampled data: read vband at the end of phi2 and vnotch at the end of phi1,
+in the same sample period for vband and one half period later for vnotch. Each output is
+reset near vref in its other phase. The ideal centre and bandwidth of every code are in
+``doc/codes.rst``, and the model's in the code table below.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - value
+     - source
+   * - ld and codes change
+     - 5 to 250 ns after phi1 starts (p1 rises 13 ns after clk rises)
+     - the flow's constraints (``flow/bl_coef.sdc``)
+   * - ld high
+     - at least one sample (1 us), codes stable meanwhile
+     - ``doc/logic.rst``
+   * - beta enables change
+     - 2.8 to 3.8 ns after p1 falls, settled 7.0 ns or more before p2 rises
+     - lshift bench, schematic, every corner and vdd 3.6 V with vddd 1.08 V at ss -40 C
+   * - alpha enables and clr's fall
+     - the same after p2 falls, before p1 rises
+     - lshift bench (as above)
+   * - clr after rst_n rises
+     - falls at the second fall of phi2
+     - ``rtl/bl_coef.sv``; logic and lshift benches
+
+A host that changes ld on a clk edge changes it about 13 ns before a phase falls. That meets
+the register's setup if its own path is short, but the constraints do not cover it: change ld
+early in phi1.
+
+Codes and largest input
+-----------------------
+
+Code -64 puts a pole on the unit circle at z = -1, where the core rings at fs/2, so the
+register loads it as -63. The inner state grows toward beta = -1 and with alpha near 1, so the
+largest input that keeps every node within vref +- 0.8 V falls with the code. The table of
+every code, ``doc/code_table.rst``, comes from the real-number model at tt (``model/``,
+``doc/model.rst``) with the parameters of a model bench run, and gives each code's centre,
+bandwidth and largest input. A few of its rows at alpha 12:
+
+.. list-table:: From the model at tt (doc/code_table.rst)
+   :header-rows: 1
+
+   * - beta code
+     - centre (kHz)
+     - centre error (%)
+     - largest input (mV)
+   * - -63
+     - 470.06
+     - -0.374
+     - 7.1
+   * - -32
+     - 333.07
+     - -0.078
+     - 66.5
+   * - 0
+     - 250.02
+     - +0.010
+     - 115.3
+   * - 48
+     - 115.12
+     - +0.084
+     - 115.4
+   * - 63
+     - 28.19
+     - +0.070
+     - 115.4
+
+The model leaves out offsets; at the top codes the stages sit up to 0.2 V from vref with no
+input (``doc/design.rst``, Offset storage), and that comes off the swing. Transistor runs of
+the table (every 8th beta code at alpha 12, every alpha code at beta 0, codes +56 to +63)
+are made by ``make sweeps`` (``runs/sweeps.toml``, ``runs/sweep_codes.txt``), with results in
+``runs/sweeps.txt``.
+
+Noise
+-----
+
+ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of every sampling
+capacitor and a bound for the switches by hand, and each OTA's noise from ``.noise`` with the
+kit's devices, carried to the outputs through the ideal lattice (``doc/noise.rst``, made by
+``make noise``, schematic, tt). At beta 0, alpha 12 it gives 398 uV rms at vband and 285 uV
+rms at vnotch, 46.1 and 49.0 dB below the plan's largest input there, 114 mV (the model's is 115 mV).
 
 Measured figures
 ----------------

@@ -149,8 +149,9 @@ cells) typed by ``flow/gates.tcl`` as one ``.subckt bl_coef`` with the ports
 ``rst_n ld bin6..bin0 ain3..ain0 p1 p2 b6..b0 a3..a0 clr vddd vss``. It is the routed
 netlist, not the synthesised one, because the routed one carries the clock tree, the input
 and output buffers and the hold buffers that load the phase lines and drive the shifters
-(79 cells against 34). It instances the kit's cells by name and includes nothing; a
-deck that uses it also includes
+(79 cells against 34). It instances the kit's cells by name and includes nothing: with
+bl_coef a listed cell, the netlist that signoff hands a bench brings the cells' SPICE from
 ``$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice`` (the kit's
 ``cornerMOSlv.lib``, which that file needs, is in signoff's header). The flow bench
-regenerates it and notes whether the committed copy is still the flow's netlist.
+regenerates it and prints ``flow.netlist_differs``, 1 when the committed copy is no longer
+the flow's netlist (row ``flow_netlist``; ``make netlist`` writes it anew).
