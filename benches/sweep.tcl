@@ -47,7 +47,7 @@ proc ::sweep::read_list {path} {
 
 # One line a run: its errors against the ideal transfer of the code, or why it has none.
 proc ::sweep::line {beta alpha amp r} {
-    set head [format "sweep: beta %3d alpha %2d input %6.1f mV" $beta $alpha [expr {$amp * 1e3}]]
+    set head [format "note: beta %3d alpha %2d input %6.1f mV" $beta $alpha [expr {$amp * 1e3}]]
     if {[dict exists $r failed]} { return "$head: no figures, [dict get $r failed]" }
     set swing [format "largest excursion %.3f V at %s" [dict get $r swing] [dict get $r at]]
     if {[dict exists $r invalid]} { return "$head: $swing; does not count, [dict get $r invalid]" }
