@@ -25,8 +25,9 @@ First review
      - serious
      - G carries g/2 over a 128-unit feedback cap. The largest input of each code is given
        in the datasheet, and code sweeps scale their stimulus by it.
-     - recorded carrier run at beta = -32, alpha = 15 and the datasheet code sweep:
-       not built yet (pending key ``sweeps``).
+     - the model's code table (``doc/code_table.rst``: largest input of every code); the
+       datasheet sweep ``make sweeps`` at those inputs, built and not run, and the carrier at
+       beta = -32, alpha = 15, not built (pending key ``sweeps``).
    * - DR2
      - Code +63 with the seven-stage plan: one 0.07% weight error moved the centre 1.9%,
        because Q integrated G + D.
@@ -34,8 +35,8 @@ First review
      - The negator I = -D, so that G = g and S = 2q + g + I (0.34% for the same error).
        The inner loop still multiplies an offset of Q or G by about 2/gamma at S; see the
        second review, case 1.
-     - lattice bench (every corner); codes +56 and +63 in the datasheet sweep: not built
-       yet (pending key ``sweeps``).
+     - lattice bench (every corner); topcode bench (code +63 in CI, +56 and +61 by ``make
+       topcode-codes``); the datasheet sweep (pending key ``sweeps``).
    * - DR3
      - A notch output that only drifts gave 44.9 dB and a settling tail with no signal
        49.6 dB, both passing 35 dB.
@@ -112,9 +113,12 @@ Second review
        the hv NMOS has a few hundred mV of overdrive against a PMOS about 1.6 times stronger
        than at 3.0 V, so a shifter may never flip while every row still passes.
      - serious
-     - The shifters come with the register. Their rule: a transistor bench loads codes both
-       ways through them and checks the array enables, at that supply pair too.
-     - pending key ``level_shifters``.
+     - Up-shifters with 4/0.45 um hv pull-downs against 0.5/1 um cross-coupled loads: 130 uA
+       against 59 uA at that pair (``doc/lshift.rst``).
+     - lshift bench at every corner and at ss -40 C with vddd 1.08 V and vdd 3.6 V: codes
+       loaded both ways through the flow's gate netlist, every enable read and timed against
+       p1 and p2 (rows ``lshift_errors``, ``lshift_margin``, ``lshift_after``,
+       ``lshift_delay``); least margin 7.0 ns at that pair (schematic).
    * - R2.3
      - The bias current goes as 1/(mu R^2), so overdrives are largest at ss, 3.0 V, 105 C
        with fast resistors, where two stacked devices need about 0.74 V against 0.7 V left
@@ -186,12 +190,16 @@ Third review
      - p1 falls about 13 ns after clk, so a register clocked on clk would change the gamma
        enables inside phi1's transfer.
      - minor
-     - The register is clocked from level-shifted phase lines.
-     - not built yet: pending keys ``logic`` and ``level_shifters``.
+     - The register (``rtl/bl_coef.sv``) loads beta on p1's fall and alpha on p2's fall, from
+       the phase lines shifted down to 1.2 V.
+     - logic bench (every output checked against a reference at each phase edge and each
+       change in its non-overlap; fault ``coef_edge``); lshift bench (each enable's change
+       timed against p1 and p2 on transistors); top bench (the carrier through the IP).
    * - R3.5
      - The model takes its gains from its own block runs, so the cascode-bias fault moves the
        model and the transistors alike and leaves the model's figure in place.
      - minor
      - The model bench prints the OTA gains it takes under rows of its own, which the fault
        fails.
-     - not built yet: pending keys ``model`` and ``fault_model_gain``.
+     - rows ``model_gain_d`` .. ``model_gain_n``; fault ``ota_cascode_bias_model`` (every gain
+       44.2 dB under the fault, ``doc/model.rst``).
