@@ -11,6 +11,9 @@ namespace eval ::sweep {
     variable floor 1.2e-4
     variable shortest 64
     variable longest 256
+    # clr's release in clocks: late enough that the power-up's ringing of the outer section
+    # is gone before Q starts, which code -63 carries into G and Q some five times larger
+    variable clear 12
 }
 
 proc ::sweep::samples {alpha} {
@@ -70,7 +73,7 @@ proc ::sweep::main {list} {
         lassign $run beta alpha amp
         set ::topcode::length [samples $alpha]
         set dir [file join $top [::topcode::name $beta $alpha]]
-        lappend decks "$beta $alpha" $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner]
+        lappend decks "$beta $alpha" $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner $::sweep::clear]
         lappend dirs $dir
     }
     set result [runner::run_decks sweep $decks $netlist $command]
@@ -87,7 +90,7 @@ proc ::sweep::main {list} {
         if {[dict exists $result runs "$beta $alpha"]} {
             set r [dict create failed [dict get $result runs "$beta $alpha"]]
             incr bad
-        } elseif {[catch {::topcode::measure_run [file join $dir wave.txt] $amp} r]} {
+        } elseif {[catch {::topcode::measure_run [file join $dir wave.txt] $amp $::sweep::clear} r]} {
             set r [dict create failed "can't be measured: $r"]
             incr bad
         } else {

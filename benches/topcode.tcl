@@ -5,14 +5,19 @@ source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
 
 namespace eval ::topcode {
-    # (beta code, alpha code, input sample in V, figure group): the lattice bench's 100 mV at
-    # the top codes, and code -63 at its largest input for a swing of vref +- 0.8 V. Each
-    # group prints its own figures: top as swing_v and f0_err_pct, m63 as m63_swing_v and
-    # m63_f0_err_pct.
+    # (beta code, alpha code, input sample in V, figure group, and clr's release in clocks
+    # where it is not measure::clear): the lattice bench's 100 mV at the top codes, and code
+    # -63 at its largest input for a swing of vref +- 0.8 V. Each group prints its own
+    # figures: top as swing_v and f0_err_pct, m63 as m63_swing_v and m63_f0_err_pct.
+    # Code -63 releases clr at 12 clocks. While clr holds Q, the outer section rings down
+    # from the power-up by alpha*beta = -0.74 a clock, and at code -63 the lattice's two
+    # poles sit close together near z = -0.86, so its zero-input response carries V's state
+    # at the release into G and Q some five times larger: released at 3 clocks, q rose to
+    # 0.56 V at tt and the run stopped on its time step.
     # Code +63, where the offsets are multiplied the most, at every corner and mismatch
     # sample in CI; the other codes with "codes" as the argument (make topcode-codes).
     variable runs {{63 12 0.1 top}}
-    variable codes {{56 12 0.1 top} {61 12 0.1 top} {-63 12 0.006 m63}}
+    variable codes {{56 12 0.1 top} {61 12 0.1 top} {-63 12 0.006 m63 12}}
     variable sampled {{63 12 0.1 top}}
     # Clocks from the start of the run to the step's sample. The loop rings from clr's state
     # to its offset state (S about 190 mV from vref at code +63, tt), and the ringing falls
@@ -42,7 +47,7 @@ proc ::topcode::name {beta alpha} {
 # The body benches/topcode.sp holds the core, its sources and loads, the input sample of
 # amp at tstep, .tran to tstop, and writes wave.txt with the phases, vin, vref and every
 # OTA output.
-proc ::topcode::deck {beta alpha amp header netlist root corner} {
+proc ::topcode::deck {beta alpha amp header netlist root corner {clear {}}} {
     variable length
     return [join [list \
         "* benlat top code $beta, alpha code $alpha, input sample $amp V, corner $corner" \
@@ -51,7 +56,7 @@ proc ::topcode::deck {beta alpha amp header netlist root corner} {
         [runner::bits $beta $alpha] \
         ".param amp=$amp" \
         ".param tmax=[lindex $::runner::steps 0]" \
-        {*}[timing] \
+        {*}[timing $clear] \
         ".include \"[file join $root benches topcode.sp]\"" \
         ".end"] \n]\n
 }
@@ -62,21 +67,23 @@ proc ::topcode::step_time {} {
     return [expr {($settle - 0.25) * $measure::period}]
 }
 
-proc ::topcode::timing {} {
+proc ::topcode::timing {{clear {}}} {
     variable settle
     variable length
+    if {$clear eq {}} { set clear $measure::clear }
     set period $measure::period
-    return [list ".param tclear=[format %.10g [expr {$measure::clear * $period}]]" \
+    return [list ".param tclear=[format %.10g [expr {$clear * $period}]]" \
         ".param tstep=[format %.10g [step_time]]" \
         ".param tstop=[format %.10g [expr {($settle + $length + 2) * $period}]]"]
 }
 
-# Largest excursion of any OTA output from vref from quiet clocks after clr's release to
-# the end, in V, and its stage.
-proc ::topcode::swing {wave} {
+# Largest excursion of any OTA output from vref from quiet clocks after clr's release (at
+# clear clocks) to the end, in V, and its stage.
+proc ::topcode::swing {wave {clear {}}} {
     variable outputs
     variable quiet
-    set from [expr {($measure::clear + $quiet) * $measure::period}]
+    if {$clear eq {}} { set clear $measure::clear }
+    set from [expr {($clear + $quiet) * $measure::period}]
     set times [dict get $wave time]
     set vref [dict get $wave vref]
     set worst 0.0
@@ -127,13 +134,13 @@ proc ::topcode::levels {wave tstep} {
 }
 
 # Figures of one run: a dict with swing, its output, levels and either response or invalid.
-proc ::topcode::measure_run {path amp} {
+proc ::topcode::measure_run {path amp {clear {}}} {
     variable outputs
     variable length
     set columns {p1 p2 vin vref}
     foreach {output phase} $outputs { lappend columns [lindex $output 0] }
     set wave [measure::read_wave $path [lsort -unique $columns]]
-    lassign [swing $wave] worst where
+    lassign [swing $wave $clear] worst where
     set tstep [step_time]
     set r [dict create swing $worst at $where levels [levels $wave $tstep]]
     set imp [measure::impulse [measure::sample $wave] $tstep $length $amp]
@@ -220,9 +227,9 @@ proc ::topcode::main {{which {}}} {
     set decks {}
     set dirs {}
     foreach run $runs {
-        lassign $run beta alpha amp
+        lassign $run beta alpha amp group clear
         set dir [file join $top [name $beta $alpha]]
-        lappend decks "$beta $alpha" $dir [deck $beta $alpha $amp $header $netlist $root $corner]
+        lappend decks "$beta $alpha" $dir [deck $beta $alpha $amp $header $netlist $root $corner $clear]
         lappend dirs $dir
     }
     # A run that did not finish leaves its group's figures nan, and the others stand.
@@ -234,14 +241,14 @@ proc ::topcode::main {{which {}}} {
     set failed 0
     set results [dict create]
     foreach run $runs dir $dirs {
-        lassign $run beta alpha amp
+        lassign $run beta alpha amp group clear
         set label "$beta $alpha"
         if {[dict exists $result runs $label]} {
             puts stderr [dict get $result runs $label]
             dict set results [list $beta $alpha] [dict create failed [dict get $result runs $label]]
             continue
         }
-        if {[catch {measure_run [file join $dir wave.txt] $amp} r]} {
+        if {[catch {measure_run [file join $dir wave.txt] $amp $clear} r]} {
             puts stderr "topcode: run $beta $alpha can't be measured: $r"
             set failed 1
             continue

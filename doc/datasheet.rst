@@ -186,8 +186,16 @@ other blocks as schematics with estimated wire loads. The measured codes are bet
 48 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner
 and over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre
 within 1 %). Codes +56, +61 and -63 are run by ``make topcode-codes``
-(``runs/topcode_codes.txt``). Code -63 is not usable yet: at tt its beta stage and integrator
-oscillate at fs/2 after clr (``doc/failures/code-m63-inner-oscillation.rst``).
+(``runs/topcode_codes.txt``).
+
+At code -63 (and near it) the lattice's two poles sit close together near z = -0.86, so the
+state that the outer section holds when clr falls comes back in G and Q some five times
+larger, at fs/2, before it decays: released 2 us after the clock starts, q reached 0.56 V at
+tt. Keep rst_n low for about ten samples after the clock starts, so that the outer section has
+rung down from the power-up before Q starts (``doc/failures/code-m63-inner-oscillation.rst``).
+With clr released at 12 clocks, code -63 at alpha 12 ran at every corner (topcode bench with
+the extracted beta stage, runs named in that note): largest excursion 0.138,
+0.179 and 0.119 V and centre error -0.27, -0.47 and -0.58 % at tt, slow_cold and fast_hot.
 
 .. figure:: plots/response_tt.png
 

@@ -261,8 +261,11 @@ With the extracted G and its dummy, code +63 over the six mismatch samples at tt
 corner and mismatch sample; codes +56, +61 and -63 run at the three corners by
 ``make topcode-codes`` (``runs/topcode_codes.txt``), and all four ran at ss, 3.0 V, 105 C by
 ``make crossings-topcode`` (``runs/crossings_topcode.txt``: +56 -0.13 %, +61 -0.06 %, +63
--0.26 %, -63 -0.38 %, largest excursion 0.224 V). Code -63 oscillates at tt
-(``doc/failures/code-m63-inner-oscillation.rst``); it did not at that crossing.
+-0.26 %, -63 -0.38 %, largest excursion 0.224 V). At code -63 the state that clr's release
+finds in V comes back in G and Q some five times larger, swinging at fs/2 as the exact lattice
+does, and the runs with clr released at 3 clocks stopped on their time step in Q's largest
+steps; the topcode bench now releases clr at 12 clocks for that code
+(``doc/failures/code-m63-inner-oscillation.rst``).
 
 Attempts on the way, each a whole-core run at tt with the extracted or schematic G:
 
