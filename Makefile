@@ -80,6 +80,9 @@ code-table:
 noise:
 	tclsh doc/noise/noise.tcl
 
-# the datasheet's response plot, from the lattice runs of a signoff run at tt
+# the datasheet's plots: the responses, from the lattice runs of a signoff run at tt, and the
+# model's code table; they need gnuplot, which a fresh machine lacks
 plots:
+	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
 	tclsh doc/plots/response.tcl build/signoff/benlat/spec/lattice/tt
+	tclsh doc/plots/code_table.tcl

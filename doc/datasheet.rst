@@ -162,6 +162,12 @@ bandwidth and largest input. A few of its rows at alpha 12:
      - +0.070
      - 115.4
 
+.. figure:: plots/code_table.png
+
+   Centre error of every beta code at alpha 12 and bandwidth error of every alpha code at
+   beta 0, with each code's largest input: the model at tt (``doc/code_table.rst``). Made by
+   ``make plots`` (``doc/plots/code_table.tcl``).
+
 The model leaves out offsets; at the top codes the stages sit up to 0.2 V from vref with no
 input (``doc/design.rst``, Offset storage), and that comes off the swing. Transistor runs of
 the table (every 8th beta code at alpha 12, every alpha code at beta 0, codes +56 to +63)
