@@ -1,4 +1,5 @@
-# benlat demo: the top bench at tt through signoff sim, with its progress as it runs.
+# benlat demo: the top bench at tt (runs/top.toml) through signoff sim, with its progress as it
+# runs.
 # Usage: tclsh benches/demo.tcl (from the project's root; make demo)
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -76,10 +77,10 @@ proc ::demo::main {} {
     variable done
     variable output
     cd $root
-    set top [file join $root build signoff benlat.sim.top spec top tt]
+    set top [file join $root build signoff top.sim.top spec top tt]
     puts "demo: the IP at tt, its register loading beta 0 and alpha 12 after reset, filtering tones of 20 mV at fs/4 and fs/8; one run of 106 us simulated, about an hour of one core"
     flush stdout
-    set chan [open |[list signoff sim signoff/benlat.toml top --corner tt 2>@1] r]
+    set chan [open |[list signoff sim runs/top.toml top --corner tt 2>@1] r]
     fconfigure $chan -blocking 0
     fileevent $chan readable [list ::demo::read_output $chan]
     while {!$done} {
