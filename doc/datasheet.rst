@@ -188,7 +188,11 @@ Measured figures
 
 The figures of the sign-off rows at each corner are in the README's results table, which names
 the run that made them; every whole-core run simulates the extracted beta stage and the
-other blocks as schematics with estimated wire loads. The measured codes are beta -32, 0 and
+other blocks as schematics with estimated wire loads. The whole IP with its register, the top
+bench that ``make demo`` runs at tt (``runs/top.toml``), gave 16.89 dB of carrier selection
+and 1.666 mW from vdd and vddd together (one ``signoff sim`` run of the top deck on commit
+678a29b, schematic with the extracted beta stage); the register and the shifters add about
+6 uW to the core's 1.660 mW. The measured codes are beta -32, 0 and
 48 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner
 and over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre
 within 1 %). Codes +56, +61 and -63 are run by ``make topcode-codes``
