@@ -194,7 +194,7 @@ Third review
        the phase lines shifted down to 1.2 V.
      - logic bench (every output checked against a reference at each phase edge and each
        change in its non-overlap; fault ``coef_edge``); lshift bench (each enable's change
-       timed against p1 and p2 on transistors); top bench outside CI (`make demo`: the carrier
+       timed against p1 and p2 on transistors); top bench outside CI (``make demo``: the carrier
        through the IP with its register).
    * - R3.5
      - The model takes its gains from its own block runs, so the cascode-bias fault moves the
