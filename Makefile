@@ -29,7 +29,8 @@ netlist:
 test:
 	tclsh tests/run.tcl
 
-# the carrier demo at the typical corner, with its progress in simulated time
+# the demo: the whole IP with its register filtering the carrier at tt (runs/top.toml), with
+# its progress in simulated time; over an hour of one core
 demo: layout
 	tclsh benches/demo.tcl
 
