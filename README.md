@@ -95,7 +95,8 @@ The top bench's figures come from one `signoff sim` run of the top deck at tt (c
 678a29b, 62 minutes of one core on a shared machine), the beta stage's from `signoff run
 signoff/bl_beta.toml` on commit 322f78e (SIGNOFF PASS); the layout has not changed since. In
 the clean-clone run, seven whole-core runs stopped with "Timestep too small" and were run again
-from the start by the runner, four of them late in the run (62.7 to 111.7 us). With the same
+from the start by the runner, four of them late in the run (62.7 to 111.7 us); the second
+clean-clone run stopped the same decks at the same times. With the same
 devices, some figures moved from the clean-clone run of bb440f3: code +63's centre at slow_cold
 from -0.31 to +0.43% and at fast_hot from +0.49 to -0.05%, the notch of seed 4 from 40.6 to
 36.3 dB and of seed 6 from 43.8 to 49.5 dB; that spread between runs is not explained yet. The
@@ -105,9 +106,10 @@ points).
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run of commit 9676881
 (first circuit), and the ideal transfer of each code](doc/plots/response_tt.png)
 
-Open items, each with its reason, are in `signoff/pending`: code -63's oscillation and the
-top codes outside CI, the shortened impulse runs, and the datasheet sweep, which is built and
-not run.
+Open items, each with its reason, are in `signoff/pending`: the top codes outside CI (`make
+topcode-codes`, not run with the bench as it stands), the shortened impulse runs, the
+datasheet sweep, which is built and not run, and the whole IP with its register, which runs by
+`make demo` and not in CI.
 
 ## Set-up
 
