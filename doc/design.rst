@@ -405,6 +405,21 @@ The runs below were made to cut that count. Each is a whole-core run from the po
    * - reworked generator with its final reset delay, ``chgtol`` default
      - 655 to 670
      - none in 3 runs of 45 clocks (tt beta 0, fast_hot beta 48, slow_cold beta -32)
+   * - the same, ``chgtol=1e-12`` only after the power-up (from 2 us on, by ``stop when``,
+       ``delete all``, ``option`` and ``resume``), 10 ns step bound
+     - 222 to 226
+     - 5 of 7 runs of 12 clocks: tt beta 63 at 10.72 us, slow_cold beta 48 and -32 at 2.774
+       and 2.776 us, fast_hot beta 0 twice during the power-up; tt beta 0 and fast_hot beta 48
+       ran through
+   * - the same with ``xmu=0.3`` (damped trapezoidal steps)
+     - -
+     - 6 of 6 (tt beta 0 and 63, slow_cold 48 and -32, fast_hot 0 and 48)
+   * - the same with ``method=gear`` from 2 us on
+     - -
+     - 1 of 1 (slow_cold beta 48, at 4.04 us)
+   * - ``chgtol=3e-13`` from 2 us on
+     - 334
+     - none in 1 run (slow_cold beta 48)
 
 Every run with a looser charge tolerance also stopped during the supply ramp unless the step
 was bounded there. A looser tolerance lets the step grow into events that the simulator
@@ -413,6 +428,44 @@ the configurations keep ngspice's default. The reworked generator shares rising 
 between its early and late lines and drops a gate from each line pair, but the reset delay
 added for G brings its count back to the first one's. So the budget of 200 points a clock
 is not met, and the impulse runs keep their lengths (pending ``impulse_length``).
+
+Switching the charge tolerance only after the power-up (the fourth attempt above) reached the
+budget, 222 to 226 points a clock against 718 (a 12-clock tt run: 3,501 accepted and 1,156
+rejected points, 48.7 s of one core, against 8,428, 3,213 and 91.1 s), but five of seven runs
+stopped, most of them at p2r's fall (0.72 to 0.78 us into a period), where the looser
+tolerance lets the step grow along the reset delay's ramp. Damping the trapezoidal steps or
+Gear integration after the power-up stopped as well, and ``chgtol=3e-13``, which ran, gives
+334 points a clock, over the budget, in the one run made. The configurations keep the
+default tolerance.
+
+The step bound: the runner's first maximum step is 10 ns (it was 25 ns). The same 12-clock
+run at tt, beta 0, alpha 12, default tolerances, each run once on a machine busy with other
+simulations (ngspice ``rusage all``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - maximum step
+     - accepted points
+     - rejected points
+     - iterations
+     - CPU s
+     - points a clock after 2 us
+   * - 25 ns
+     - 7,976
+     - 3,269
+     - 41,759
+     - 87.7
+     - 679
+   * - 10 ns
+     - 8,428
+     - 3,213
+     - 42,163
+     - 91.1
+     - 718
+
+The 10 ns bound costs 4 % more CPU and removes the long step into p2r's fall on which the late
+stops of the clean-clone run of 03c4038 fell (``doc/failures/core-timestep-p2r.rst``).
 
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core

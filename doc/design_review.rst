@@ -172,8 +172,11 @@ Third review
      - Three recorded ways to cut the points (looser charge tolerances with a bounded
        power-up step, a reworked clock generator, wire loads on its gates) gave 168 to
        360 points a clock but stopped in most runs; the cause is a NaN Newton iterate that
-       the simulator can't leave (``doc/failures/core-timestep-nan.rst``). The default
-       tolerance stays, 655 to 670 points a clock, so the impulse runs keep their lengths.
+       the simulator can't leave (``doc/failures/core-timestep-nan.rst``). A fourth, the
+       looser tolerance only after the power-up, gave 222 to 226 points a clock and stopped
+       five of seven runs. The default tolerance stays, about 720 points a clock with the
+       10 ns step bound that keeps runs from stopping late at p2r's fall
+       (``doc/failures/core-timestep-p2r.rst``), so the impulse runs keep their lengths.
      - ``doc/design.rst``, Time points (rusage of each run); pending ``impulse_length``;
        the CI time in the README.
    * - R3.3

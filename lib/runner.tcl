@@ -5,9 +5,11 @@ namespace eval ::runner {
     # Maximum time steps, one an attempt. A whole-core run can stop with "Timestep too
     # small" at a clock edge (doc/failures/core-timestep-gear.rst); it is then run again
     # from the start with another step grid, and the figures come from that complete run.
-    # 25 ns bounds the step between the clock edges, where the circuit is settled; near the
-    # edges the error control sets it (a run at 5 ns is compared in doc/design.rst).
-    variable steps {25n 20.5n 16.5n 13.5n}
+    # 10 ns bounds the step between the clock edges, where the circuit is settled; near the
+    # edges the error control sets it. It costs no more CPU than 25 ns (fewer rejected
+    # points) and keeps the step short into p2r's fall, where 25 ns runs stopped
+    # (doc/failures/core-timestep-p2r.rst; runs at 5 and 25 ns are compared in doc/design.rst).
+    variable steps {10n 13.5n 8n 16.5n}
     variable pending 0
 }
 

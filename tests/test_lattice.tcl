@@ -29,7 +29,7 @@ test deck_text {
     check {[lindex $lines 1] eq {.include "/h/header.spice"}} "header: [lindex $lines 1]"
     check {[lindex $lines 2] eq {.include "/h/cells.spice"}} "netlist: [lindex $lines 2]"
     check {[lindex $lines 3] eq [::runner::bits -32 12]} "bits: [lindex $lines 3]"
-    check {[lindex $lines 4] eq ".param tmax=25n"} "maximum step: [lindex $lines 4]"
+    check {[lindex $lines 4] eq ".param tmax=10n"} "maximum step: [lindex $lines 4]"
     check {[lindex $lines 5] eq ".param tclear=3e-06"} "clr: [lindex $lines 5]"
     check {[lindex $lines 6] eq ".param tstep=3.975e-05"} "step: [lindex $lines 6]"
     check {[lindex $lines 7] eq ".param tstop=0.000122"} "stop: [lindex $lines 7]"
@@ -171,9 +171,9 @@ foreach {how pattern} {exit {exit code 1} error {printed: Error: fake} nowave {w
 test lattice_restarts_a_stalled_run {
     lassign [run_lattice stall {0 15 stall}] code out dir
     check {$code == 0} "exit $code: $out"
-    check {[regexp {note: run_0_15 stopped .*maximum step of 20.5n} $out]} "restart note: $out"
+    check {[regexp {note: run_0_15 stopped .*maximum step of 13.5n} $out]} "restart note: $out"
     check {[file exists $dir/run_0_15/ngspice.stopped.log]} "the stopped run's log is kept"
-    check {[regexp -line {^\.param tmax=20.5n$} [read_file $dir/run_0_15/deck.sp]]} "deck of the second attempt"
+    check {[regexp -line {^\.param tmax=13.5n$} [read_file $dir/run_0_15/deck.sp]]} "deck of the second attempt"
     set lines [split [string trim $out] \n]
     check_close [figure_values $lines f0_shift_pct] 0.0 0.01 "f0_shift_pct after the restart"
 }
@@ -215,6 +215,6 @@ test notch_bench_single_run {
                  BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {0 12 stall}]
     set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches single.tcl] notch 2>@1} out options]
     check {$code == 0} "exit $code: $out"
-    check {[regexp {run_notch stopped .*maximum step of 20.5n} $out]} "restart note: $out"
+    check {[regexp {run_notch stopped .*maximum step of 13.5n} $out]} "restart note: $out"
     check {[regexp -line {^depth_db = (\S+)$} $out -> depth] && $depth > 60} "depth: $out"
 }

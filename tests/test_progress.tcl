@@ -32,7 +32,7 @@ test progress_events_of_a_restart {
     check {[llength $mine] == 5} "events of run_0_15: $mine"
     check {[string match {* started} [lindex $mine 0]]} "first event: [lindex $mine 0]"
     check {[string match {* failed: exit code 1} [lindex $mine 1]]} "stop event: [lindex $mine 1]"
-    check {[regexp {stopped \(exit code 1\); run again from the start with a maximum step of 20.5n} [lindex $mine 2]]} "restart event: [lindex $mine 2]"
+    check {[regexp {stopped \(exit code 1\); run again from the start with a maximum step of 13.5n} [lindex $mine 2]]} "restart event: [lindex $mine 2]"
     check {[string match {* started} [lindex $mine 3]]} "second start: [lindex $mine 3]"
     check {[string match {* finished} [lindex $mine end]]} "last event: [lindex $mine end]"
 }

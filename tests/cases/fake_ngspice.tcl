@@ -2,7 +2,7 @@
 # Called as the bench calls ngspice (-b deck.sp), in the run's folder. BENLAT_FAKE_CASES
 # holds lat_<beta code>_<alpha code>.txt (m for minus); BENLAT_FAKE_FAIL "BETA ALPHA HOW"
 # makes that run fail: HOW is exit (exit code 1), error (an error line, exit 0), nowave,
-# stall ("Timestep too small" while the deck's maximum step is 25n, the first of the grid) or
+# stall ("Timestep too small" while the deck's maximum step is 10n, the first of the grid) or
 # stallall (always).
 lassign $argv flag deck
 if {$flag ne "-b" || ![file exists $deck]} { puts "fake: called as $argv"; exit 2 }
@@ -28,7 +28,7 @@ if {[info exists env(BENLAT_FAKE_FAIL)]} {
     if {$b == $beta && $a == $alpha} { set how $what }
 }
 puts "fake run of beta code $beta alpha code $alpha"
-if {$how eq "stall" && [regexp -line {^\.param tmax=25n$} $text] || $how eq "stallall"} {
+if {$how eq "stall" && [regexp -line {^\.param tmax=10n$} $text] || $how eq "stallall"} {
     puts "doAnalyses: TRAN:  Timestep too small; time = 4.4e-05, timestep = 6.25e-21: trouble with node \"xcore.nbias\""
     exit 1
 }
