@@ -6,8 +6,8 @@ namespace eval ::runner {
     # small" at a clock edge (doc/failures/core-timestep-gear.rst); it is then run again
     # from the start with another step grid, and the figures come from that complete run.
     # 10 ns bounds the step between the clock edges, where the circuit is settled; near the
-    # edges the error control sets it. It costs no more CPU than 25 ns (fewer rejected
-    # points) and keeps the step short into p2r's fall, where 25 ns runs stopped
+    # edges the error control sets it. It costs about 4 % more CPU than 25 ns and keeps
+    # the step short into p2r's fall, where 25 ns runs stopped
     # (doc/failures/core-timestep-p2r.rst; runs at 5 and 25 ns are compared in doc/design.rst).
     variable steps {10n 13.5n 8n 16.5n}
     variable pending 0
@@ -40,7 +40,7 @@ proc ::runner::log_errors {text} {
     return $found
 }
 
-proc ::runner::drain {chan log dir} {
+proc ::runner::drain {chan log dir command} {
     variable status
     variable pending
     puts -nonewline $log [read $chan]
@@ -58,49 +58,9 @@ proc ::runner::drain {chan log dir} {
     }
     close $log
     set status($dir) $code
+    # a run that stopped on its time step starts again at once, while the others go on
+    retry $dir $command
     incr pending -1
-}
-
-# Run the simulator in each folder at once (deck.sp there, one thread each through its
-# .spiceinit). Returns a dict folder -> problem, empty for a good run.
-proc ::runner::simulate {dirs command} {
-    variable status
-    variable pending
-    array unset status
-    set pending 0
-    set here [pwd]
-    foreach dir $dirs {
-        file delete [file join $dir wave.txt]
-        set log [open [file join $dir ngspice.log] w]
-        cd $dir
-        set failed [catch {open |[list {*}$command -b deck.sp 2>@1] r} chan]
-        cd $here
-        if {$failed} {
-            close $log
-            set status($dir) "did not start: $chan"
-            continue
-        }
-        fconfigure $chan -blocking 0 -translation binary
-        fileevent $chan readable [list ::runner::drain $chan $log $dir]
-        incr pending
-        event $dir started
-    }
-    while {$pending > 0} { vwait ::runner::pending }
-    set out [dict create]
-    foreach dir $dirs {
-        set problem $status($dir)
-        if {$problem eq "0"} { set problem {} }
-        if {$problem eq {}} {
-            set chan [open [file join $dir ngspice.log] r]
-            set found [log_errors [read $chan]]
-            close $chan
-            if {[llength $found]} { set problem "printed: [lindex $found 0]" }
-        }
-        if {$problem eq {} && ![file exists [file join $dir wave.txt]]} { set problem "wrote no wave.txt" }
-        event $dir [expr {$problem eq {} ? "finished" : "failed: $problem"}]
-        dict set out $dir $problem
-    }
-    return $out
 }
 
 # One line in events.txt beside the run folders, for whoever follows a long run.
@@ -110,38 +70,97 @@ proc ::runner::event {dir text} {
     close $chan
 }
 
-# simulate, then run again each folder whose run stopped with "Timestep too small", with the
-# next maximum step; every restart is reported on stderr and as a note line.
-proc ::runner::simulate_all {dirs command} {
-    variable steps
-    set problems [simulate $dirs $command]
-    foreach step [lrange $steps 1 end] {
-        set again {}
-        foreach dir $dirs {
-            if {[dict get $problems $dir] eq {}} continue
-            set chan [open [file join $dir ngspice.log] r]
-            set log [read $chan]
-            close $chan
-            if {[string match -nocase "*timestep too small*" $log]} { lappend again $dir }
-        }
-        if {![llength $again]} break
-        foreach dir $again {
-            puts "note: [file tail $dir] stopped ([dict get $problems $dir]); run again with a maximum step of $step"
-            puts stderr "runner: [file tail $dir] run again with a maximum step of $step"
-            event $dir "stopped ([dict get $problems $dir]); run again from the start with a maximum step of $step"
-            set path [file join $dir deck.sp]
-            set chan [open $path r]
-            set text [read $chan]
-            close $chan
-            regsub -line {^\.param tmax=.*$} $text ".param tmax=$step" text
-            set chan [open $path w]
-            puts -nonewline $chan $text
-            close $chan
-            file rename -force [file join $dir ngspice.log] [file join $dir ngspice.stopped.log]
-        }
-        dict for {dir problem} [simulate $again $command] { dict set problems $dir $problem }
+# Start the simulator in one folder (deck.sp there, one thread through its .spiceinit).
+proc ::runner::launch {dir command} {
+    variable status
+    variable pending
+    file delete [file join $dir wave.txt]
+    set log [open [file join $dir ngspice.log] w]
+    set here [pwd]
+    cd $dir
+    set failed [catch {open |[list {*}$command -b deck.sp 2>@1] r} chan]
+    cd $here
+    if {$failed} {
+        close $log
+        set status($dir) "did not start: $chan"
+        return
     }
-    return $problems
+    fconfigure $chan -blocking 0 -translation binary
+    fileevent $chan readable [list ::runner::drain $chan $log $dir $command]
+    incr pending
+    event $dir started
+}
+
+# What voids a finished run: its exit, an error line in its log, or no wave.txt; empty for
+# a good run.
+proc ::runner::problem {dir} {
+    variable status
+    set problem $status($dir)
+    if {$problem eq "0"} { set problem {} }
+    if {$problem eq {}} {
+        set found [log_errors [read_log $dir]]
+        if {[llength $found]} { set problem "printed: [lindex $found 0]" }
+    }
+    if {$problem eq {} && ![file exists [file join $dir wave.txt]]} { set problem "wrote no wave.txt" }
+    return $problem
+}
+
+proc ::runner::read_log {dir} {
+    set chan [open [file join $dir ngspice.log] r]
+    set text [read $chan]
+    close $chan
+    return $text
+}
+
+# A run that stopped with "Timestep too small" is run again from the start with the next
+# maximum step, as soon as it stops; every restart is reported on stderr, as a note line and
+# in events.txt. Returns 1 when it started the run again.
+proc ::runner::retry {dir command} {
+    variable steps
+    variable attempt
+    if {![string match -nocase "*timestep too small*" [read_log $dir]]} { return 0 }
+    if {$attempt($dir) + 1 >= [llength $steps]} { return 0 }
+    set step [lindex $steps [incr attempt($dir)]]
+    set why [problem $dir]
+    event $dir "failed: $why"
+    puts "note: [file tail $dir] stopped ($why); run again with a maximum step of $step"
+    puts stderr "runner: [file tail $dir] run again with a maximum step of $step"
+    event $dir "stopped ($why); run again from the start with a maximum step of $step"
+    set path [file join $dir deck.sp]
+    set chan [open $path r]
+    set text [read $chan]
+    close $chan
+    regsub -line {^\.param tmax=.*$} $text ".param tmax=$step" text
+    set chan [open $path w]
+    puts -nonewline $chan $text
+    close $chan
+    file rename -force [file join $dir ngspice.log] [file join $dir ngspice.stopped.log]
+    launch $dir $command
+    return 1
+}
+
+# Run the simulator in each folder at once, each run that stops on its time step again at
+# once with the next maximum step, up to the last of the steps. Returns a dict folder ->
+# problem, empty for a good run.
+proc ::runner::simulate_all {dirs command} {
+    variable status
+    variable pending
+    variable attempt
+    array unset status
+    array unset attempt
+    set pending 0
+    foreach dir $dirs {
+        set attempt($dir) 0
+        launch $dir $command
+    }
+    while {$pending > 0} { vwait ::runner::pending }
+    set out [dict create]
+    foreach dir $dirs {
+        set problem [problem $dir]
+        event $dir [expr {$problem eq {} ? "finished" : "failed: $problem"}]
+        dict set out $dir $problem
+    }
+    return $out
 }
 
 # Write each deck (a flat list: label, folder, text), check it against the netlist, run them

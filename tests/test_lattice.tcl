@@ -178,6 +178,17 @@ test lattice_restarts_a_stalled_run {
     check_close [figure_values $lines f0_shift_pct] 0.0 0.01 "f0_shift_pct after the restart"
 }
 
+# A run that stops early starts again at once, not after the others have ended.
+test lattice_restarts_at_once {
+    lassign [run_lattice stallnow {0 15 stallnow}] code out dir
+    check {$code == 0} "exit $code: $out"
+    check {[regexp {note: run_0_15 stopped .*maximum step of 13.5n} $out]} "restart note: $out"
+    regexp -line {^start (\d+)} [read_file $dir/run_0_15/ngspice.log] -> again
+    regexp -line {^end (\d+)} [read_file $dir/run_m32_12/ngspice.log] -> other
+    check {[info exists again] && [info exists other] && $again < $other} \
+        "second start of run_0_15 at [expr {[info exists again] ? $again : {?}}] ms, another run's end at [expr {[info exists other] ? $other : {?}}] ms"
+}
+
 test lattice_stalls_every_time {
     lassign [run_lattice stallall {0 15 stallall}] code out
     check {$code != 0} "exit 0 with a run that never completed: $out"

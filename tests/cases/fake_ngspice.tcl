@@ -2,7 +2,8 @@
 # Called as the bench calls ngspice (-b deck.sp), in the run's folder. BENLAT_FAKE_CASES
 # holds lat_<beta code>_<alpha code>.txt (m for minus); BENLAT_FAKE_FAIL "BETA ALPHA HOW"
 # makes that run fail: HOW is exit (exit code 1), error (an error line, exit 0), nowave,
-# stall ("Timestep too small" while the deck's maximum step is 10n, the first of the grid) or
+# stall ("Timestep too small" while the deck's maximum step is 10n, the first of the grid),
+# stallnow (the same, at once, without the half second that every other run takes) or
 # stallall (always).
 lassign $argv flag deck
 if {$flag ne "-b" || ![file exists $deck]} { puts "fake: called as $argv"; exit 2 }
@@ -19,14 +20,18 @@ foreach word $words {
     if {$which eq "b"} { incr beta [expr {$on << $bit}] } else { incr alpha [expr {$on << $bit}] }
 }
 if {$beta >= 64} { incr beta -128 }
-puts "start [clock milliseconds]"
-after 500
-puts "end [clock milliseconds]"
 set how {}
 if {[info exists env(BENLAT_FAKE_FAIL)]} {
     lassign $env(BENLAT_FAKE_FAIL) b a what
     if {$b == $beta && $a == $alpha} { set how $what }
 }
+puts "start [clock milliseconds]"
+if {$how eq "stallnow" && [regexp -line {^\.param tmax=10n$} $text]} {
+    puts "doAnalyses: TRAN:  Timestep too small; time = 6.6e-07, timestep = 1.25e-20: trouble with node \"vdd\""
+    exit 1
+}
+after 500
+puts "end [clock milliseconds]"
 puts "fake run of beta code $beta alpha code $alpha"
 if {$how eq "stall" && [regexp -line {^\.param tmax=10n$} $text] || $how eq "stallall"} {
     puts "doAnalyses: TRAN:  Timestep too small; time = 4.4e-05, timestep = 6.25e-21: trouble with node \"xcore.nbias\""
