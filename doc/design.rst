@@ -467,6 +467,12 @@ simulations (ngspice ``rusage all``):
 The 10 ns bound costs 4 % more CPU and removes the long step into p2r's fall on which the late
 stops of the clean-clone run of 03c4038 fell (``doc/failures/core-timestep-p2r.rst``).
 
+The KLU solver in place of Sparse (``option klu``) gave the same 12-clock run in 8,432
+accepted and 3,215 rejected points and 76.4 s of one core, against 91.1 s, with vband and
+vnotch within 0.13 mV of the Sparse run at every instant; but the clock bench's transient
+operating point failed with it at tt (``signoff sim signoff/benlat.toml clock``), so the
+configurations keep Sparse.
+
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core
 on a machine busy with other runs. Its figures were a centre error of -0.019 % and

@@ -37,3 +37,11 @@ Fix
    points): the 10 ns bound trades the long step for fewer rejected ones. The restart stays,
    since a stop is still possible anywhere: a fast_hot run of beta 0 stopped at 0.66 us during
    the power-up with the 10 ns bound, where a restart costs under a clock.
+
+Seen later
+   In a clean-clone run with the 10 ns bound (commit 5e4a264, ended by hand at 50 minutes
+   to take the change below) no lattice or notch run stopped late; the fast_hot lattice run
+   of beta 0 stopped at 0.66 us in the power-up, as in the 12-clock run above. The runner then
+   waited 47 minutes for the four runs beside it before it started that run again, so a stop
+   that cost under a clock kept its bench twice as long. The runner now starts a stopped run
+   again as soon as it ends (``runner::retry``; test ``lattice_restarts_at_once``).
