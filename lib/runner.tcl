@@ -11,6 +11,8 @@ namespace eval ::runner {
     # (doc/failures/core-timestep-p2r.rst; runs at 5 and 25 ns are compared in doc/design.rst).
     variable steps {10n 13.5n 8n 16.5n}
     variable pending 0
+    variable queue {}
+    variable polling 0
 }
 
 # .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0, each 0 or
@@ -58,9 +60,97 @@ proc ::runner::drain {chan log dir command} {
     }
     close $log
     set status($dir) $code
-    # a run that stopped on its time step starts again at once, while the others go on
-    retry $dir $command
+    # a run that stopped on its time step starts again at once in its slot, while the others
+    # go on
+    if {![retry $dir $command]} { done $dir }
+}
+
+# A run has ended for good: its slot goes to the next run waiting.
+proc ::runner::done {dir} {
+    variable pending
+    variable slot
+    if {[info exists slot($dir)]} {
+        file delete $slot($dir)
+        unset slot($dir)
+    }
     incr pending -1
+    after 0 ::runner::fill
+}
+
+# Simulator slots. A whole-core run takes most of a core for many minutes, and the benches
+# of a sign-off run start many such runs at once: with more runs than cores every run takes
+# more CPU time, as they evict each other's working set from the caches. So at most
+# BENLAT_SLOTS runs (by default the machine's cores) run at once on the machine, across
+# benches and sign-off runs: each run holds a file slotK in the slot folder (BENLAT_SLOT_DIR,
+# by default benlat-slots in the temporary folder) that names the bench's process while it
+# runs. A slot whose process has ended is free.
+proc ::runner::slot_count {} {
+    if {[info exists ::env(BENLAT_SLOTS)] && [string is integer -strict $::env(BENLAT_SLOTS)] && $::env(BENLAT_SLOTS) > 0} {
+        return $::env(BENLAT_SLOTS)
+    }
+    if {![catch {exec nproc} n] && [string is integer -strict [string trim $n]] && [string trim $n] > 0} {
+        return [string trim $n]
+    }
+    error "runner: the number of cores is unknown (nproc failed: $n); set BENLAT_SLOTS"
+}
+
+proc ::runner::slot_dir {} {
+    if {[info exists ::env(BENLAT_SLOT_DIR)] && $::env(BENLAT_SLOT_DIR) ne {}} {
+        set dir $::env(BENLAT_SLOT_DIR)
+    } else {
+        set tmp /tmp
+        if {[info exists ::env(TMPDIR)] && $::env(TMPDIR) ne {}} { set tmp $::env(TMPDIR) }
+        set dir [file join $tmp benlat-slots]
+    }
+    file mkdir $dir
+    return $dir
+}
+
+# Take a free slot: its path, or empty when every slot is held by a live process.
+proc ::runner::take_slot {} {
+    set dir [slot_dir]
+    for {set k 0} {$k < [slot_count]} {incr k} {
+        set path [file join $dir slot$k]
+        if {![catch {open $path {WRONLY CREAT EXCL}} chan]} {
+            puts $chan [pid]
+            close $chan
+            return $path
+        }
+        set owner {}
+        catch {
+            set chan [open $path r]
+            set owner [string trim [read $chan]]
+            close $chan
+        }
+        if {[string is integer -strict $owner] && ![file exists /proc/$owner]} {
+            file delete $path
+            if {![catch {open $path {WRONLY CREAT EXCL}} chan]} {
+                puts $chan [pid]
+                close $chan
+                return $path
+            }
+        }
+    }
+    return {}
+}
+
+# Start the waiting runs that find a slot; look again every two seconds while some wait.
+proc ::runner::fill {} {
+    variable queue
+    variable slot
+    variable polling
+    while {[llength $queue]} {
+        set path [take_slot]
+        if {$path eq {}} break
+        lassign [lindex $queue 0] dir command
+        set queue [lrange $queue 1 end]
+        set slot($dir) $path
+        if {![launch $dir $command]} { done $dir }
+    }
+    if {[llength $queue] && !$polling} {
+        set polling 1
+        after 2000 {set ::runner::polling 0; ::runner::fill}
+    }
 }
 
 # One line in events.txt beside the run folders, for whoever follows a long run.
@@ -73,7 +163,6 @@ proc ::runner::event {dir text} {
 # Start the simulator in one folder (deck.sp there, one thread through its .spiceinit).
 proc ::runner::launch {dir command} {
     variable status
-    variable pending
     file delete [file join $dir wave.txt]
     set log [open [file join $dir ngspice.log] w]
     set here [pwd]
@@ -83,12 +172,12 @@ proc ::runner::launch {dir command} {
     if {$failed} {
         close $log
         set status($dir) "did not start: $chan"
-        return
+        return 0
     }
     fconfigure $chan -blocking 0 -translation binary
     fileevent $chan readable [list ::runner::drain $chan $log $dir $command]
-    incr pending
     event $dir started
+    return 1
 }
 
 # What voids a finished run: its exit, an error line in its log, or no wave.txt; empty for
@@ -135,24 +224,29 @@ proc ::runner::retry {dir command} {
     puts -nonewline $chan $text
     close $chan
     file rename -force [file join $dir ngspice.log] [file join $dir ngspice.stopped.log]
-    launch $dir $command
-    return 1
+    return [launch $dir $command]
 }
 
-# Run the simulator in each folder at once, each run that stops on its time step again at
-# once with the next maximum step, up to the last of the steps. Returns a dict folder ->
-# problem, empty for a good run.
+# Run the simulator in each folder, all at once as far as the slots allow, each run that
+# stops on its time step again at once with the next maximum step, up to the last of the
+# steps. Returns a dict folder -> problem, empty for a good run.
 proc ::runner::simulate_all {dirs command} {
     variable status
     variable pending
     variable attempt
+    variable queue
+    variable slot
     array unset status
     array unset attempt
-    set pending 0
+    array unset slot
+    set queue {}
+    set pending [llength $dirs]
     foreach dir $dirs {
         set attempt($dir) 0
-        launch $dir $command
+        set status($dir) "not run"
+        lappend queue [list $dir $command]
     }
+    fill
     while {$pending > 0} { vwait ::runner::pending }
     set out [dict create]
     foreach dir $dirs {

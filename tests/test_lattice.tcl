@@ -112,16 +112,20 @@ test invalid_run_prints_nan {
 }
 
 # Run the bench as signoff does; returns {exit-code output}.
-proc run_lattice {name {fail {}} {cases {}}} {
+# Runs take their simulator slots from a folder of the test's own, eight of them unless
+# slots says otherwise.
+proc run_lattice {name {fail {}} {cases {}} {slots 8}} {
     global root
     if {$cases eq {}} { set cases [full_cases] }
     set dir [scratch $name]
+    file mkdir $dir/slots
     ::cases::write $dir/header.spice "* header\n"
     ::cases::write $dir/cells.spice "* cells\n.subckt bl_beta v q g\nC0 v q 1f\n.ends bl_beta\n"
     set env [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
                  SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
                  BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
-                 BENLAT_FAKE_CASES $cases BENLAT_FAKE_FAIL $fail]
+                 BENLAT_FAKE_CASES $cases BENLAT_FAKE_FAIL $fail \
+                 BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS $slots]
     set code [with_env $env {exec [info nameofexecutable] [file join $root benches lattice.tcl] 2>@1} out options]
     if {$code} {
         set why [dict get $options -errorcode]
@@ -178,6 +182,61 @@ test lattice_restarts_a_stalled_run {
     check_close [figure_values $lines f0_shift_pct] 0.0 0.01 "f0_shift_pct after the restart"
 }
 
+# The start and end times (ms) of each run's stand-in, from its log.
+proc run_spans {dir} {
+    set spans {}
+    foreach run {run_m32_12 run_0_12 run_48_12 run_0_8 run_0_15} {
+        set log [read_file $dir/$run/ngspice.log]
+        if {[regexp {start (\d+)\s.*end (\d+)} $log -> a b]} { lappend spans [list $a $b] }
+    }
+    return $spans
+}
+
+# The most runs that ran at one time.
+proc most_at_once {spans} {
+    set most 0
+    foreach span $spans {
+        set t [lindex $span 0]
+        set n 0
+        foreach other $spans { if {[lindex $other 0] <= $t && $t < [lindex $other 1]} { incr n } }
+        if {$n > $most} { set most $n }
+    }
+    return $most
+}
+
+test lattice_runs_within_slots {
+    lassign [run_lattice slots2 {} {} 2] code out dir
+    check {$code == 0} "exit $code: $out"
+    set spans [run_spans $dir]
+    check {[llength $spans] == 5} "runs: $spans"
+    check {[most_at_once $spans] == 2} "most runs at once: [most_at_once $spans] ($spans)"
+    check {![llength [glob -nocomplain $dir/slots/*]]} "slots left held: [glob -nocomplain $dir/slots/*]"
+}
+
+# A slot held by a live process is not taken; one left by an ended process is.
+test lattice_slots_held_and_stale {
+    global root
+    set dir [scratch slots_held]
+    file mkdir $dir/slots
+    ::cases::write $dir/slots/slot0 "[pid]\n"
+    # a process that has ended: a child that ran and was waited for
+    set gone [exec [info nameofexecutable] << {puts [pid]}]
+    ::cases::write $dir/slots/slot1 "$gone\n"
+    ::cases::write $dir/header.spice "* header\n"
+    ::cases::write $dir/cells.spice "* cells\n.subckt bl_beta v q g\nC0 v q 1f\n.ends bl_beta\n"
+    set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
+                 SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
+                 BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
+                 BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {} \
+                 BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS 2]
+    set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches lattice.tcl] 2>@1} out options]
+    check {$code == 0} "exit $code: $out"
+    set spans [run_spans $dir]
+    check {[llength $spans] == 5} "runs: $spans"
+    check {[most_at_once $spans] == 1} "most runs at once: [most_at_once $spans] ($spans)"
+    check {[string trim [read_file $dir/slots/slot0]] eq [pid]} "the live slot was taken"
+}
+
 # A run that stops early starts again at once, not after the others have ended.
 test lattice_restarts_at_once {
     lassign [run_lattice stallnow {0 15 stallnow}] code out dir
@@ -223,7 +282,8 @@ test notch_bench_single_run {
     set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
                  SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
                  BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
-                 BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {0 12 stall}]
+                 BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {0 12 stall} \
+                 BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS 8]
     set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches single.tcl] notch 2>@1} out options]
     check {$code == 0} "exit $code: $out"
     check {[regexp {run_notch stopped .*maximum step of 13.5n} $out]} "restart note: $out"
