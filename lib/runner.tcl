@@ -88,7 +88,9 @@ proc ::runner::slot_count {} {
     if {[info exists ::env(BENLAT_SLOTS)] && [string is integer -strict $::env(BENLAT_SLOTS)] && $::env(BENLAT_SLOTS) > 0} {
         return $::env(BENLAT_SLOTS)
     }
-    if {![catch {exec nproc} n] && [string is integer -strict [string trim $n]] && [string trim $n] > 0} {
+    # nproc gives the cores that this process may run on; it would also follow
+    # OMP_NUM_THREADS, which signoff sets to 1 for a bench's own threads, not for its runs
+    if {![catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} n] && [string is integer -strict [string trim $n]] && [string trim $n] > 0} {
         return [string trim $n]
     }
     error "runner: the number of cores is unknown (nproc failed: $n); set BENLAT_SLOTS"

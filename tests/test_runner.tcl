@@ -94,3 +94,13 @@ test project_decks_define_each_subckt_once {
         }
     }
 }
+
+# The slots follow the cores, not OMP_NUM_THREADS, which signoff sets to 1 for its benches.
+test slots_ignore_omp_threads {
+    with_env {BENLAT_SLOTS {} OMP_NUM_THREADS {}} {::runner::slot_count} plain options
+    with_env {BENLAT_SLOTS {} OMP_NUM_THREADS 1} {::runner::slot_count} one options
+    check {[string is integer -strict $plain] && $plain > 0} "slots: $plain"
+    check {$one == $plain} "slots with OMP_NUM_THREADS=1: $one, without: $plain"
+    with_env {BENLAT_SLOTS 3 OMP_NUM_THREADS 1} {::runner::slot_count} three options
+    check {$three == 3} "BENLAT_SLOTS 3 gave $three"
+}
