@@ -473,6 +473,18 @@ vnotch within 0.13 mV of the Sparse run at every instant; but the clock bench's 
 operating point failed with it at tt (``signoff sim signoff/benlat.toml clock``), so the
 configurations keep Sparse.
 
+Simulator slots. The benches of a sign-off run start many whole-core runs at once (the three
+lattice benches five each, the notch over six seeds one each, and so on), and signoff runs
+eight bench commands at once: in the clean-clone run of d8a4ba0 about 20 whole-core runs
+shared the eight cores, and a 122-clock lattice run (tt, beta -32, alpha 12) took about
+19 minutes of CPU, some 9.5 s a clock (read off ``ps`` during the run). The runs evict each other's working set from the caches.
+The runner now holds at most one run a core on the machine (``runner::slot_count``: the cores
+that ``nproc`` counts, or ``BENLAT_SLOTS``), across benches and sign-off runs, by slot files
+(``runner::take_slot``); a run that waits for a slot starts when one is free. In the
+clean-clone run of 9a88c02 the same lattice run took 15.5 minutes of CPU, 7.6 s a clock, with
+no other change to its deck, and the whole of ``.ci/run`` took 93.6 minutes and 596 CPU-minutes
+(the README's results).
+
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core
 on a machine busy with other runs. Its figures were a centre error of -0.019 % and

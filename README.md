@@ -55,53 +55,51 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit aa6b15f with an empty HOME, started at 06:42
-on this machine of 8 cores. That run finished every bench of `signoff/benlat.toml` but one:
-the top bench (the carrier through the IP with its register), whose restarted run was still
-going at 08:15, when the run was ended so that the top bench could leave CI (commit 03c4038;
-`make demo` runs it). Its planted faults and `signoff/bl_beta.toml` were not reached, so the
-run has no verdict; a second clean-clone run, of 03c4038, was started at 08:20. Every
-whole-core run simulates the extracted G (`bl_beta`, drawn) and the other blocks as schematics
-with estimated wire loads; rows marked (model) come from the real-number model, (RTL) from
-RTL or gate-level simulation. Limits are the specification's unless marked.
+Figures from `.ci/run` on a clean clone of commit 9a88c02 with an empty HOME, started at 14:37
+on this machine of 8 cores: it took 93.6 minutes (GNU time: 1:33:37 wall, 596 CPU-minutes) and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (41 of 41 rows, 4 of 4 planted faults caught) and `signoff/bl_beta.toml`. Every whole-core run simulates the extracted G (`bl_beta`,
+drawn) and the other blocks as schematics with estimated wire loads; rows marked (model) come
+from the real-number model, (RTL) from RTL or gate-level simulation. Limits are the
+specification's unless marked.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.14 / -0.10 / +0.01% | -0.13 / -0.05 / +0.03% | -0.13 / -0.09 / +0.01% |
-| bandwidth error (lattice) | within 8% | +0.80 / +0.93 / +0.84% | +1.39 / +1.33 / +1.20% | +0.82 / +0.83 / +0.57% |
-| bandwidth spread (lattice) | at most 5% | 0.13% | 0.19% | 0.26% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.049% | 0.003% | 0.024% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.06 / -0.07 / -0.07 dB | -0.09 / -0.09 / -0.10 dB | -0.07 / -0.07 / -0.07 dB |
-| notch depth (lattice) | at least 35 dB | 42.8 dB | 40.0 dB | 43.5 dB |
-| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 52.8, 44.3, 46.7, 36.3, 41.7, 49.5 dB | - | - |
-| carrier selection (carrier, the core) | at least 15 dB | 16.88 dB | 16.84 dB | 16.89 dB |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.12 / -0.07 / +0.00% | -0.12 / -0.05 / +0.04% | -0.15 / -0.11 / -0.00% |
+| bandwidth error (lattice) | within 8% | +0.97 / +0.74 / +0.95% | +1.30 / +1.32 / +1.26% | +0.85 / +0.87 / +0.83% |
+| bandwidth spread (lattice) | at most 5% | 0.23% | 0.06% | 0.03% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.027% | 0.012% | 0.007% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.06 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | -0.06 / -0.06 / -0.07 dB |
+| notch depth (lattice) | at least 35 dB | 42.6 dB | 40.1 dB | 43.5 dB |
+| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 52.7, 44.2, 48.2, 36.7, 42.3, 48.7 dB | - | - |
+| carrier selection (carrier, the core) | at least 15 dB | 16.88 dB | 16.84 dB | 16.88 dB |
 | supply power (carrier, the core) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
-| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.261 V / -0.31% | 0.263 V / +0.43% | 0.226 V / -0.05% |
-| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.248 to 0.276 V / -0.59 to +0.57% | - | - |
+| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.260 V / +0.49% | 0.261 V / -0.06% | 0.228 V / +0.42% |
+| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.248 to 0.276 V / -0.41 to +0.28% | - | - |
 | OTA DC gain / phase margin, least of the eight (ota) | 60 dB / 60 deg | 72.8 dB / 68.9 deg | 69.4 dB / 70.7 deg | 72.6 dB / 66.4 deg |
 | start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
 | clock non-overlap / duty (clock; the project's rows) | 5 ns / 45 to 55% | 13.1 ns / 48.5% | 14.1 ns / 48.4% | 12.3 ns / 48.6% |
 | p2r high / lead to p2e's fall (clock; the project's rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
-| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.18 dB (model) | - | - |
+| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.23 dB (model) | - | - |
 | OTA gains that the model takes (model; the project's rows) | 60 dB | 72.8 dB each | - | - |
-| level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.95 / 5.10 ns | 0 / 6.96 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 8.49 / 4.79 ns |
+| level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.95 / 5.10 ns | 0 / 6.95 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 8.52 / 4.79 ns |
 | logic bench failures / unknowns after reset (logic, RTL) | 0 / 0 | 0 / 0 | - | - |
 | flow: violations / slack at slow / fast with 5% derate (flow) | 0 / 0 ns / 0 ns | 0 / +0.369 ns / +0.096 ns | - | - |
 | the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.666 mW | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
-| bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
+| bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match (377 devices, 22 ports), 0, 0 | - | - |
 
-The top bench's figures come from one `signoff sim` run of the top deck at tt (commit
-678a29b, 62 minutes of one core on a shared machine), the beta stage's from `signoff run
-signoff/bl_beta.toml` on commit 322f78e (SIGNOFF PASS); the layout has not changed since. In
-the clean-clone run, seven whole-core runs stopped with "Timestep too small" and were run again
-from the start by the runner, four of them late in the run (62.7 to 111.7 us); the second
-clean-clone run stopped the same decks at the same times. With the same
-devices, some figures moved from the clean-clone run of bb440f3: code +63's centre at slow_cold
-from -0.31 to +0.43% and at fast_hot from +0.49 to -0.05%, the notch of seed 4 from 40.6 to
-36.3 dB and of seed 6 from 43.8 to 49.5 dB; that spread between runs is not explained yet. The
-impulse runs are 122, 90 and 138 clocks, not the specification's 256 (`doc/design.rst`, Time
-points).
+The beta stage's figures are from the extracted layout (`signoff/bl_beta.toml` in the same
+run). The top bench's figures come from one `signoff sim` run of the top deck at tt (commit
+678a29b, 62 minutes of one core on a shared machine); the circuit it simulates has not changed
+since. In the clean-clone run two runs stopped with "Timestep too small" and were run again at
+once with the next maximum step: the fast_hot lattice run of beta 0 at 0.66 us, in the
+power-up, and the tt level-shifter run at 8.35 us. Whole-core runs now take a first maximum
+step of 10 ns (25 ns before), which kept every run from stopping late at p2r's fall, and at
+most one runs a core (`doc/design.rst`, Time points). Against the clean-clone run of aa6b15f (25 ns
+step, same circuit) the largest change is in code +63's centre, from -0.31, +0.43 and -0.05% to
++0.49, -0.06 and +0.42% at tt, slow_cold and fast_hot: that figure follows the residue of the
+loop's ringing after clr (`doc/design.rst`, Simulation) and the step sequence moves it; the
+cause of so large a move was not traced. The impulse runs are 122, 90 and 138 clocks, not the specification's 256
+(`doc/design.rst`, Time points).
 
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run of commit 9676881
 (first circuit), and the ideal transfer of each code](doc/plots/response_tt.png)
@@ -147,7 +145,7 @@ estimate), `make sweeps`, `make topcode-codes`, `make crossings` and `make cross
 | `model/` | the real-number model, its harness and the code-table generator |
 | `benches/` | ngspice decks and the Tcl command benches: lattice, notch, carrier, top, topcode, ota, startup, clock, lshift, model, logic, flow, stage, rules, sweep |
 | `layout/` | the Magic Tcl script that draws bl_beta (`make layout`), and the own check of LU.b and the wide-metal spacing |
-| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) and the process runner of the whole-core benches |
+| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) and the process runner of the whole-core benches, which runs at most one simulation a core on the machine (`BENLAT_SLOTS` sets another number) and restarts a run that stopped on its time step |
 | `tests/` | tests of the measurement code, their generated cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `runs/` | configurations and results of the recorded runs outside CI |
