@@ -468,7 +468,8 @@ The 10 ns bound costs 4 % more CPU and removes the long step into p2r's fall on 
 stops of the clean-clone run of 03c4038 fell (``doc/failures/core-timestep-p2r.rst``).
 
 The KLU solver in place of Sparse (``option klu``) gave the same 12-clock run in 8,432
-accepted and 3,215 rejected points and 76.4 s of one core, against 91.1 s, with vband and
+accepted and 3,215 rejected points and 76.4 s of one core, against 91.1 s (the two runs
+under different loads from other simulations, so the time is only a rough guide), with vband and
 vnotch within 0.13 mV of the Sparse run at every instant; but the clock bench's transient
 operating point failed with it at tt (``signoff sim signoff/benlat.toml clock``), so the
 configurations keep Sparse.
