@@ -58,11 +58,11 @@ topcode-codes: layout
 	cat runs/topcode_codes.txt
 
 # the datasheet's transistor sweep at tt, extracted beta stage: 38 whole-core runs of 130 to
-# 322 clocks (about 5,200 clocks, some 11 hours of one core), eight at a time
+# 322 clocks (about 5,200 clocks, some 11 hours of one core), one a core at a time
 sweeps: layout
 	tclsh runs/sweep_codes.tcl
 	echo "# made by make sweeps from runs/sweeps.toml and runs/sweep_codes.txt; do not edit" > runs/sweeps.txt
-	BENLAT_JOBS=8 $(SIGNOFF) sim runs/sweeps.toml sweep 2>&1 | grep -E '^(row|sweep )' >> runs/sweeps.txt
+	$(SIGNOFF) sim runs/sweeps.toml sweep 2>&1 | grep -E '^(row|sweep )' >> runs/sweeps.txt
 	grep -E '^(note|runner)' build/signoff/sweeps.sim.sweep/spec/sweep/tt/command.log >> runs/sweeps.txt
 	cat runs/sweeps.txt
 

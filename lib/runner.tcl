@@ -113,11 +113,7 @@ proc ::runner::take_slot {} {
     set dir [slot_dir]
     for {set k 0} {$k < [slot_count]} {incr k} {
         set path [file join $dir slot$k]
-        if {![catch {open $path {WRONLY CREAT EXCL}} chan]} {
-            puts $chan [pid]
-            close $chan
-            return $path
-        }
+        if {[claim $path]} { return $path }
         set owner {}
         catch {
             set chan [open $path r]
@@ -126,14 +122,18 @@ proc ::runner::take_slot {} {
         }
         if {[string is integer -strict $owner] && ![file exists /proc/$owner]} {
             file delete $path
-            if {![catch {open $path {WRONLY CREAT EXCL}} chan]} {
-                puts $chan [pid]
-                close $chan
-                return $path
-            }
+            if {[claim $path]} { return $path }
         }
     }
     return {}
+}
+
+# Create a slot file that does not exist yet, with this process's id in it; 1 if it was made.
+proc ::runner::claim {path} {
+    if {[catch {open $path {WRONLY CREAT EXCL}} chan]} { return 0 }
+    puts $chan [pid]
+    close $chan
+    return 1
 }
 
 # Start the waiting runs that find a slot; look again every two seconds while some wait.
@@ -259,11 +259,10 @@ proc ::runner::simulate_all {dirs command} {
     return $out
 }
 
-# Write each deck (a flat list: label, folder, text), check it against the netlist, run them
-# all, BENLAT_JOBS at a time where that is set (a shared machine), with restarts as in
-# simulate_all. Returns a dict: decks, the problems of the decks as lines for stderr (then
-# nothing was run), and runs, label -> line for each run that did not finish; each line
-# begins with the bench's name.
+# Write each deck (a flat list: label, folder, text), check it against the netlist, and run
+# them all as in simulate_all, as many at once as the slots allow. Returns a dict: decks, the
+# problems of the decks as lines for stderr (then nothing was run), and runs, label -> line
+# for each run that did not finish; each line begins with the bench's name.
 proc ::runner::run_decks {bench decks netlist command} {
     set dirs {}
     foreach {label dir text} $decks {
@@ -279,15 +278,7 @@ proc ::runner::run_decks {bench decks netlist command} {
         if {[llength $found]} { lappend lines "$bench: [file join $dir deck.sp]: [join $found {; }]" }
     }
     if {[llength $lines]} { return [dict create decks $lines runs {}] }
-    set jobs [llength $dirs]
-    if {[info exists ::env(BENLAT_JOBS)] && [string is integer -strict $::env(BENLAT_JOBS)] && $::env(BENLAT_JOBS) > 0} {
-        set jobs $::env(BENLAT_JOBS)
-    }
-    set problems [dict create]
-    for {set k 0} {$k < [llength $dirs]} {incr k $jobs} {
-        set part [lrange $dirs $k [expr {$k + $jobs - 1}]]
-        set problems [dict merge $problems [simulate_all $part $command]]
-    }
+    set problems [simulate_all $dirs $command]
     set failed [dict create]
     foreach {label dir text} $decks {
         set problem [dict get $problems $dir]
