@@ -70,6 +70,7 @@ specification's unless marked.
 | bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.06 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | -0.06 / -0.06 / -0.07 dB |
 | notch depth (lattice) | at least 35 dB | 42.6 dB | 40.1 dB | 43.5 dB |
 | notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 52.7, 44.2, 48.2, 36.7, 42.3, 48.7 dB | - | - |
+| the same, the specification's stretch row (notch) | at least 50 dB (stretch) | not met: 1 of 6 seeds reach 50 dB (`signoff/pending`) | - | - |
 | carrier selection (carrier, the core) | at least 15 dB | 16.88 dB | 16.84 dB | 16.88 dB |
 | supply power (carrier, the core) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
 | code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.260 V / +0.49% | 0.261 V / -0.06% | 0.228 V / +0.42% |
@@ -104,7 +105,7 @@ cause of so large a move was not traced. The impulse runs are 122, 90 and 138 cl
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run of commit 9676881
 (first circuit), and the ideal transfer of each code](doc/plots/response_tt.png)
 
-Open items, each with its reason, are in `signoff/pending`: the top codes outside CI (`make
+Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over mismatch, the top codes outside CI (`make
 topcode-codes`, not run with the bench as it stands), the shortened impulse runs, the
 datasheet sweep, which is built and not run, and the whole IP with its register, which runs by
 `make demo` and not in CI.
