@@ -115,8 +115,9 @@ proc ::lattice::main {} {
         set dir [file join $top [name $beta $alpha]]
         lappend decks "$beta $alpha" $dir [deck $beta $alpha $N $header $netlist $root $corner]
         lappend dirs $dir
+        dict set clocks "$beta $alpha" [runner::clocks [measure::stop_time $N] $measure::period]
     }
-    runner::run_or_exit lattice $decks $netlist $command
+    runner::run_or_exit lattice $decks $netlist $command $clocks
     set failed 0
     set results [dict create]
     foreach run $runs dir $dirs {

@@ -378,12 +378,18 @@ proc ::lshift::pwl {column {bit {}}} {
     return "PWL([join $points { }])"
 }
 
-# The deck of one supply pair.
-proc ::lshift::deck {vdd vddd header netlist corner} {
+# The run's stop: a clock for each row of the schedule and 200 ns after the last.
+proc ::lshift::stop_time {} {
     variable schedule
     variable period
+    return [expr {[llength $schedule] * $period + 0.2e-6}]
+}
+
+# The deck of one supply pair.
+proc ::lshift::deck {vdd vddd header netlist corner} {
+    variable period
     variable rise
-    set stop [expr {[llength $schedule] * $period + 0.2e-6}]
+    set stop [stop_time]
     set lines [list \
         "* benlat level shifters, corner $corner, vdd $vdd V, vddd $vddd V" \
         ".include \"$header\"" \
@@ -509,8 +515,9 @@ proc ::lshift::main {} {
         }
         lappend dirs $dir
         lappend runs $label $dir $vdd
+        dict set clocks $dir [runner::clocks [stop_time] $::lshift::period]
     }
-    set problems [runner::simulate_all $dirs $command]
+    set problems [runner::simulate_all $dirs $command $clocks]
     set failed 0
     set results {}
     foreach {label dir vdd} $runs {

@@ -1,5 +1,8 @@
 # benlat model bench: the model's parameters from block runs, a whole-core impulse run, and
 # the model in Icarus and Verilator against it, at one corner.
+# Usage: tclsh benches/model.tcl [gains]  (a signoff command bench). With gains it is the
+# short bench of the OTA gains that the model takes: the block runs and the model in both
+# simulators on their parameters, without the whole-core run.
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
@@ -363,13 +366,101 @@ proc ::model::bp_error {model transistors lo hi points} {
     return [dict create err_db $worst signed_db $signed at $at]
 }
 
-proc ::model::main {} {
+# The model's parameters from the OTA deck's log and the extracted gamma array: a dict with
+# ota (the figures of ota_figures) and parameters.
+proc ::model::block_parameters {ota_log header netlist} {
+    set ota [ota_figures $ota_log]
+    set parameters [parameters $ota [gamma_caps $netlist [carea $header]]]
+    return [dict create ota $ota parameters $parameters]
+}
+
+# The model in both simulators, same parameters, code and stimulus, each in its own folder
+# under top: the Icarus run's samples and the two runs' relative difference, once they agree
+# to rounding.
+proc ::model::both {top root parameters} {
+    variable beta
+    variable alpha
+    variable samples
+    set text [run_header $parameters $beta $alpha [expr {$measure::settle + $samples + 2}]]
+    set runs {}
+    foreach simulator {icarus verilator} {
+        dict set runs $simulator [read_output [simulate $simulator [file join $top $simulator] $root $text]]
+    }
+    return [list [dict get $runs icarus] [agreement $runs]]
+}
+
+# The relative difference of the Icarus and Verilator runs; fails beyond agree.
+proc ::model::agreement {runs} {
+    variable agree
+    set differ [disagreement [dict get $runs icarus] [dict get $runs verilator]]
+    if {$differ > $agree} { fail DIFFER "Icarus and Verilator differ by [format %.3g $differ] (relative), more than $agree" }
+    return $differ
+}
+
+# The figure lines of the gains that the model takes, one an OTA (dB).
+proc ::model::gain_lines {ota} {
+    set lines {}
+    foreach {stage suffix window} $::model::stages {
+        lappend lines "gain_[string tolower $suffix]_db = [format %.2f [lindex [dict get $ota $stage] 0]]"
+    }
+    return $lines
+}
+
+proc ::model::main {{mode {}}} {
+    switch -- $mode {
+        {} { compare }
+        gains { gains }
+        default {
+            puts stderr "model: no mode '$mode'; give gains or nothing"
+            exit 1
+        }
+    }
+}
+
+# The short bench: the OTA fixtures in their positions and the model in both simulators on
+# the parameters that they give, at the comparison's code; prints the gains that the model
+# takes. The OTA deck is seconds long and takes no simulator slot.
+proc ::model::gains {} {
+    variable beta
+    variable alpha
+    variable samples
+    global root
+    lassign [runner::settings] header netlist top corner command
+    set ota_dir [file join $top ota]
+    runner::run_or_exit modelgain [list ota $ota_dir [ota_deck $header $netlist $root $corner]] \
+        $netlist $command [dict create ota 0]
+    if {[catch {
+        set blocks [block_parameters [file join $ota_dir ngspice.log] $header $netlist]
+        set parameters [dict get $blocks parameters]
+        lassign [both $top $root $parameters] model differ
+    } message]} {
+        puts stderr "modelgain: $message"
+        exit 1
+    }
+    foreach line [gain_lines [dict get $blocks ota]] { puts $line }
+    puts "note: Icarus and Verilator agree within [format %.3g $differ] (relative), beta code $beta, alpha code $alpha, [expr {$measure::settle + $samples + 2}] clocks"
+    if {[catch {
+        set h [measure::impulse $model [measure::step_time] $samples]
+        measure::response [dict get $h bp] [dict get $h notch]
+    } r]} {
+        puts "note: the model's response does not count: $r"
+    } else {
+        set f0 [expr {([dict get $r f0] / [measure::ideal_w0 [expr {$beta / 64.0}]] - 1.0) * 100.0}]
+        set wb [expr {([dict get $r wb] / [measure::ideal_wb [expr {$alpha / 16.0}]] - 1.0) * 100.0}]
+        puts "note: the model's centre error [format %+.3f $f0] %, bandwidth error [format %+.3f $wb] %, bandpass gain [format %+.3f [measure::db [dict get $r gain]]] dB"
+    }
+    puts "note: model parameters [join [lmap {name value} $parameters {format %s=%.6g $name $value}] { }]"
+    write_parameters [file join $top params.txt] $parameters $corner
+}
+
+# The whole comparison: the block runs and the whole-core impulse run in parallel, the model
+# in both simulators, and the largest bandpass difference.
+proc ::model::compare {} {
     variable beta
     variable alpha
     variable samples
     variable band
     variable points
-    variable agree
     global root
     lassign [runner::settings] header netlist top corner command
 
@@ -379,38 +470,17 @@ proc ::model::main {} {
     set decks [list \
         ota $ota_dir [ota_deck $header $netlist $root $corner] \
         core $core_dir [lattice::deck $beta $alpha $samples $header $netlist $root $corner]]
-    runner::run_or_exit model $decks $netlist $command
+    set clocks [dict create ota 0 core [runner::clocks [measure::stop_time $samples] $measure::period]]
+    runner::run_or_exit model $decks $netlist $command $clocks
 
     if {[catch {
-        set ota [ota_figures [file join $ota_dir ngspice.log]]
-        set caps [gamma_caps $netlist [carea $header]]
-        set parameters [parameters $ota $caps]
+        set blocks [block_parameters [file join $ota_dir ngspice.log] $header $netlist]
+        set ota [dict get $blocks ota]
+        set parameters [dict get $blocks parameters]
         set core [measure::impulse [measure::sample [measure::read_wave [file join $core_dir wave.txt]]] \
             [measure::step_time] $samples]
-    } message]} {
-        puts stderr "model: $message"
-        exit 1
-    }
-
-    # the model in both simulators, same code and stimulus
-    set text [run_header $parameters $beta $alpha [expr {$measure::settle + $samples + 2}]]
-    set runs {}
-    foreach simulator {icarus verilator} {
-        if {[catch {
-            set path [simulate $simulator [file join $top $simulator] $root $text]
-            dict set runs $simulator [read_output $path]
-        } message]} {
-            puts stderr "model: $message"
-            exit 1
-        }
-    }
-    set differ [disagreement [dict get $runs icarus] [dict get $runs verilator]]
-    if {$differ > $agree} {
-        puts stderr "model: Icarus and Verilator differ by [format %.3g $differ] (relative), more than $agree"
-        exit 1
-    }
-    if {[catch {
-        set response [measure::impulse [dict get $runs icarus] [measure::step_time] $samples]
+        lassign [both $top $root $parameters] model differ
+        set response [measure::impulse $model [measure::step_time] $samples]
         set error [bp_error [dict get $response bp] [dict get $core bp] {*}$band $points]
     } message]} {
         puts stderr "model: $message"
@@ -418,10 +488,8 @@ proc ::model::main {} {
     }
 
     puts "bp_err_db = [format %.4f [dict get $error err_db]]"
-    foreach {stage suffix window} $::model::stages {
-        puts "gain_[string tolower $suffix]_db = [format %.2f [lindex [dict get $ota $stage] 0]]"
-    }
     puts "note: worst bandpass difference [format %+.4f [dict get $error signed_db]] dB (model over transistors) at [format %.4f [expr {[dict get $error at] / acos(-1.0)}]] pi; beta code $beta, alpha code $alpha, $samples samples"
+    puts "note: OTA gains that the model takes (their rows read the modelgain bench): [join [lmap {stage suffix window} $::model::stages {format "%s %.2f" $suffix [lindex [dict get $ota $stage] 0]}] {, }] dB"
     puts "note: Icarus and Verilator agree within [format %.3g $differ] (relative)"
     puts "note: gamma of code $beta from the extracted beta stage [format %.5f [gamma $parameters $beta]] (drawn [expr {1.0 - $beta / 64.0}])"
     set shown {}
@@ -443,5 +511,5 @@ proc ::model::write_parameters {path parameters corner} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    ::model::main
+    ::model::main [lindex $::argv 0]
 }

@@ -27,7 +27,10 @@ proc ::single::main {bench} {
         ".include \"$header\"" ".include \"$netlist\"" {*}$parameters \
         ".param tmax=[lindex $::runner::steps 0]" \
         ".include \"[file join $root benches $body]\"" ".end"] \n]\n
-    ::runner::run_or_exit single [list $bench $dir $text] $netlist $command
+    # the run's length, by which it waits for a slot, from the deck's stop time
+    regexp -line {^\.param tstop=(\S+)$} $text -> stop
+    ::runner::run_or_exit single [list $bench $dir $text] $netlist $command \
+        [dict create $bench [::runner::clocks $stop $measure::period]]
     # figures that the deck prints itself (the carrier's power_mw)
     set chan [open [file join $dir ngspice.log] r]
     foreach line [split [read $chan] \n] {

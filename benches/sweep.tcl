@@ -75,8 +75,9 @@ proc ::sweep::main {list} {
         set dir [file join $top [::topcode::name $beta $alpha]]
         lappend decks "$beta $alpha" $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner $::sweep::clear]
         lappend dirs $dir
+        dict set clocks "$beta $alpha" [runner::clocks [::topcode::stop_time] $measure::period]
     }
-    set result [runner::run_decks sweep $decks $netlist $command]
+    set result [runner::run_decks sweep $decks $netlist $command $clocks]
     if {[llength [dict get $result decks]]} {
         foreach line [dict get $result decks] { puts stderr $line }
         exit 1

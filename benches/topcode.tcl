@@ -68,13 +68,18 @@ proc ::topcode::step_time {} {
 }
 
 proc ::topcode::timing {{clear {}}} {
-    variable settle
-    variable length
     if {$clear eq {}} { set clear $measure::clear }
     set period $measure::period
     return [list ".param tclear=[format %.10g [expr {$clear * $period}]]" \
         ".param tstep=[format %.10g [step_time]]" \
-        ".param tstop=[format %.10g [expr {($settle + $length + 2) * $period}]]"]
+        ".param tstop=[format %.10g [stop_time]]"]
+}
+
+# The run's stop: the settling clocks, the samples read, the next p1 edge and a spare clock.
+proc ::topcode::stop_time {} {
+    variable settle
+    variable length
+    return [expr {($settle + $length + 2) * $measure::period}]
 }
 
 # Largest excursion of any OTA output from vref from quiet clocks after clr's release (at
@@ -231,9 +236,10 @@ proc ::topcode::main {{which {}}} {
         set dir [file join $top [name $beta $alpha]]
         lappend decks "$beta $alpha" $dir [deck $beta $alpha $amp $header $netlist $root $corner $clear]
         lappend dirs $dir
+        dict set clocks "$beta $alpha" [runner::clocks [stop_time] $measure::period]
     }
     # A run that did not finish leaves its group's figures nan, and the others stand.
-    set result [runner::run_decks topcode $decks $netlist $command]
+    set result [runner::run_decks topcode $decks $netlist $command $clocks]
     if {[llength [dict get $result decks]]} {
         foreach line [dict get $result decks] { puts stderr $line }
         exit 1

@@ -486,6 +486,18 @@ clean-clone run of 9a88c02 the same lattice run took 15.5 minutes of CPU, 7.6 s 
 no other change to its deck, and the whole of ``.ci/run`` took 93.6 minutes and 596 CPU-minutes
 (the README's results).
 
+The runs that wait for a slot start longest first across benches, so that a long run that
+its bench starts late is not the last to start and the end of the whole run: each bench gives
+the runner every run's length in clocks (its stop time over the clock period), and a waiting
+run registers that length in the folder ``queue`` inside the slot folder (one file a run:
+the bench's process id and start time, the clocks, and the time of registration). A free slot
+goes to the longest live registration on the machine, equal lengths in the order of
+registration (``runner::waiting``); a registration whose process has ended, or whose process
+id now names another process, is stale, ignored and removed. A run of no clocks (the model's
+OTA deck, seconds long) takes no slot. The tests ``runner_longest_first_in_a_bench``,
+``runner_longest_first_across_benches`` and ``runner_stale_registrations_ignored`` show the
+order with the fake simulator; no sign-off run has been made with the ordering yet.
+
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core
 on a machine busy with other runs. Its figures were a centre error of -0.019 % and

@@ -203,7 +203,8 @@ Third review
      - The model takes its gains from its own block runs, so the cascode-bias fault moves the
        model and the transistors alike and leaves the model's figure in place.
      - minor
-     - The model bench prints the OTA gains it takes under rows of its own, which the fault
-       fails.
+     - The OTA gains that the model takes have rows of their own, read from a short bench
+       (``modelgain``: the model's block runs and the model in Icarus and Verilator, without
+       the whole-core run), which the fault fails.
      - rows ``model_gain_d`` .. ``model_gain_n``; fault ``ota_cascode_bias_model`` (every gain
        44.2 dB under the fault, ``doc/model.rst``).

@@ -83,8 +83,18 @@ runs ``model/bl_model_tb.sv`` in Icarus and in Verilator. A difference between t
 the ends of the phases, and the harness writes the model's at the same instants. Both then go
 through the same impulse and DTFT code of ``lib/measure.tcl``, and the bench prints the
 largest difference of the bandpass magnitude over 0.05 pi to 0.95 pi (2001 points),
-``bp_err_db``, and the gain that it took for each OTA, ``gain_d_db`` to ``gain_n_db``. It
-writes the parameters to ``params.txt`` in its run folder.
+``bp_err_db``, and in a note the gain that it took for each OTA. It writes the parameters to
+``params.txt`` in its run folder.
+
+The gains that the model takes have rows of their own (``model_gain_d`` .. ``model_gain_n``),
+and those rows read a short bench, ``modelgain`` (``tclsh benches/model.tcl gains``): the
+same OTA deck through the same netlist, the gamma array from the same extraction, and
+``bl_model_tb.sv`` in Icarus and in Verilator on the parameters so obtained, at the same code
+and stimulus, which must agree within 1e-9 (relative) or the bench fails. It prints
+``gain_d_db`` to ``gain_n_db``, notes the model's centre and bandwidth errors at the code,
+and writes ``params.txt``. It runs no whole-core simulation, so a fault on the gains (the
+planted ``ota_cascode_bias_model``) is judged without the model bench's 122-clock run. The OTA
+deck is seconds long and takes no simulator slot (``lib/runner.tcl``).
 
 The gamma array's inner nets are found by their connections and not by their names: x is the
 top plate of the units on g, each group is the net with its number of units on x, and of the
@@ -176,12 +186,21 @@ The code table of the datasheet, ``doc/code_table.rst``, is written from these p
 ``model/code_table.tcl`` (``model/params_tt.txt``). It runs the model in Icarus for all 128
 beta codes at alpha code 12 and all 16 alpha codes at beta code 0, with 512 samples.
 
+The short bench at tt (``signoff sim CONFIG modelgain --corner tt``, extracted bl_beta, the
+other cells as schematic) printed 72.79 dB for each of the eight OTAs, Icarus and Verilator
+identical (relative difference 0), and the model's centre error -0.078 %, bandwidth error
++0.913 % and bandpass gain -0.067 dB, as in the table above. It took 24 s of wall time: 5 s
+for the OTA deck, most of the rest for Verilator's build.
+
 Planted fault
 -------------
 
 With ``tests/faults/ota_cascode_bias.patch`` (the NMOS cascode gates of bl_ota on nbias), the
-same bench at tt printed a gain of 44.18 dB for each of the eight OTAs, which fails the rows
-on the gains that the model takes (at least 60 dB), and bp_err_db = 34.93 dB. The second
+short bench at tt, in a copy of the project with the patch applied, printed a gain of
+44.18 dB for each of the eight OTAs, which fails the rows on the gains that the model takes
+(at least 60 dB); Icarus and Verilator still agreed (difference 0), and the model's own
+response no longer counted (its notch gain at DC -87.96 dB). It took 19 s. Before the short
+bench, the model bench printed the same gains under the fault, and bp_err_db = 34.93 dB. The second
 figure moves only because V's fixture then crosses 0 dB at 7.9 Hz, so that the model's V
 keeps 0.99998 of its step. The fault entry names a gain row. The core run of the faulted copy
 stopped on its time step with the 25 ns bound and completed with 20.5 ns. The clean copy

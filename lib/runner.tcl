@@ -13,6 +13,9 @@ namespace eval ::runner {
     variable pending 0
     variable queue {}
     variable polling 0
+    # count of this process's registrations in the machine's queue of waiting runs, which
+    # orders those made in the same microsecond
+    variable serial 0
 }
 
 # .param line of the code bits: beta 7-bit two's complement b6..b0, alpha a3..a0, each 0 or
@@ -73,6 +76,7 @@ proc ::runner::done {dir} {
         file delete $slot($dir)
         unset slot($dir)
     }
+    unregister $dir
     incr pending -1
     after 0 ::runner::fill
 }
@@ -84,6 +88,12 @@ proc ::runner::done {dir} {
 # benches and sign-off runs: each run holds a file slotK in the slot folder (BENLAT_SLOT_DIR,
 # by default benlat-slots in the temporary folder) that names the bench's process while it
 # runs. A slot whose process has ended is free.
+#
+# The runs that wait are started longest first across benches, so that the longest run does
+# not start last and set the end of the whole sign-off run: each waiting run registers its
+# length in clocks in the folder queue inside the slot folder, and a free slot goes to the
+# longest run waiting on the machine, runs of equal length in the order of registration. A
+# run of no clocks (an OTA fixture deck, seconds long) takes no slot and starts at once.
 proc ::runner::slot_count {} {
     if {[info exists ::env(BENLAT_SLOTS)] && [string is integer -strict $::env(BENLAT_SLOTS)] && $::env(BENLAT_SLOTS) > 0} {
         return $::env(BENLAT_SLOTS)
@@ -108,19 +118,65 @@ proc ::runner::slot_dir {} {
     return $dir
 }
 
+proc ::runner::queue_dir {} {
+    set dir [file join [slot_dir] queue]
+    file mkdir $dir
+    return $dir
+}
+
+# The start time of a process (clock ticks since boot, /proc/PID/stat), or empty when it has
+# ended, also when it is a zombie that its parent has not waited for yet. With the process id
+# it names one process, even after its id is given to another.
+proc ::runner::start_time {pid} {
+    if {[catch {
+        set chan [open /proc/$pid/stat r]
+        set text [read $chan]
+        close $chan
+    }]} { return {} }
+    # the fields after the command's name, which is in parentheses and may hold spaces: the
+    # state is field 3, the first after the name, and the start time field 22
+    set fields [string range $text [expr {[string last ")" $text] + 2}] end]
+    if {[lindex $fields 0] in {Z X}} { return {} }
+    return [lindex $fields 19]
+}
+
+# Whether the process that wrote "PID ?START?" into a slot or a registration still runs.
+proc ::runner::alive {pid {start {}}} {
+    if {![string is integer -strict $pid]} { return 0 }
+    set now [start_time $pid]
+    if {$now eq {}} { return 0 }
+    return [expr {$start eq {} || $start eq $now}]
+}
+
+# The free slots: files that do not exist, or that a process which has ended left behind.
+proc ::runner::free_slots {} {
+    set dir [slot_dir]
+    set free 0
+    for {set k 0} {$k < [slot_count]} {incr k} {
+        set owner [read_owner [file join $dir slot$k]]
+        if {$owner eq {} || ![alive {*}[lrange $owner 0 1]]} { incr free }
+    }
+    return $free
+}
+
+# The words of a slot or registration file, or empty when it does not exist (any more).
+proc ::runner::read_owner {path} {
+    if {[catch {
+        set chan [open $path r]
+        set text [read $chan]
+        close $chan
+    }]} { return {} }
+    return [regexp -all -inline {\S+} $text]
+}
+
 # Take a free slot: its path, or empty when every slot is held by a live process.
 proc ::runner::take_slot {} {
     set dir [slot_dir]
     for {set k 0} {$k < [slot_count]} {incr k} {
         set path [file join $dir slot$k]
         if {[claim $path]} { return $path }
-        set owner {}
-        catch {
-            set chan [open $path r]
-            set owner [string trim [read $chan]]
-            close $chan
-        }
-        if {[string is integer -strict $owner] && ![file exists /proc/$owner]} {
+        set owner [read_owner $path]
+        if {[llength $owner] && ![alive {*}[lrange $owner 0 1]]} {
             file delete $path
             if {[claim $path]} { return $path }
         }
@@ -128,24 +184,93 @@ proc ::runner::take_slot {} {
     return {}
 }
 
-# Create a slot file that does not exist yet, with this process's id in it; 1 if it was made.
+# Create a slot file that does not exist yet, with this process's id and start time in it;
+# 1 if it was made.
 proc ::runner::claim {path} {
     if {[catch {open $path {WRONLY CREAT EXCL}} chan]} { return 0 }
-    puts $chan [pid]
+    puts $chan "[pid] [start_time [pid]]"
     close $chan
     return 1
 }
 
-# Start the waiting runs that find a slot; look again every two seconds while some wait.
+# Register a waiting run of so many clocks in the machine's queue: a file "PID START CLOCKS
+# STAMP SERIAL", STAMP the time of registration in microseconds and SERIAL this process's
+# count, written under another name and renamed, so that no reader sees half of it.
+proc ::runner::register {dir clocks} {
+    variable serial
+    variable entry
+    set queue [queue_dir]
+    set stamp [clock microseconds]
+    set name [format "%d.%d.%d" $stamp [pid] [incr serial]]
+    set chan [open [file join $queue .$name] w]
+    puts $chan "[pid] [start_time [pid]] $clocks $stamp $serial"
+    close $chan
+    file rename -force [file join $queue .$name] [file join $queue $name]
+    set entry($dir) [file join $queue $name]
+    event $dir "waits for a slot, $clocks clocks"
+}
+
+proc ::runner::unregister {dir} {
+    variable entry
+    if {[info exists entry($dir)]} {
+        file delete $entry($dir)
+        unset entry($dir)
+    }
+}
+
+# The live registrations on the machine, longest first and then in the order of
+# registration: a list of their paths. A registration whose process has ended is stale: it is
+# ignored and removed.
+proc ::runner::waiting {} {
+    set found {}
+    foreach path [glob -nocomplain -types f -directory [queue_dir] *] {
+        set words [read_owner $path]
+        if {![llength $words]} continue
+        lassign $words pid start clocks stamp serial
+        if {![alive $pid $start]} {
+            file delete $path
+            continue
+        }
+        if {[llength $words] != 5 || ![string is double -strict $clocks] || ![string is wideinteger -strict $stamp]
+            || ![string is integer -strict $serial]} continue
+        lappend found [list $clocks $stamp $pid $serial $path]
+    }
+    return [lmap one [lsort -command ::runner::before $found] {lindex $one end}]
+}
+
+proc ::runner::before {a b} {
+    lassign $a clocks_a stamp_a pid_a serial_a
+    lassign $b clocks_b stamp_b pid_b serial_b
+    foreach {x y} [list $clocks_b $clocks_a $stamp_a $stamp_b $pid_a $pid_b $serial_a $serial_b] {
+        if {$x < $y} { return -1 }
+        if {$x > $y} { return 1 }
+    }
+    return 0
+}
+
+# Start the waiting runs that find a slot: this process's longest waiting run starts when
+# fewer live runs on the machine wait before it than there are free slots. Look again every
+# two seconds while some wait.
 proc ::runner::fill {} {
     variable queue
     variable slot
     variable polling
+    variable entry
     while {[llength $queue]} {
+        lassign [lindex $queue 0] dir command
+        set line [waiting]
+        set ahead [lsearch -exact $line $entry($dir)]
+        if {$ahead < 0} {
+            # the registration is gone (a process that can't read /proc finds every one
+            # stale): registered again, and this run does not wait for a queue it can't see
+            register $dir [lindex $queue 0 2]
+            set ahead 0
+        }
+        if {$ahead >= [free_slots]} break
         set path [take_slot]
         if {$path eq {}} break
-        lassign [lindex $queue 0] dir command
         set queue [lrange $queue 1 end]
+        unregister $dir
         set slot($dir) $path
         if {![launch $dir $command]} { done $dir }
     }
@@ -231,22 +356,42 @@ proc ::runner::retry {dir command} {
 
 # Run the simulator in each folder, all at once as far as the slots allow, each run that
 # stops on its time step again at once with the next maximum step, up to the last of the
-# steps. Returns a dict folder -> problem, empty for a good run.
-proc ::runner::simulate_all {dirs command} {
+# steps. clocks gives each folder's run length in clocks (stop time over the clock period),
+# by which the runs wait for their slots; a run of 0 clocks starts at once without one.
+# Returns a dict folder -> problem, empty for a good run.
+proc ::runner::simulate_all {dirs command clocks} {
     variable status
     variable pending
     variable attempt
     variable queue
     variable slot
+    variable entry
     array unset status
     array unset attempt
     array unset slot
+    array unset entry
     set queue {}
     set pending [llength $dirs]
+    set free {}
     foreach dir $dirs {
         set attempt($dir) 0
         set status($dir) "not run"
-        lappend queue [list $dir $command]
+        if {![dict exists $clocks $dir] || ![string is double -strict [dict get $clocks $dir]] || [dict get $clocks $dir] < 0} {
+            error "runner: no length in clocks for the run in $dir"
+        }
+        set n [dict get $clocks $dir]
+        if {$n == 0} { lappend free $dir; continue }
+        lappend queue [list $dir $command $n]
+    }
+    # this process's runs longest first, equal ones in the order given, as the machine's
+    # queue orders them
+    set queue [lsort -real -decreasing -index 2 $queue]
+    foreach item $queue {
+        lassign $item dir - n
+        register $dir $n
+    }
+    foreach dir $free {
+        if {![launch $dir $command]} { done $dir }
     }
     fill
     while {$pending > 0} { vwait ::runner::pending }
@@ -260,17 +405,21 @@ proc ::runner::simulate_all {dirs command} {
 }
 
 # Write each deck (a flat list: label, folder, text), check it against the netlist, and run
-# them all as in simulate_all, as many at once as the slots allow. Returns a dict: decks, the
-# problems of the decks as lines for stderr (then nothing was run), and runs, label -> line
-# for each run that did not finish; each line begins with the bench's name.
-proc ::runner::run_decks {bench decks netlist command} {
+# them all as in simulate_all, as many at once as the slots allow; clocks gives each label's
+# run length in clocks. Returns a dict: decks, the problems of the decks as lines for stderr
+# (then nothing was run), and runs, label -> line for each run that did not finish; each line
+# begins with the bench's name.
+proc ::runner::run_decks {bench decks netlist command clocks} {
     set dirs {}
+    set lengths {}
     foreach {label dir text} $decks {
         file mkdir $dir
         set chan [open [file join $dir deck.sp] w]
         puts -nonewline $chan $text
         close $chan
         lappend dirs $dir
+        if {![dict exists $clocks $label]} { error "runner: no length in clocks for the run $label of $bench" }
+        dict set lengths $dir [dict get $clocks $label]
     }
     set lines {}
     foreach dir $dirs {
@@ -278,7 +427,7 @@ proc ::runner::run_decks {bench decks netlist command} {
         if {[llength $found]} { lappend lines "$bench: [file join $dir deck.sp]: [join $found {; }]" }
     }
     if {[llength $lines]} { return [dict create decks $lines runs {}] }
-    set problems [simulate_all $dirs $command]
+    set problems [simulate_all $dirs $command $lengths]
     set failed [dict create]
     foreach {label dir text} $decks {
         set problem [dict get $problems $dir]
@@ -290,13 +439,19 @@ proc ::runner::run_decks {bench decks netlist command} {
 }
 
 # run_decks, or its problems on stderr and exit 1.
-proc ::runner::run_or_exit {bench decks netlist command} {
-    set result [run_decks $bench $decks $netlist $command]
+proc ::runner::run_or_exit {bench decks netlist command clocks} {
+    set result [run_decks $bench $decks $netlist $command $clocks]
     set lines [concat [dict get $result decks] [dict values [dict get $result runs]]]
     if {[llength $lines]} {
         foreach line $lines { puts stderr $line }
         exit 1
     }
+}
+
+# Clocks of a run that stops at stop (s), for the order of the slots: whole clocks of period,
+# a part of one counted as one.
+proc ::runner::clocks {stop period} {
+    return [expr {int(ceil($stop / $period - 1e-6))}]
 }
 
 # What signoff gives a command bench: header, netlist, run folder and corner, normalised,

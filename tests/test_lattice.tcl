@@ -210,7 +210,8 @@ test lattice_runs_within_slots {
     set spans [run_spans $dir]
     check {[llength $spans] == 5} "runs: $spans"
     check {[most_at_once $spans] == 2} "most runs at once: [most_at_once $spans] ($spans)"
-    check {![llength [glob -nocomplain $dir/slots/*]]} "slots left held: [glob -nocomplain $dir/slots/*]"
+    check {![llength [glob -nocomplain $dir/slots/slot*]]} "slots left held: [glob -nocomplain $dir/slots/slot*]"
+    check {![llength [glob -nocomplain $dir/slots/queue/*]]} "registrations left: [glob -nocomplain $dir/slots/queue/*]"
 }
 
 # A slot held by a live process is not taken; one left by an ended process is.

@@ -198,6 +198,71 @@ test model_known_biquad {
     }
 }
 
+# The two simulators' runs: equal runs agree, a part in a million is beyond rounding.
+test model_agreement {
+    set a [dict create t {1e-6 2e-6} x {0.1 0.0} bp {0.0125 -0.01} notch {0.0875 0.01}]
+    check {[::model::agreement [dict create icarus $a verilator $a]] == 0.0} "equal runs"
+    set b $a
+    dict set b notch {0.0875 0.01000000001}
+    check_close [::model::agreement [dict create icarus $a verilator $b]] 1e-9 1e-12 "rounding"
+    dict set b notch {0.0875 0.01000001}
+    check_error {::model::agreement [dict create icarus $a verilator $b]} {MODEL DIFFER} {Icarus and Verilator differ by 1e-06}
+}
+
+# The gains' figure lines: one an OTA, in the stages' order, in dB to 0.01.
+test model_gain_lines {
+    set ota [dict create]
+    set k 0
+    foreach stage {d i g q s v b n} { dict set ota $stage [list [expr {70.0 + [incr k] * 0.111}] 1e7] }
+    set lines [::model::gain_lines $ota]
+    check {$lines eq {{gain_d_db = 70.11} {gain_i_db = 70.22} {gain_g_db = 70.33} {gain_q_db = 70.44} {gain_s_db = 70.56} {gain_v_db = 70.67} {gain_bp_db = 70.78} {gain_n_db = 70.89}}} "lines: $lines"
+}
+
+# The short bench of the model's gains, as signoff runs it, with the fake simulator's OTA log,
+# an extracted beta stage and a kit corner file of its own: the gains that the log gives,
+# the model run in Icarus and Verilator. A garbled or cut log, or a netlist without the
+# beta stage, fails the bench with no figure.
+proc modelgain_run {dir log {netlist {}}} {
+    global root
+    ::cases::write $dir/cornerCAP.lib "* caps\n.LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n"
+    ::cases::write $dir/header.spice "* tt\n.lib $dir/cornerCAP.lib cap_typ\n.param vdd=3.3\n"
+    if {$netlist eq {}} { model_beta_netlist $dir/cells.spice {x x} } else { ::cases::write $dir/cells.spice $netlist }
+    ::cases::write $dir/ota.log $log
+    set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
+        SIGNOFF_CORNER tt BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
+        BENLAT_FAKE_OTA $dir/ota.log BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS 1]
+    set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches model.tcl] gains 2>@1} out options]
+    return [list $code $out]
+}
+
+test modelgain_bench {
+    set lines {}
+    set k 0
+    foreach stage {d i g q s v b n} {
+        lappend lines "gain_db_$stage = [expr {70.0 + [incr k] * 0.5}]" "fc_hz_$stage = 2.0e+07"
+    }
+    set dir [scratch modelgain]
+    lassign [modelgain_run $dir [join $lines \n]\n] code out
+    check {$code == 0} "exit $code: $out"
+    set figures [lsearch -all -inline -regexp [split $out \n] { = }]
+    check {$figures eq {{gain_d_db = 70.50} {gain_i_db = 71.00} {gain_g_db = 71.50} {gain_q_db = 72.00} {gain_s_db = 72.50} {gain_v_db = 73.00} {gain_bp_db = 73.50} {gain_n_db = 74.00}}} "figures: $figures"
+    check {[regexp {note: Icarus and Verilator agree within 0 } $out]} "agreement: $out"
+    foreach simulator {icarus verilator} {
+        check {[llength [split [string trim [read_file $dir/$simulator/model.txt]] \n]] == 122} "$simulator wrote no run of 121 samples"
+    }
+    check {[regexp -line {^GAIN_Q = 3981.07} [read_file $dir/params.txt]]} "params.txt: [read_file $dir/params.txt]"
+    foreach {name text netlist pattern} [list \
+        garbled [string map {"gain_db_q = 72.0" "gain_db_q = 7x.0"} [join $lines \n]] {} {gain_db_q is '7x.0', not a number} \
+        cut [join [lrange $lines 0 end-2] \n] {} {0 lines of gain_db_n} \
+        nobeta [join $lines \n] "* cells\n" {no .subckt bl_beta}] {
+        set dir [scratch modelgain_$name]
+        lassign [modelgain_run $dir $text\n $netlist] code out
+        check {$code == 1} "$name: exit $code: $out"
+        check {[regexp -- $pattern $out]} "$name: $out"
+        check {![regexp -line {^\S+ = } $out]} "$name: figures printed: $out"
+    }
+}
+
 # The code table's readers: its parameter file and the peak of a response.
 source [file join $root model code_table.tcl]
 

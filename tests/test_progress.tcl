@@ -29,11 +29,12 @@ test progress_events_of_a_restart {
     check {$code == 0} "exit $code: $out"
     set lines [split [string trim [read_file $dir/events.txt]] \n]
     set mine [lsearch -all -inline $lines {* run_0_15: *}]
-    check {[llength $mine] == 5} "events of run_0_15: $mine"
-    check {[string match {* started} [lindex $mine 0]]} "first event: [lindex $mine 0]"
-    check {[string match {* failed: exit code 1} [lindex $mine 1]]} "stop event: [lindex $mine 1]"
-    check {[regexp {stopped \(exit code 1\); run again from the start with a maximum step of 13.5n} [lindex $mine 2]]} "restart event: [lindex $mine 2]"
-    check {[string match {* started} [lindex $mine 3]]} "second start: [lindex $mine 3]"
+    check {[llength $mine] == 6} "events of run_0_15: $mine"
+    check {[string match {* waits for a slot, 138 clocks} [lindex $mine 0]]} "first event: [lindex $mine 0]"
+    check {[string match {* started} [lindex $mine 1]]} "start event: [lindex $mine 1]"
+    check {[string match {* failed: exit code 1} [lindex $mine 2]]} "stop event: [lindex $mine 2]"
+    check {[regexp {stopped \(exit code 1\); run again from the start with a maximum step of 13.5n} [lindex $mine 3]]} "restart event: [lindex $mine 3]"
+    check {[string match {* started} [lindex $mine 4]]} "second start: [lindex $mine 4]"
     check {[string match {* finished} [lindex $mine end]]} "last event: [lindex $mine end]"
 }
 

@@ -104,3 +104,144 @@ test slots_ignore_omp_threads {
     with_env {BENLAT_SLOTS 3 OMP_NUM_THREADS 1} {::runner::slot_count} three options
     check {$three == 3} "BENLAT_SLOTS 3 gave $three"
 }
+
+# The machine's queue of waiting runs: longest first, equal lengths in the order of
+# registration; a registration whose process has ended, or whose process id now names
+# another process, is stale, ignored and removed.
+proc runner_registration {dir name pid start clocks stamp serial} {
+    file mkdir $dir/slots/queue
+    ::cases::write $dir/slots/queue/$name "$pid $start $clocks $stamp $serial\n"
+    return [file join $dir slots queue $name]
+}
+
+test runner_queue_longest_first {
+    set dir [scratch runner_queue]
+    set me [pid]
+    set start [::runner::start_time $me]
+    check {[string is integer -strict $start]} "start time of this process: $start"
+    set gone [exec [info nameofexecutable] << {puts [pid]}]
+    set short [runner_registration $dir a $me $start 90 1000 1]
+    set long [runner_registration $dir b $me $start 256 3000 2]
+    set equal [runner_registration $dir c $me $start 256 2000 3]
+    set same [runner_registration $dir d $me $start 90 1000 4]
+    set dead [runner_registration $dir e $gone 1 1000 1 1]
+    set reused [runner_registration $dir f $me [expr {$start + 1}] 1000 1 1]
+    with_env [list BENLAT_SLOT_DIR $dir/slots] {::runner::waiting} line options
+    check {$line eq [list $equal $long $short $same]} "order: [lmap path $line {file tail $path}]"
+    check {![file exists $dead] && ![file exists $reused]} "stale registrations left: [glob -nocomplain -tails -directory $dir/slots/queue *]"
+}
+
+# The fake simulator's start and end (ms) in a run folder's log.
+proc runner_span {dir} {
+    if {![file exists $dir/ngspice.log] || ![regexp {start (\d+)\s.*end (\d+)} [read_file $dir/ngspice.log] -> a b]} {
+        fail_test "no run in $dir"
+    }
+    return [list $a $b]
+}
+
+# Environment of the runner with the fake simulator, slots in the folder's slots.
+proc runner_env {dir slots} {
+    global root
+    return [list BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
+        BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL {} BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS $slots]
+}
+
+# A run folder with a deck that the fake simulator takes (beta 0, alpha 12).
+proc runner_deck {dir} {
+    file mkdir $dir
+    ::cases::write $dir/deck.sp "* runner test\n[::runner::bits 0 12]\n.param tmax=10n\n.end\n"
+    return $dir
+}
+
+# Within one bench: with one slot, the longer run starts first though it is given last.
+test runner_longest_first_in_a_bench {
+    set dir [scratch runner_in_bench]
+    set short [runner_deck $dir/short]
+    set long [runner_deck $dir/long]
+    set code [with_env [runner_env $dir 1] {
+        ::runner::simulate_all [list $short $long] [::runner::simulator] [dict create $short 90 $long 256]
+    } problems options]
+    check {$code == 0 && [dict get $problems $short] eq {} && [dict get $problems $long] eq {}} "runs: $problems"
+    lassign [runner_span $long] long_start long_end
+    lassign [runner_span $short] short_start
+    check {$long_end <= $short_start} "long run $long_start to $long_end ms, short run from $short_start ms"
+    check {![llength [glob -nocomplain $dir/slots/queue/*]]} "registrations left: [glob -nocomplain $dir/slots/queue/*]"
+}
+
+# Across benches: a short run registered by one process before a long one by another still
+# starts after it when one slot comes free.
+test runner_longest_first_across_benches {
+    global root
+    set dir [scratch runner_across]
+    file mkdir $dir/slots
+    # the one slot is held by this process until both runs wait
+    ::cases::write $dir/slots/slot0 "[pid] [::runner::start_time [pid]]\n"
+    ::cases::write $dir/bench.tcl [string map [list @ROOT@ $root] {
+        source @ROOT@/lib/runner.tcl
+        lassign $argv dir clocks
+        set problems [::runner::simulate_all [list $dir] [::runner::simulator] [dict create $dir $clocks]]
+        set chan [open $dir.done w]; puts $chan [dict get $problems $dir]; close $chan
+    }]
+    set children {}
+    set registered 0
+    foreach {name clocks} {short 90 long 256} {
+        runner_deck $dir/$name
+        with_env [runner_env $dir 1] {exec [info nameofexecutable] $dir/bench.tcl $dir/$name $clocks >& $dir/$name.out &} child options
+        lappend children $child
+        incr registered
+        set until [expr {[clock milliseconds] + 10000}]
+        while {[llength [glob -nocomplain $dir/slots/queue/*]] < $registered && [clock milliseconds] < $until} { after 50 }
+        check {[llength [glob -nocomplain $dir/slots/queue/*]] == $registered} "registrations of the $name run: [glob -nocomplain -tails -directory $dir/slots/queue *]"
+    }
+    file delete $dir/slots/slot0
+    set until [expr {[clock milliseconds] + 20000}]
+    while {!([file exists $dir/short.done] && [file exists $dir/long.done]) && [clock milliseconds] < $until} { after 100 }
+    foreach child $children { if {[::runner::alive $child]} { catch {exec kill $child} } }
+    check {[file exists $dir/short.done] && [file exists $dir/long.done]} "the runs did not end: [read_file $dir/short.out] [read_file $dir/long.out]"
+    check {[string trim [read_file $dir/short.done]] eq {} && [string trim [read_file $dir/long.done]] eq {}} "problems: [read_file $dir/short.done] [read_file $dir/long.done]"
+    lassign [runner_span $dir/long] long_start long_end
+    lassign [runner_span $dir/short] short_start
+    check {$long_end <= $short_start} "long run $long_start to $long_end ms, short run (registered first) from $short_start ms"
+}
+
+# Stale registrations, longer than the run that waits, do not hold it back, and are removed.
+test runner_stale_registrations_ignored {
+    set dir [scratch runner_stale]
+    set gone [exec [info nameofexecutable] << {puts [pid]}]
+    set dead [runner_registration $dir a $gone 1 100000 1 1]
+    set reused [runner_registration $dir b [pid] [expr {[::runner::start_time [pid]] + 1}] 100000 1 1]
+    set run [runner_deck $dir/run]
+    # a guard: a run that waits for ever ends the wait after 10 s, and the test fails
+    set guard [after 10000 {set ::runner::pending -1}]
+    set code [with_env [runner_env $dir 1] {
+        ::runner::simulate_all [list $run] [::runner::simulator] [dict create $run 90]
+    } problems options]
+    after cancel $guard
+    check {$code == 0 && [dict get $problems $run] eq {}} "run: $problems $options"
+    check {![file exists $dead] && ![file exists $reused]} "stale registrations left: [glob -nocomplain -tails -directory $dir/slots/queue *]"
+}
+
+# A run of no clocks (an OTA deck) takes no slot: it runs while every slot is held.
+test runner_run_of_no_clocks_takes_no_slot {
+    set dir [scratch runner_free]
+    file mkdir $dir/slots
+    ::cases::write $dir/slots/slot0 "[pid] [::runner::start_time [pid]]\n"
+    set run [runner_deck $dir/run]
+    set code [with_env [runner_env $dir 1] {
+        ::runner::simulate_all [list $run] [::runner::simulator] [dict create $run 0]
+    } problems options]
+    check {$code == 0 && [dict get $problems $run] eq {}} "run: $problems"
+    check {[glob -nocomplain -tails -directory $dir/slots/queue *] eq {}} "registrations: [glob -nocomplain $dir/slots/queue/*]"
+    check {[string trim [read_file $dir/slots/slot0]] eq "[pid] [::runner::start_time [pid]]"} "slot0: [read_file $dir/slots/slot0]"
+}
+
+# Every run needs its length: a missing or negative one is an error before anything runs.
+test runner_needs_run_lengths {
+    set dir [scratch runner_lengths]
+    set run [runner_deck $dir/run]
+    check_error {::runner::simulate_all [list $run] false [dict create]} {} {no length in clocks}
+    check_error {::runner::simulate_all [list $run] false [dict create $run -5]} {} {no length in clocks}
+    check_error {::runner::run_decks test [list a $run "* deck\n"] $dir/cells.spice false [dict create b 5]} {} {no length in clocks for the run a}
+    check {![file exists $run/ngspice.log]} "a run started"
+    check {[::runner::clocks 1.22e-4 1e-6] == 122 && [::runner::clocks 3.02e-6 1e-6] == 4} "clocks: [::runner::clocks 1.22e-4 1e-6], [::runner::clocks 3.02e-6 1e-6]"
+}

@@ -80,7 +80,7 @@ specification's unless marked.
 | clock non-overlap / duty (clock; the project's rows) | 5 ns / 45 to 55% | 13.1 ns / 48.5% | 14.1 ns / 48.4% | 12.3 ns / 48.6% |
 | p2r high / lead to p2e's fall (clock; the project's rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
 | model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.23 dB (model) | - | - |
-| OTA gains that the model takes (model; the project's rows) | 60 dB | 72.8 dB each | - | - |
+| OTA gains that the model takes (modelgain; the project's rows) | 60 dB | 72.8 dB each | - | - |
 | level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.95 / 5.10 ns | 0 / 6.95 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 8.52 / 4.79 ns |
 | logic bench failures / unknowns after reset (logic, RTL) | 0 / 0 | 0 / 0 | - | - |
 | flow: violations / slack at slow / fast with 5% derate (flow) | 0 / 0 ns / 0 ns | 0 / +0.369 ns / +0.096 ns | - | - |
@@ -144,9 +144,9 @@ estimate), `make sweeps`, `make topcode-codes`, `make crossings` and `make cross
 | `rtl/` | the code register in SystemVerilog |
 | `flow/` | the OpenROAD flow's configuration and constraints for the register, and the gate-netlist writer |
 | `model/` | the real-number model, its harness and the code-table generator |
-| `benches/` | ngspice decks and the Tcl command benches: lattice, notch, carrier, top, topcode, ota, startup, clock, lshift, model, logic, flow, stage, rules, sweep |
+| `benches/` | ngspice decks and the Tcl command benches: lattice, notch, carrier, top, topcode, ota, startup, clock, lshift, model (and modelgain, its short bench of the gains that the model takes), logic, flow, stage, rules, sweep |
 | `layout/` | the Magic Tcl script that draws bl_beta (`make layout`), and the own check of LU.b and the wide-metal spacing |
-| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) and the process runner of the whole-core benches, which runs at most one simulation a core on the machine (`BENLAT_SLOTS` sets another number) and restarts a run that stopped on its time step |
+| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) and the process runner of the whole-core benches, which runs at most one simulation a core on the machine (`BENLAT_SLOTS` sets another number), starts the longest waiting run on the machine first, and restarts a run that stopped on its time step |
 | `tests/` | tests of the measurement code, their generated cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `runs/` | configurations and results of the recorded runs outside CI |
