@@ -1,29 +1,61 @@
-# benlat datasheet sweep: impulse runs at the codes of a list, each with its own input sample
-# and length, and their centre and bandwidth errors and largest OTA excursion.
+# benlat datasheet sweep: impulse runs at the codes of a list, each with its own input sample,
+# quiet stretch and length, and their centre and bandwidth errors and largest OTA excursion.
 # Usage: tclsh benches/sweep.tcl LIST  (a signoff command bench; LIST holds "beta alpha amp"
 # lines, # starts a comment)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches topcode.tcl]
 
 namespace eval ::sweep {
-    # Samples read at each alpha code: the response falls as sqrt(alpha/16)^n, and the
-    # figures need it within about 1e-4 of its start (64 up to alpha 12, 256 at alpha 15).
+    # Samples read at each code: the response falls as the largest pole magnitude of A(z)
+    # to the nth, and the figures need it within about 1e-4 of its start (64 up to alpha 12,
+    # 256 at alpha 15).
     variable floor 1.2e-4
     variable shortest 64
     variable longest 256
     # clr's release in clocks: late enough that the power-up's ringing of the outer section
     # is gone before Q starts, which code -63 carries into G and Q some five times larger
     variable clear 12
+    # Clocks from clr's release to the input sample. The loop rings from clr's state to its
+    # offset state with the code's poles, and what is left runs through the baseline and
+    # the response. A run at alpha 14 with 52 clocks, which leave 3.1e-2 of the ringing
+    # (the largest state, measure::ring_clocks), still rang by 0.2 mV at its input sample,
+    # 8 % of its response (doc/failures/sweep-settle.rst); at code +63 the centre read
+    # 0.73 % off with 2.1e-2 left and 0.01 % off with 1.9e-3 (doc/design.rst, Simulation).
+    # So every state must be down to 1e-4 of its size at the release by the first baseline
+    # sample, which would leave that alpha-14 run about 0.03 % of its response, and the
+    # stretch is never shorter than the lattice bench's 37.
+    variable residue 1e-4
 }
 
-proc ::sweep::samples {alpha} {
+# Largest pole magnitude of the code's A(z).
+proc ::sweep::radius {beta alpha} {
+    return [measure::pole_radius [expr {$beta / 64.0}] [expr {$alpha / 16.0}]]
+}
+
+proc ::sweep::samples {beta alpha} {
     variable floor
     variable shortest
     variable longest
-    if {$alpha < 1} { return $shortest }
-    set radius [expr {sqrt($alpha / 16.0)}]
+    set radius [radius $beta $alpha]
+    if {$radius <= 0.0} { return $shortest }
+    if {$radius >= 1.0} { error "sweep: code $beta $alpha has a pole on the unit circle" }
     set n [expr {int(ceil(log($floor) / log($radius)))}]
     return [expr {min($longest, max($shortest, $n))}]
+}
+
+# Clocks from clr's release to the input sample, by the quiet stretch's rule above.
+proc ::sweep::quiet {beta alpha} {
+    variable residue
+    set least [expr {$measure::settle - $measure::clear}]
+    set n [measure::ring_clocks [expr {$beta / 64.0}] [expr {$alpha / 16.0}] $residue]
+    return [expr {max($least, $n + $measure::baseline)}]
+}
+
+# The top-code bench's timing for one code: its settle (the input sample's clock) and length.
+proc ::sweep::use {beta alpha} {
+    variable clear
+    set ::topcode::settle [expr {$clear + [quiet $beta $alpha]}]
+    set ::topcode::length [samples $beta $alpha]
 }
 
 # "beta alpha amp" lines; returns a list of {beta alpha amp}.
@@ -71,7 +103,7 @@ proc ::sweep::main {list} {
     set dirs {}
     foreach run $runs {
         lassign $run beta alpha amp
-        set ::topcode::length [samples $alpha]
+        use $beta $alpha
         set dir [file join $top [::topcode::name $beta $alpha]]
         lappend decks "$beta $alpha" $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner $::sweep::clear]
         lappend dirs $dir
@@ -87,7 +119,7 @@ proc ::sweep::main {list} {
     set bad 0
     foreach run $runs dir $dirs {
         lassign $run beta alpha amp
-        set ::topcode::length [samples $alpha]
+        use $beta $alpha
         if {[dict exists $result runs "$beta $alpha"]} {
             set r [dict create failed [dict get $result runs "$beta $alpha"]]
             incr bad

@@ -383,6 +383,41 @@ proc ::measure::impulse_file {path {tstep {}} {N {}}} {
 proc ::measure::ideal_w0 {beta} { return [expr {acos($beta)}] }
 proc ::measure::ideal_wb {alpha} { return [expr {acos(2.0 * $alpha / (1.0 + $alpha * $alpha))}] }
 
+# Largest pole magnitude of A(z) = (alpha - beta(1+alpha) z^-1 + z^-2) / (1 - beta(1+alpha)
+# z^-1 + alpha z^-2): the roots of z^2 - beta(1+alpha) z + alpha. A complex pair lies at
+# sqrt(alpha); a real pair (beta near -1 or +1 with a small alpha) has one pole further out.
+proc ::measure::pole_radius {beta alpha} {
+    set c [expr {$beta * (1.0 + $alpha)}]
+    set d [expr {$c * $c - 4.0 * $alpha}]
+    if {$d < 0.0} { return [expr {sqrt($alpha)}] }
+    return [expr {(abs($c) + sqrt($d)) / 2.0}]
+}
+
+# Clocks after which the lattice, left to itself, holds every state of unit size within
+# fraction of zero. With x = 0 the signal flow gives p+ = alpha beta p - alpha (1+beta) q and
+# q+ = (1-beta) p + beta q; the largest row sum of the nth power of that matrix bounds both
+# states. Near beta = +-1 the two poles lie close together and the state grows (about five
+# times at beta = -63/64, alpha = 0.75) before it falls by the pole radius a clock.
+proc ::measure::ring_clocks {beta alpha fraction} {
+    set radius [pole_radius $beta $alpha]
+    if {$radius >= 1.0} { fail BENCH "beta $beta, alpha $alpha has a pole on the unit circle and never settles" }
+    # past the last clock where a growth of 1e4 could still reach the fraction
+    set horizon 16
+    if {$radius > 0.0} {
+        set horizon [expr {max($horizon, int(ceil(log($fraction * 1e-4) / log($radius))))}]
+    }
+    lassign [list [expr {$alpha * $beta}] [expr {-$alpha * (1.0 + $beta)}] \
+                 [expr {1.0 - $beta}] $beta] m11 m12 m21 m22
+    lassign {1.0 0.0 0.0 1.0} a11 a12 a21 a22
+    set last 0
+    for {set n 1} {$n <= $horizon} {incr n} {
+        lassign [list [expr {$m11 * $a11 + $m12 * $a21}] [expr {$m11 * $a12 + $m12 * $a22}] \
+                     [expr {$m21 * $a11 + $m22 * $a21}] [expr {$m21 * $a12 + $m22 * $a22}]] a11 a12 a21 a22
+        if {max(abs($a11) + abs($a12), abs($a21) + abs($a22)) > $fraction} { set last $n }
+    }
+    return [expr {$last + 1}]
+}
+
 # |DFT bin k| of a sequence of length n.
 proc ::measure::bin {seq k} {
     set n [llength $seq]
