@@ -92,7 +92,7 @@ proc ::sweep::line {beta alpha amp r} {
     set f0 [expr {([dict get $response f0] - $w0) / $w0 * 100.0}]
     set bw [expr {([dict get $response wb] - $wb) / $wb * 100.0}]
     return [format "%s: centre %+.3f%%, bandwidth %+.3f%%, gain %+.3f dB, %s" $head $f0 $bw \
-        [dict get $response gain] $swing]
+        [measure::db [dict get $response gain]] $swing]
 }
 
 proc ::sweep::main {list} {

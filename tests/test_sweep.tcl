@@ -140,12 +140,18 @@ test sweep_reads_its_list {
     check_error [list ::sweep::read_list $dir/missing.txt] {} {no list}
 }
 
+# The response's gain is a ratio and the line prints it in dB.
 test sweep_line_of_a_known_response {
     # beta 0 alpha 12: w0 pi/2 and wb acos(0.96); a response 1% high in both
     set w0 [expr {acos(0.0) * 1.01}]
     set wb [expr {acos(0.96) * 1.01}]
-    set r [dict create swing 0.25 at S response [dict create f0 $w0 wb $wb gain -0.05]]
+    set r [dict create swing 0.25 at S response [dict create f0 $w0 wb $wb gain [expr {10 ** (-0.05 / 20)}]]]
     set line [::sweep::line 0 12 0.1 $r]
     check {[regexp {centre \+1\.000%, bandwidth \+1\.000%, gain -0\.050 dB, largest excursion 0\.250 V at S} $line]} $line
+    foreach {gain shown} {0.5 -6.021 0.991 -0.079 2.0 +6.021} {
+        dict set r response gain $gain
+        set line [::sweep::line 0 12 0.1 $r]
+        check {[regexp "gain [string map {+ \\+ . \\.} $shown] dB," $line]} "gain $gain: $line"
+    }
     check {[regexp {no figures, run stopped} [::sweep::line 0 12 0.1 [dict create failed "run stopped"]]]} "failed run"
 }
