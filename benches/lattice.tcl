@@ -35,9 +35,11 @@ proc ::lattice::fixed {x} {
 }
 
 # Figure lines from the measured runs: a dict "beta alpha" (codes) -> {valid RESPONSE}
-# (the dict of measure::response) or {invalid REASON}. Valid figures first, then nan
-# ones, then a note for each run that does not count.
-proc ::lattice::figures {results} {
+# (the dict of measure::response) or {invalid REASON}, and a dict "beta alpha" -> {vband
+# vnotch}, the baselines before the step in V from vref. Valid figures first, then nan
+# ones, then a note for each run that does not count. The outputs' offsets of beta 0 at
+# alpha 12 are printed whether its response counts or not; no row judges them.
+proc ::lattice::figures {results {offsets {}}} {
     set valid {}
     set void {}
     set notes {}
@@ -86,6 +88,13 @@ proc ::lattice::figures {results} {
     } else {
         lappend void "notch_db = nan"
     }
+    if {[dict exists $offsets {0 12}]} {
+        lassign [dict get $offsets {0 12}] band notch
+        lappend valid "vband_offset_mv = [format %.3f [expr {$band * 1e3}]]" \
+            "vnotch_offset_mv = [format %.3f [expr {$notch * 1e3}]]"
+    } else {
+        lappend void "vband_offset_mv = nan" "vnotch_offset_mv = nan"
+    }
     return [concat $valid $void $notes]
 }
 
@@ -120,10 +129,19 @@ proc ::lattice::main {} {
     runner::run_or_exit lattice $decks $netlist $command $clocks
     set failed 0
     set results [dict create]
+    set offsets [dict create]
     foreach run $runs dir $dirs {
         set wave [file join $dir wave.txt]
         set key [lrange $run 0 1]
-        if {[catch {measure::impulse_file $wave {} [lindex $run 2]} r options]} {
+        if {[catch {
+            measure::impulse [measure::sample [measure::read_wave $wave]] [measure::step_time] [lindex $run 2]
+        } imp]} {
+            puts stderr "lattice: run [lindex $run 0] [lindex $run 1] can't be measured: $imp"
+            set failed 1
+            continue
+        }
+        dict set offsets $key [list [dict get $imp bp_base] [dict get $imp notch_base]]
+        if {[catch {measure::response [dict get $imp bp] [dict get $imp notch]} r options]} {
             if {[dict get $options -errorcode] eq {MEASURE INVALID}} {
                 dict set results $key [list invalid $r]
                 continue
@@ -135,7 +153,7 @@ proc ::lattice::main {} {
         dict set results $key [list valid $r]
     }
     if {$failed} { exit 1 }
-    foreach line [figures $results] { puts $line }
+    foreach line [figures $results $offsets] { puts $line }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

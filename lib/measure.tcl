@@ -218,7 +218,8 @@ proc ::measure::mean {values} {
 }
 
 # Impulse response from the samples, for a one-sample step of vin raised at tstep.
-# Returns a dict: amp (measured step), k0 (its sample), bp, notch (N samples each).
+# Returns a dict: amp (measured step), k0 (its sample), bp, notch (N samples each), and
+# x_base, bp_base, notch_base (the baselines taken off, V from vref).
 proc ::measure::impulse {samples tstep {N {}} {nominal {}}} {
     variable length
     variable baseline
@@ -235,6 +236,7 @@ proc ::measure::impulse {samples tstep {N {}} {nominal {}}} {
     foreach name {x bp notch} {
         set seq [dict get $samples $name]
         set base [mean [lrange $seq [expr {$k0 - $baseline}] [expr {$k0 - 1}]]]
+        dict set out ${name}_base $base
         set part {}
         foreach v [lrange $seq [expr {$k0 - $baseline}] [expr {$k0 + $N - 1}]] {
             lappend part [expr {$v - $base}]

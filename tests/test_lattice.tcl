@@ -111,6 +111,27 @@ test invalid_run_prints_nan {
     check {[lsearch -regexp $lines {^note: run beta code 48 alpha code 12 does not count: notch gain}] >= 0} "reason: $lines"
 }
 
+# The offsets are beta 0's at alpha 12, vband's and vnotch's each in its own line, in mV;
+# without that run's baselines they print nan, and an invalid response keeps them.
+test offsets_of_beta_0 {
+    set results [dict create]
+    foreach key {{-32 12} {0 12} {48 12} {0 8} {0 15}} beta {-0.5 0.0 0.75 0.0 0.0} {
+        dict set results $key [fake_response [expr {acos($beta)}] [measure::ideal_wb 0.75]]
+    }
+    set offsets [dict create {-32 12} {0.009 0.008} {0 12} {0.0021 -0.0013} {48 12} {-0.007 0.006}]
+    set lines [::lattice::figures $results $offsets]
+    check {[figure_values $lines vband_offset_mv] eq {2.100}} "vband: $lines"
+    check {[figure_values $lines vnotch_offset_mv] eq {-1.300}} "vnotch: $lines"
+    set lines [::lattice::figures $results [dict create {0 12} {-0.0013 0.0021}]]
+    check {[figure_values $lines vband_offset_mv] eq {-1.300}} "vband, other order: $lines"
+    check {[figure_values $lines vnotch_offset_mv] eq {2.100}} "vnotch, other order: $lines"
+    set lines [::lattice::figures $results [dict remove $offsets {0 12}]]
+    check {[figure_values $lines vband_offset_mv] eq {nan} && [figure_values $lines vnotch_offset_mv] eq {nan}} "without the run: $lines"
+    dict set results {0 12} {invalid {notch gain at DC is zero}}
+    set lines [::lattice::figures $results $offsets]
+    check {[figure_values $lines vband_offset_mv] eq {2.100}} "with an invalid response: $lines"
+}
+
 # Run the bench as signoff does; returns {exit-code output}.
 # Runs take their simulator slots from a folder of the test's own, eight of them unless
 # slots says otherwise.
@@ -154,7 +175,10 @@ test lattice_runs_in_parallel {
     set lines [split [string trim $out] \n]
     set names {}
     foreach line $lines { lappend names [lindex $line 0] }
-    check {$names eq {f0_err_pct f0_err_pct f0_err_pct bw_err_pct bw_err_pct bw_err_pct bp_gain_db bp_gain_db bp_gain_db bw_spread_pct f0_shift_pct notch_db}} "figure lines: $names"
+    check {$names eq {f0_err_pct f0_err_pct f0_err_pct bw_err_pct bw_err_pct bw_err_pct bp_gain_db bp_gain_db bp_gain_db bw_spread_pct f0_shift_pct notch_db vband_offset_mv vnotch_offset_mv}} "figure lines: $names"
+    # the cases hold vband 2 mV and vnotch -1 mV from vref before the step
+    check_close [figure_values $lines vband_offset_mv] [expr {$::cases::bp_offset * 1e3}] 1e-3 "vband_offset_mv"
+    check_close [figure_values $lines vnotch_offset_mv] [expr {$::cases::n_offset * 1e3}] 1e-3 "vnotch_offset_mv"
     foreach v [figure_values $lines f0_err_pct] { check_close $v 0.0 0.01 "f0_err_pct" }
     foreach v [figure_values $lines bw_err_pct] { check_close $v 0.0 0.1 "bw_err_pct" }
     foreach v [figure_values $lines bp_gain_db] { check_close $v 0.0 0.01 "bp_gain_db" }

@@ -37,6 +37,9 @@ test impulse_normalised {
     set imp [measure::impulse $s 9.75e-6 64]
     check {[dict get $imp k0] == 10} "step found at sample [dict get $imp k0]"
     check_close [dict get $imp amp] $::cases::step 2e-6 "step amplitude"
+    check_close [dict get $imp x_base] $::cases::in_offset 2e-6 "vin's baseline"
+    check_close [dict get $imp bp_base] $::cases::bp_offset 2e-6 "vband's baseline"
+    check_close [dict get $imp notch_base] $::cases::n_offset 2e-6 "vnotch's baseline"
     lassign [::cases::lattice 0.0 0.75 [concat 1.0 [lrepeat 63 0.0]]] bp notch
     foreach name {bp notch} want [list $bp $notch] {
         set got [dict get $imp $name]
