@@ -1,6 +1,104 @@
 benlat datasheet
 ================
 
+Main figures
+------------
+
+Unless a row names another run, the figures come from ``.ci/run`` on a clean clone of commit
+9a88c02 (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
+step (48 at alpha 8 and 96 at alpha 15), not the specification's 256. Every whole-core run
+simulates the extracted beta stage and the other blocks as schematics with estimated wire
+loads ("schematic, G extracted"). Limits are the specification's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - value
+     - corners
+     - view
+     - run (bench)
+   * - centre error, beta -32, 0 and 48 at alpha 12
+     - within 1 %
+     - -0.15 to +0.04 %
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (lattice)
+   * - bandwidth error, the same codes
+     - within 8 %
+     - +0.74 to +1.32 %
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (lattice)
+   * - bandwidth spread over beta / centre shift from alpha 8 to 15
+     - 5 % / 0.5 %
+     - 0.03 to 0.23 % / 0.007 to 0.027 %
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (lattice)
+   * - bandpass gain at the centre
+     - within 0.5 dB
+     - -0.10 to -0.06 dB
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (lattice)
+   * - notch depth, beta 0, alpha 12
+     - at least 35 dB
+     - 40.1 to 43.5 dB
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (lattice)
+   * - notch depth over mismatch seeds 1 to 6
+     - at least 35 dB (stretch 50 dB)
+     - 36.7 to 52.7 dB (stretch not met)
+     - tt
+     - schematic, G extracted
+     - 9a88c02 (notch)
+   * - carrier selection, fs/4 over fs/8, beta 0, alpha 12
+     - at least 15 dB
+     - 16.84 to 16.88 dB
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (carrier)
+   * - supply power of the core
+     - at most 2.1 mW at tt
+     - 1.66 mW at tt (1.11 mW slow_cold, 2.53 mW fast_hot)
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - 9a88c02 (carrier)
+   * - vband / vnotch offset from vref, beta 0, alpha 12
+     - none
+     - to fill
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - not in any record: the lattice bench prints ``vband_offset_mv`` and ``vnotch_offset_mv`` from commits after 9a88c02 (lattice)
+   * - vband / vnotch offset from vref, code +63, alpha 12
+     - none
+     - to fill
+     - tt, slow_cold, fast_hot
+     - schematic, G extracted
+     - not recorded for 9a88c02: the topcode bench prints them as the BP and N zero-input levels of its notes (topcode)
+   * - largest input for every node within vref +- 0.8 V
+     - none
+     - 115.3 mV at beta 0, alpha 12; 26.9 mV at alpha 15; 7.1 mV at code -63
+     - tt
+     - model
+     - model bench parameters, source ad78507 (``doc/code_table.rst``)
+   * - output noise, beta 0, alpha 12, vband / vnotch
+     - none
+     - 398 / 285 uV rms
+     - tt
+     - estimate from schematic ``.noise`` and kT/C
+     - ``make noise``, tree d9b3d0d (``doc/noise.rst``)
+
+The only record of the outputs' zero-input levels at code +63 is the crossing at ss 3.0 V
+105 C (``make crossings-topcode`` at commit bb440f3, schematic with G extracted,
+``runs/crossings_topcode.txt``): vband -11.9 mV and vnotch +20.0 mV from vref.
+
+Description
+-----------
+
 benlat is a second-order switched-capacitor bandpass and notch filter, sampled at 1 MHz,
 whose centre and bandwidth are set by two independent codes. A code register on the kit's
 1.2 V standard cells loads both codes through level shifters. This page gives its pins, its
@@ -186,17 +284,15 @@ rms at vnotch, 46.1 and 49.0 dB below the plan's largest input there, 114 mV (th
 Measured figures
 ----------------
 
-The figures of the sign-off rows at each corner are in the README's results table, which names
-the run that made them; every whole-core run simulates the extracted beta stage and the
-other blocks as schematics with estimated wire loads. The whole IP with its register, the top
-bench that ``make demo`` runs at tt (``runs/top.toml``), gave 16.89 dB of carrier selection
-and 1.666 mW from vdd and vddd together (one ``signoff sim`` run of the top deck on commit
-678a29b, schematic with the extracted beta stage); the register and the shifters add about
-6 uW to the core's 1.660 mW. The measured codes are beta -32, 0 and
-48 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner
-and over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre
-within 1 %). Codes +56, +61 and -63 are run by ``make topcode-codes``
-(``runs/topcode_codes.txt``).
+The main figures are in the table at the top of this page, and each corner's figure of every
+sign-off row is in the README's results table, which names the run that made them. The whole
+IP with its register, the top bench that ``make demo`` runs at tt (``runs/top.toml``), gave
+16.89 dB of carrier selection and 1.666 mW from vdd and vddd together (one ``signoff sim`` run
+of the top deck on commit 678a29b, schematic with the extracted beta stage); the register and
+the shifters add about 6 uW to the core's 1.660 mW. The measured codes are beta -32, 0 and 48
+at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner and
+over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre within
+1 %). Codes +56, +61 and -63 are run by ``make topcode-codes`` (``runs/topcode_codes.txt``).
 
 At code -63 (and near it) the lattice's two poles sit close together near z = -0.86, so the
 state that the outer section holds when clr falls comes back in G and Q some five times
@@ -210,6 +306,6 @@ the extracted beta stage, runs named in that note): largest excursion 0.138,
 .. figure:: plots/response_tt.png
 
    Bandpass and notch magnitude at tt, alpha 12/16, beta -32, 0 and 48: the DTFT of the
-   transistor impulse responses (80 samples) of the lattice bench in the clean-clone run
-   that the README names (schematic), with the ideal transfer of each code as dots. Made by
-   ``make plots`` (``doc/plots/response.tcl``) from that run's folder.
+   transistor impulse responses (80 samples) of the lattice bench in the clean-clone run of
+   commit 9676881 (first circuit, schematic), with the ideal transfer of each code as dots.
+   Made by ``make plots`` (``doc/plots/response.tcl``) from that run's folder.
