@@ -42,10 +42,14 @@ clean:
 
 # recorded runs outside CI; their results are committed beside the configuration
 CROSSINGS := ss_3v0_hot ss_3v0_hot_rbcs ff_3v0_hot ff_3v6_cold ff_3v6_cold_rwcs
+# the level shifters at the fastest crossing with vddd at both ends (1.32 and 1.08 V)
 crossings:
-	@for corner in $(CROSSINGS); do for bench in ota clock startup; do \
+	@{ for corner in $(CROSSINGS); do for bench in ota clock startup; do \
 	    $(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner | grep -E '^(row|$$bench )' ; \
-	done; done | tee runs/crossings.txt
+	done; done; \
+	for corner in ff_3v6_cold ff_3v6_cold_d108; do \
+	    $(SIGNOFF) sim runs/crossings.toml lshift --corner $$corner | grep -E '^(row|lshift )' ; \
+	done; } | tee runs/crossings.txt
 
 # codes +56, +61 and -63 at the sign-off corners, the extracted beta stage (nine whole-core
 # runs, about 20 minutes of nine cores); CI runs code +63
