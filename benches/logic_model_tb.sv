@@ -28,17 +28,17 @@ module logic_model_tb;
     integer n;
     real got [0:READ-1];
 
-    // phases as in the logic bench: p2 falls 13 ns into the sample, p1 rises 13 ns later,
-    // p1 falls at 513 ns, p2 rises at 526 ns
+    // phases as the phase generator makes them at tt: p2 falls 6 ns into the sample, p1
+    // rises 13 ns later, p1 falls at 506 ns, p2 rises at 519 ns
     initial begin
         p1 = 0;
         p2 = 1;
         forever begin
-            #13 p2 = 0;
+            #6  p2 = 0;
             #13 p1 = 1;
             #487 p1 = 0;
             #13 p2 = 1;
-            #474;
+            #481;
         end
     end
 

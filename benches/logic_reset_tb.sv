@@ -26,8 +26,8 @@ module logic_reset_tb;
             if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknowns = unknowns + 1;
     endtask
 
-    // phases as in the logic bench: p2 falls at 13 ns, p1 rises at 26, falls at 513,
-    // p2 rises at 526; read 2 ns after each edge
+    // phases as the phase generator makes them at its fastest crossing: p2 falls at 9 ns,
+    // p1 rises at 16, falls at 509, p2 rises at 516; read 2 ns after each edge
     initial begin
         p1 = 1'bx;
         p2 = 1'bx;
@@ -35,15 +35,15 @@ module logic_reset_tb;
         p1 = 0;
         p2 = 1;
         for (n = 0; n < 12; n = n + 1) begin
-            #8  p2 = 0;
+            #4  p2 = 0;
             #2  if (n >= 1) read_outputs;
-            #11 p1 = 1;
+            #5  p1 = 1;
             #2  if (n >= 1) read_outputs;
-            #485 p1 = 0;
+            #491 p1 = 0;
             #2  if (n >= 1) read_outputs;
-            #11 p2 = 1;
+            #5  p2 = 1;
             #2  if (n >= 1) read_outputs;
-            #474;
+            #487;
         end
         $display("logic.reset_readings = %0d", readings);
         $display("logic.reset_unknowns = %0d", unknowns);

@@ -6,10 +6,11 @@
 
 module logic_tb;
     localparam real PERIOD = 1000.0;
-    // p2 falls 13 ns after clk rises, p1 13 ns after clk falls (time 0 of a sample is
-    // clk's rise); each rise follows the other line's fall by a 12 to 14 ns non-overlap
-    localparam real FALL2 = 13.0;
-    localparam real FALL1 = 513.0;
+    // p2 falls 5.5 ns after clk rises, p1 5.5 ns after clk falls (time 0 of a sample is
+    // clk's rise); each rise follows the other line's fall by a non-overlap of 6.5 to
+    // 14.5 ns, from ff 3.6 V -40 C to slow_cold
+    localparam real FALL2 = 5.5;
+    localparam real FALL1 = 505.5;
 
     logic rst_n, ld, p1, p2;
     logic [6:0] bin;
@@ -148,15 +149,15 @@ module logic_tb;
         #(PERIOD - 100.0);
         forever begin
             edge_at(t0 + FALL2, 2, 0);
-            edge_at(t0 + FALL2 + 12.0 + 0.001 * (grnd() % 2000), 1, 1);
+            edge_at(t0 + FALL2 + 6.5 + 0.001 * (grnd() % 8000), 1, 1);
             edge_at(t0 + FALL1, 1, 0);
-            edge_at(t0 + FALL1 + 12.0 + 0.001 * (grnd() % 2000), 2, 1);
+            edge_at(t0 + FALL1 + 6.5 + 0.001 * (grnd() % 8000), 2, 1);
             t0 = t0 + PERIOD;
         end
     end
 
-    // ---- stimulus. A position is the time after p2's fall: 3 to 9 is the non-overlap
-    // after phi2, 17 to 497 phi1, 503 to 509 the non-overlap after phi1, 517 to 997 phi2.
+    // ---- stimulus. A position is the time after p2's fall: 1 to 6 is the non-overlap
+    // after phi2, 15 to 497 phi1, 501 to 506 the non-overlap after phi1, 515 to 997 phi2.
     task automatic wait_pos(input real pos);
         real cur, delta;
         cur = $realtime - FALL2;
@@ -169,10 +170,10 @@ module logic_tb;
     function automatic real random_pos(input integer where);
         // 0: non-overlap after phi2, 1: phi1, 2: non-overlap after phi1, 3: phi2
         case (where)
-            0: return 3.0 + rnd() % 7;
-            1: return 17.0 + rnd() % 481;
-            2: return 503.0 + rnd() % 7;
-            default: return 517.0 + rnd() % 481;
+            0: return 1.0 + rnd() % 6;
+            1: return 15.0 + rnd() % 483;
+            2: return 501.0 + rnd() % 6;
+            default: return 515.0 + rnd() % 483;
         endcase
     endfunction
 

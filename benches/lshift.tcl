@@ -12,8 +12,8 @@ namespace eval ::lshift {
     # while it is high.
     variable period 1e-6
     variable rise 100e-9
-    # Inputs change at mid phi1, far from both loading edges (p1 falls about 13 ns after
-    # the clock falls, p2 about 13 ns after it rises).
+    # Inputs change at mid phi1, far from both loading edges (p1 falls about 5.5 ns after
+    # the clock falls, p2 about 5.5 ns after it rises).
     variable change 350e-9
     # One row a clock from clock 0: rst_n ld bin ain. The register loads at the p1 and p2
     # falls that see ld high once clr has fallen; clr rises with rst_n low and falls at the

@@ -303,13 +303,62 @@ lines are decoupled by cap_cmim against clock kickback.
 Clock
 -----
 
-`bl_clkgen` makes the two phases from cross-coupled NOR gates. Each phase has a four-stage
-non-overlap delay, an early line and a late line, each line with its complement. The late
-line rises with the early line and falls one delay stage (about 3 ns at tt) after it, since
-only the opening edge needs the order for bottom-plate sampling. The delays are inverter
-chains loading cap_cmim, and an earlier RC delay stalled the simulator
-(``doc/failures/core-timestep-gear.rst``). The stack nodes of the NOR and NAND gates carry a
-small cap_cmim for the simulator's sake (``doc/failures/core-timestep-nan.rst``).
+`bl_clkgen` makes the two phases from cross-coupled NOR gates. Each phase has an early line
+and a late line, each with its complement, all four driven side by side from the NOR's
+output: the early pair through one or two small inverters, the late pair through a late node
+that a wide NMOS empties as the phase starts and a starved PMOS charges as it ends. So the
+lines rise together, and on the way out the early pair falls about 3 ns ahead of the late
+pair, the order that bottom-plate sampling needs. Each complement line lags its true line by
+one inverter. The non-overlap is one slow edge in the feedback: the late complement line's
+rise starts a starved NMOS emptying a 12 x 12 um cap_cmim, and the other phase's NOR reads
+that node, so the gap counts from the late lines' own fall. The stack nodes of the NOR gates
+and each NOR's output carry a small cap_cmim for the simulator's sake
+(``doc/failures/core-timestep-nan.rst``, ``doc/failures/bl_clkgen-quiet-gap-stop.rst``).
+
+The generator was rebuilt this way to cut the simulator's time points (Time points below).
+Its edges, from ``signoff sim signoff/benlat.toml clock`` (schematic, supplies ramped from
+zero), against the four-stage generator that the switches' charge cancellations were sized
+with:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, tt / slow_cold / fast_hot
+     - four-stage generator
+     - this generator
+     - window (rows of the clock bench)
+   * - non-overlap (ns)
+     - 13.1 / 14.1 / 12.3
+     - 12.6 / 13.7 / 11.7
+     - at least 5; at least 9 at fast_hot
+   * - early-to-late fall (ns)
+     - 2.93 to 3.04 / 2.99 to 3.12 / 2.87 to 2.97
+     - 2.69 to 2.78 / 2.94 to 3.04 / 2.58 to 2.65
+     - 2.3 to 3.8
+   * - late rise after early rise (ns)
+     - 0.35 to 0.46 / 0.37 to 0.49 / 0.34 to 0.45
+     - 0.18 to 0.77 over the corners
+     - -0.5 to 1.0
+   * - p2e's fall to p2b's rise (ns)
+     - 2.71 / 2.86 / 2.55
+     - 2.39 / 2.72 / 2.19
+     - 2.0 to 3.5
+   * - p2r against p2rb (ns)
+     - 0.06 / 0.07 / 0.06
+     - 0.09 / 0.09 / 0.10
+     - at most 0.3
+   * - p2r high / lead to p2e's fall (ns)
+     - 191 / 244 / 145, 292 / 238 / 339
+     - 191 / 244 / 145, 293 / 239 / 340
+     - at least 60 and 150
+
+The four-stage column comes from the pricing copy of that generator (the clock bench's line
+loads, 12 us, one run a corner), this generator's from the clock bench. The fastest crossing,
+ff 3.6 V -40 C, sets the gap: 6.7 ns there against 11.7 ns at fast_hot, so the fast_hot row
+asks for 9 ns, and the register's constraints take 6.7 ns (``flow/bl_coef.sdc``). The phases
+now fall about 5.5 ns after the bench clock's edges (13 ns before) and rise about 19 ns after
+them at tt. The generator draws 122.9 uW at tt in the clock bench, against 124.0 uW for the
+four-stage one; nearly all of it charges the line loads (``doc/failures/bl_clkgen-power.rst``).
 
 The third line, p2r with its complement p2rb, is Q's sampling line: Q's top plate is on its
 summing node while it is high. It rises with phi2 and falls when a PMOS fed from the bias (a
@@ -363,6 +412,71 @@ release follow from the settle count and the window length in ``lib/measure.tcl`
 
 Time points
 ~~~~~~~~~~~
+
+Where a clock's time points go. Read off the accepted time points of a run of the generator
+alone (the clock bench's line loads, default tolerances, the runner's 10 ns bound, folded on
+the period), a clock of the four-stage generator had three clusters: about 275 points at each
+bench clock edge and 65 at p2r's fall, and about one point each 10 ns in between (the bound),
+some 90 a clock. Two small decks settle what a cluster costs: a pair of line drivers with
+their 1 pF loads, driven by an ideal pulse, takes about 45 accepted points an edge, the same
+with drivers of half or twice the width and with three pairs switching at once, and some
+30 more when a second pair switches 3 ns later. So a clock costs about 90 points plus some
+45 for each instant at which lines switch. A clock has at least seven such instants (each
+phase's rise, its early and its late fall, and p2r's fall), which puts the floor near 400
+points a clock, whatever the depth of the gates in between. The architecture's budget of
+200 points a clock for the generator (250 for the core) is below that floor at these
+tolerances, and is not met.
+
+The generator rebuilt for depth (Clock above) cuts what lies between those instants. Each
+attempt, priced alone with the clock bench's line loads (12 us, rusage over the 10 clocks
+after 2 us, one run each, on a machine shared with other simulations, so the CPU seconds
+are a rough guide) and in whole-core runs of 30 or 40 clocks (beta -32, 0 or 48, alpha 12):
+
+.. list-table::
+   :header-rows: 1
+
+   * - generator
+     - points a clock, alone (tt / slow_cold / fast_hot / ff 3.6 V -40 C)
+     - CPU s a clock, alone (tt)
+     - whole-core runs: points a clock, stops
+   * - four-stage chain (the generator before)
+     - 700 / 707 / 689 / 720
+     - 4.65
+     - 714 to 742; one of four stopped in the power-up
+   * - NOR, drivers side by side, slow gap ramp into the NOR (first cut)
+     - 501 to 553
+     - 2.0 to 2.8
+     - 529 to 548; one of three stopped in the power-up
+   * - the same with the complement lines lagging by an inverter, gap ramp into an inverter
+     - 570 / - / - / 584
+     - 3.2
+     - 555 to 592; 3 of 8 stopped as a phase opened
+   * - the same, gap from the late complement line into the NOR
+     - 560 / - / - / 584
+     - 2.6
+     - 2 of 5 stopped as a phase opened
+   * - the same, gap of two delay stages
+     - 590 / - / - / 609
+     - 2.7
+     - 576 to 592; 3 of 8 stopped as a phase opened
+   * - the same, p2r's timer from the early complement line
+     - -
+     - -
+     - 3 of 7 stopped, two as a phase opened
+   * - gap from the late complement line, a cap on each NOR's output (the generator now)
+     - 580 / 591 / 556 / 593
+     - 2.6
+     - 566 to 618 over 15 runs (490 clocks); one stopped in the power-up
+
+The stops and their cause are in ``doc/failures/bl_clkgen-quiet-gap-stop.rst``. The generator
+now costs about 580 points a clock against 700, and a whole-core clock about 590 against 715
+at tt. CPU time falls further than points, since the generator has fewer devices: a tt run
+of 14 clocks alone took 7.1 s a clock with the first cut against 11.5 s with the four-stage
+generator beside one other run. In the screens above, with eight runs on the eight cores, a
+whole-core clock took 10.1 to 13.0 s against 12.6 to 12.8 s for the four-stage generator
+with four runs.
+
+Earlier attempts on the charge tolerance, the step bound and the solver follow.
 
 A whole-core clock costs about 650 accepted time points. They fall in clusters of some ten
 points at each switching node, one after another through the clock generator's chains, and

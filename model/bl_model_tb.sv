@@ -23,8 +23,8 @@ module bl_model_tb;
     real t_held, x_held, bp_held;
     real d_held, i_held, g_held, q_held, s_held, v_held;
 
-    // phases as the clock generator gives them at tt: p1 falls 13 ns after the bench clock
-    // rises, p2 13 ns after it falls, with 12 ns between the phases
+    // phases as the clock generator gives them at tt: each falls about 6 ns after a bench
+    // clock edge, 12 ns before the other rises
     initial begin
         p1 = 1'b1;
         p2 = 1'b0;
@@ -39,7 +39,7 @@ module bl_model_tb;
             $finish;
         end
         $fwrite(out, "time x bp notch d i g q s v\n");
-        #13;
+        #6;
         repeat (SAMPLES) begin
             p1 = 1'b0;
             #12 p2 = 1'b1;
