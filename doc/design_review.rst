@@ -208,3 +208,69 @@ Third review
        the whole-core run), which the fault fails.
      - rows ``model_gain_d`` .. ``model_gain_n``; fault ``ota_cascode_bias_model`` (every gain
        44.2 dB under the fault, ``doc/model.rst``).
+
+Fourth review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - At 300 points a clock the 256-clock plan is about 7,900 whole-core clocks, some 500
+       CPU-minutes, 62 minutes of eight perfectly packed cores before the other benches; and
+       bench time limits set from run time alone kill runs that wait for a slot.
+     - serious
+     - The runner starts the longest waiting run on the machine first (a queue of
+       registrations beside the slots, stale ones ignored), each bench's ``minutes`` covers
+       its wait and its runs, and the OTA gains that the model takes come from a short bench
+       of their own, so the model's fault no longer reruns a whole-core run. The rebuilt
+       generator brought a whole-core clock to about 590 points (715 before), not 250: a
+       clock has at least seven instants at which lines switch, about 45 points each, and the
+       10 ns bound adds about 90, so the floor is near 400 (``doc/design.rst``, Time points).
+       The 256-clock plan stays out of CI (pending ``impulse_length``, with its cost).
+     - tests ``runner_queue_longest_first``, ``runner_longest_first_*`` and
+       ``runner_stale_registrations_ignored``; bench ``modelgain``;
+       CI's time in the README.
+   * - R4.2
+     - A run resumed from a snapshot keeps its stopped step sequence, and a step sequence
+       changed in mid-response moves what Q integrates.
+     - serious
+     - No snapshot is used: a run that stops starts again from the beginning with the next
+       maximum step, and its figures come from that complete run.
+     - test ``lattice_restarts_at_once``; the runner's notes in the CI log.
+   * - R4.3
+     - One or two non-overlap stages fail at ff 3.6 V -40 C, which CI never runs; the shifters'
+       margin and the flow's constraints hang on the same gap, and the early-to-late fall had
+       no row.
+     - serious
+     - The gap is one slow edge in the feedback, sized at ff 3.6 V -40 C (6.7 ns there, 11.7 ns
+       at fast_hot, 12.6 ns at tt); a fast_hot row asks for 9 ns, which carries that margin;
+       the early-to-late fall has rows (2.3 to 3.8 ns); the clock bench starts from a ramped
+       supply at every corner; the flow takes the 6.7 ns gap (slack +0.369 and +0.096 ns).
+     - clock bench rows ``clock_nonoverlap_fast`` and ``clock_early_late_*``; ``make
+       crossings`` (``runs/crossings.txt``: clock, p2r and the level shifters at ff 3.6 V
+       -40 C with vddd 1.32 and 1.08 V); flow bench.
+   * - R4.4
+     - The before-and-after check looked where the margins are wide: a generator change moved
+       the tt notch at alpha 8 by 4.5 dB, and seed 4's notch and code +63's centre have little
+       margin.
+     - serious
+     - The edges that the charge cancellations rest on have rows with stated windows (late
+       rise against early rise, early-to-late fall, p2e's fall against p2b's rise, p2r
+       against p2rb); the notch over its six seeds and the topcode runs were compared before
+       and after (``doc/design.rst``, Clock).
+     - clock bench rows ``clock_late_rise_*``, ``clock_dummy_*``, ``clock_reset_skew``;
+       notch and topcode benches in CI.
+   * - R4.5
+     - A p2r timer with fewer stages after its ramp brings back the stop at p2r's fall, about
+       one in 1,400 clocks, which short pricing runs don't see.
+     - minor
+     - The timer keeps its two sharpening stages and drops only its pre-drivers. Stops are
+       counted over CI's whole-core runs, which the runner notes.
+     - the runner's notes in the CI log (README); ``doc/failures/bl_clkgen-quiet-gap-stop.rst``.
