@@ -354,11 +354,44 @@ with:
 
 The four-stage column comes from the pricing copy of that generator (the clock bench's line
 loads, 12 us, one run a corner), this generator's from the clock bench. The fastest crossing,
-ff 3.6 V -40 C, sets the gap: 6.7 ns there against 11.7 ns at fast_hot, so the fast_hot row
-asks for 9 ns, and the register's constraints take 6.7 ns (``flow/bl_coef.sdc``). The phases
+ff 3.6 V -40 C, sets the gap: 6.66 ns there (make crossings) against 11.7 ns at fast_hot, so the fast_hot row
+asks for 9 ns, and the register's constraints take 6.6 ns (``flow/bl_coef.sdc``). The phases
 now fall about 5.5 ns after the bench clock's edges (13 ns before) and rise about 19 ns after
 them at tt. The generator draws 122.9 uW at tt in the clock bench, against 124.0 uW for the
 four-stage one; nearly all of it charges the line loads (``doc/failures/bl_clkgen-power.rst``).
+
+Before and after, at code +63 and alpha 12 (topcode bench, ``signoff sim signoff/benlat.toml
+topcode`` with this generator, against the clean-clone run of 9a88c02 with the four-stage one):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - four-stage generator
+     - this generator
+   * - largest OTA excursion, tt / slow_cold / fast_hot (V)
+     - 0.260 / 0.261 / 0.228
+     - 0.330 / 0.299 / 0.342
+   * - centre error, tt / slow_cold / fast_hot (%)
+     - +0.49 / -0.06 / +0.42
+     - +0.36 / +0.88 / +0.52
+   * - S's level with zero input, tt / slow_cold / fast_hot (mV from vref)
+     - +184 / +193 / +140
+     - +249 / +227 / +250
+   * - over mismatch seeds 1 to 6 at tt: excursion (V), centre (%)
+     - 0.248 to 0.276, -0.41 to +0.28
+     - 0.295 to 0.339, -0.41 to +0.89
+
+S's level is about 146 times the constant error that Q integrates each clock, so that error
+grew from about 1.3 mV to about 1.7 mV at tt and fast_hot, inside the 4 mV budget; the
+switches' charge now cancels a little less well. The rows hold, but slow_cold's centre and mismatch
+seed 6's (+0.89 %) have about 0.1 points of margin left, against about 0.5 points before, and this figure moved by 0.8 points
+when only the simulator's step bound changed. The notch over the six seeds gave 42.7, 45.0, 47.4, 62.7, 38.5
+and 41.5 dB (``signoff sim signoff/benlat.toml notch``) against 52.7, 44.2, 48.2, 36.7, 42.3 and 48.7 dB. The seeds do not name the same samples
+before and after: the kit's mismatch draws follow the order in which devices are
+instantiated, and the generator, instantiated ahead of the stages, now has fewer devices, so
+every stage draws other values under the same seed (two transistors in a small deck: the
+second one's current moved from 50.037 to 50.007 uA when a device was added ahead of it).
 
 The third line, p2r with its complement p2rb, is Q's sampling line: Q's top plate is on its
 summing node while it is high. It rises with phi2 and falls when a PMOS fed from the bias (a

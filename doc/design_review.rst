@@ -249,10 +249,10 @@ Fourth review
        margin and the flow's constraints hang on the same gap, and the early-to-late fall had
        no row.
      - serious
-     - The gap is one slow edge in the feedback, sized at ff 3.6 V -40 C (6.7 ns there, 11.7 ns
+     - The gap is one slow edge in the feedback, sized at ff 3.6 V -40 C (6.66 ns there, 11.7 ns
        at fast_hot, 12.6 ns at tt); a fast_hot row asks for 9 ns, which carries that margin;
        the early-to-late fall has rows (2.3 to 3.8 ns); the clock bench starts from a ramped
-       supply at every corner; the flow takes the 6.7 ns gap (slack +0.369 and +0.096 ns).
+       supply at every corner; the flow takes a 6.6 ns gap (slack +0.369 and +0.096 ns).
      - clock bench rows ``clock_nonoverlap_fast`` and ``clock_early_late_*``; ``make
        crossings`` (``runs/crossings.txt``: clock, p2r and the level shifters at ff 3.6 V
        -40 C with vddd 1.32 and 1.08 V); flow bench.

@@ -1,11 +1,11 @@
 # bl_coef timing. Time 0 is p2's fall; the phases are level-shifted copies of the core's
 # phase lines at 1 MHz. The non-overlap is the least that the clock bench measured over the
-# sign-off corners and crossings, 6.7 ns at ff 3.6 V -40 C (11.7 ns at fast_hot, 12.7 at
+# sign-off corners and crossings, 6.66 ns at ff 3.6 V -40 C (11.7 ns at fast_hot, 12.6 at
 # tt), since the code must settle within it.
 current_design bl_coef
 
 set period 1000.0
-set gap 6.7
+set gap 6.6
 create_clock -name p1 -period $period -waveform [list $gap [expr {$period / 2}]] [get_ports p1]
 create_clock -name p2 -period $period -waveform [list [expr {$period / 2 + $gap}] $period] [get_ports p2]
 set_clock_uncertainty 0.1 [all_clocks]
