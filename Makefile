@@ -85,9 +85,10 @@ code-table:
 noise:
 	tclsh doc/noise/noise.tcl
 
-# the datasheet's plots: the responses, from the lattice runs of a signoff run at tt, and the
+# the datasheet's plots: the responses, from the lattice runs of a signoff run at tt (RUN names
+# that run in the title), and the
 # model's code table; they need gnuplot, which a fresh machine lacks
 plots:
 	command -v gnuplot >/dev/null || { apt-get update && apt-get install -y gnuplot-nox; }
-	tclsh doc/plots/response.tcl build/signoff/benlat/spec/lattice/tt
+	tclsh doc/plots/response.tcl build/signoff/benlat/spec/lattice/tt "$(RUN)"
 	tclsh doc/plots/code_table.tcl

@@ -5,7 +5,7 @@ Main figures
 ------------
 
 Unless a row names another run, the figures come from ``.ci/run`` on a clean clone of commit
-9a88c02 (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
+f4e1b1d (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
 step (48 at alpha 8 and 96 at alpha 15), not the specification's 256. Every whole-core run
 simulates the extracted beta stage and the other blocks as schematics with estimated wire
 loads ("schematic, G extracted"). Limits are the specification's.
@@ -21,64 +21,64 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - run (bench)
    * - centre error, beta -32, 0 and 48 at alpha 12
      - within 1 %
-     - -0.15 to +0.04 %
+     - -0.15 to +0.08 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (lattice)
+     - f4e1b1d (lattice)
    * - bandwidth error, the same codes
      - within 8 %
-     - +0.74 to +1.32 %
+     - +0.64 to +1.50 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (lattice)
+     - f4e1b1d (lattice)
    * - bandwidth spread over beta / centre shift from alpha 8 to 15
      - 5 % / 0.5 %
-     - 0.03 to 0.23 % / 0.007 to 0.027 %
+     - 0.22 to 0.27 % / 0.017 to 0.162 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (lattice)
+     - f4e1b1d (lattice)
    * - bandpass gain at the centre
      - within 0.5 dB
-     - -0.10 to -0.06 dB
+     - -0.11 to -0.05 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (lattice)
+     - f4e1b1d (lattice)
    * - notch depth, beta 0, alpha 12
      - at least 35 dB
-     - 40.1 to 43.5 dB
+     - 40.3 to 43.2 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (lattice)
+     - f4e1b1d (lattice)
    * - notch depth over mismatch seeds 1 to 6
      - at least 35 dB (stretch 50 dB)
-     - 36.7 to 52.7 dB (stretch not met)
+     - 38.5 to 62.7 dB (stretch not met)
      - tt
      - schematic, G extracted
-     - 9a88c02 (notch)
+     - f4e1b1d (notch)
    * - carrier selection, fs/4 over fs/8, beta 0, alpha 12
      - at least 15 dB
-     - 16.84 to 16.88 dB
+     - 16.84 to 16.89 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (carrier)
+     - f4e1b1d (carrier)
    * - supply power of the core
      - at most 2.1 mW at tt
      - 1.66 mW at tt (1.11 mW slow_cold, 2.53 mW fast_hot)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 9a88c02 (carrier)
+     - f4e1b1d (carrier)
    * - vband / vnotch offset from vref, beta 0, alpha 12
      - none
-     - to fill
+     - +4.56 to +7.76 mV / +2.86 to +4.29 mV (+5.96 / +3.58 mV at tt)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - not in any record: the lattice bench prints ``vband_offset_mv`` and ``vnotch_offset_mv`` from commits after 9a88c02 (lattice)
+     - f4e1b1d (lattice, baseline before the input sample)
    * - vband / vnotch offset from vref, code +63, alpha 12
      - none
-     - to fill
+     - -25.2 to -23.6 mV / +31.2 to +35.7 mV
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - not recorded for 9a88c02: the topcode bench prints them as the BP and N zero-input levels of its notes (topcode)
+     - f4e1b1d (topcode, BP and N levels with zero input)
    * - largest input for every node within vref +- 0.8 V
      - none
      - 115.3 mV at beta 0, alpha 12; 26.9 mV at alpha 15; 7.1 mV at code -63
@@ -91,10 +91,6 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - tt
      - estimate from schematic ``.noise`` and kT/C
      - ``make noise``, tree d9b3d0d (``doc/noise.rst``)
-
-The only record of the outputs' zero-input levels at code +63 is the crossing at ss 3.0 V
-105 C (``make crossings-topcode`` at commit bb440f3, schematic with G extracted,
-``runs/crossings_topcode.txt``): vband -11.9 mV and vnotch +20.0 mV from vref.
 
 Description
 -----------
@@ -203,14 +199,17 @@ Timing
      - value
      - source
    * - ld and codes change
-     - 5 to 250 ns after phi1 starts (p1 rises 13 ns after clk rises)
+     - 5 to 250 ns after phi1 starts (p1 rises about 19 ns after clk rises at tt, 12 ns at
+       ff 3.6 V -40 C)
      - the flow's constraints (``flow/bl_coef.sdc``)
    * - ld high
      - at least one sample (1 us), codes stable meanwhile
      - ``doc/logic.rst``
    * - beta enables change
-     - 2.8 to 3.8 ns after p1 falls, settled 7.0 ns or more before p2 rises
+     - 2.8 ns or more after p1 falls, settled 7.0 ns or more before p2 rises (1.9 and 4.0 ns
+       at ff 3.6 V -40 C)
      - lshift bench, schematic, every corner and vdd 3.6 V with vddd 1.08 V at ss -40 C
+       (run f4e1b1d); ``make crossings`` with vddd 1.32 and 1.08 V
    * - alpha enables and clr's fall
      - the same after p2 falls, before p1 rises
      - lshift bench (as above)
@@ -218,9 +217,8 @@ Timing
      - falls at the second fall of phi2
      - ``rtl/bl_coef.sv``; logic and lshift benches
 
-A host that changes ld on a clk edge changes it about 13 ns before a phase falls. That meets
-the register's setup if its own path is short, but the constraints do not cover it: change ld
-early in phi1.
+A host that changes ld on a clk edge changes it about 5.5 ns before a phase falls (3.7 ns at
+ff 3.6 V -40 C, clock bench). The constraints do not cover that: change ld early in phi1.
 
 Codes and largest input
 -----------------------
@@ -307,5 +305,5 @@ the extracted beta stage, runs named in that note): largest excursion 0.138,
 
    Bandpass and notch magnitude at tt, alpha 12/16, beta -32, 0 and 48: the DTFT of the
    transistor impulse responses (80 samples) of the lattice bench in the clean-clone run of
-   commit 9676881 (first circuit, schematic), with the ideal transfer of each code as dots.
-   Made by ``make plots`` (``doc/plots/response.tcl``) from that run's folder.
+   commit f4e1b1d (schematic, G extracted), with the ideal transfer of each code as dots.
+   Made by ``doc/plots/response.tcl`` (``make plots``) from that run's folder.

@@ -71,8 +71,8 @@ Benches
 ``benches/logic.tcl`` (bench ``logic``) runs:
 
 - ``benches/logic_tb.sv`` in Icarus and in Verilator: phases as the phase generator makes
-  them (p2 falls 13 ns after ``clk`` rises, p1 13 ns after it falls, each rise 12 to 14 ns
-  after the other line's fall), every beta code including -64 and every alpha code loaded
+  them (p2 falls 5.5 ns after ``clk`` rises, p1 5.5 ns after it falls, each rise 6.5 to
+  14.5 ns after the other line's fall, the non-overlap from ff 3.6 V -40 C to slow_cold), every beta code including -64 and every alpha code loaded
   with ``ld`` rising in each phase and each non-overlap, held one to three samples, -64 over
   its neighbours, back-to-back loads, ``ld`` held for twelve samples, reset in the middle
   of loads and released in each phase and 2 ns before p2's fall, and 400 random loads and
@@ -105,9 +105,10 @@ DRC from the router's report, which must agree with its metrics, plus antenna ne
 (``6_final.v``) through ``benches/logic_tb.sv`` in Icarus on the platform's cell models,
 and stops if any check fails there.
 
-The SDC takes time 0 at p2's fall: p1 high from 13 to 500 ns, p2 from 513 to 1000 ns. Each
+The SDC takes time 0 at p2's fall: p1 high from 6.6 to 500 ns, p2 from 506.6 to 1000 ns, the non-overlap being the least that
+the clock bench measured (6.66 ns at ff 3.6 V -40 C, ``make crossings``). Each
 code output must settle 5 ns before the next phase rises (``b`` before p2, ``a`` and
-``clr`` before p1), leaving 5 ns of the 13 ns non-overlap to the shifters. The flow repairs at
+``clr`` before p1), leaving 5 ns of the 6.6 ns non-overlap to the shifters. The flow repairs at
 both corners (``CORNERS = slow fast``), with clock-tree leaves of at most 8, tracks on the
 cells' grid and fill without decap cells. The die is 130 um square: the stock power
 grid's TopMetal straps need a core over about 60 um wide, and with a 120 um die the ring's

@@ -1,10 +1,13 @@
 #!/usr/bin/env tclsh
 # Bandpass and notch magnitude of the lattice's tt impulse runs, with the ideal transfer of
-# each code, as doc/plots/response_tt.png. Usage: tclsh doc/plots/response.tcl RUNFOLDER
+# each code, as doc/plots/response_tt.png.
+# Usage: tclsh doc/plots/response.tcl RUNFOLDER [RUN], RUN naming the run in the title
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root lib measure.tcl]
 
 set folder [lindex $argv 0]
+set run_name [lindex $argv 1]
+if {$run_name eq {}} { set run_name "run unnamed" }
 set runs {{-32 12} {0 12} {48 12}}
 set data [file join $root build plots]
 file mkdir $data
@@ -51,7 +54,7 @@ puts $gp "set xlabel 'frequency (x fs/2)'"
 puts $gp "set ylabel 'magnitude (dB)'"
 puts $gp "set yrange \[-60:5\]"
 puts $gp "set key bottom right"
-puts $gp "set title 'benlat at tt, alpha = 12/16: transistor runs (lines), ideal transfer (dots)'"
+puts $gp "set title \"benlat at tt, alpha = 12/16: transistor runs (lines), ideal transfer (dots)\\n$run_name\""
 set items {}
 foreach p $plots colour {#1f77b4 #d62728 #2ca02c} {
     lassign $p file label

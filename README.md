@@ -55,60 +55,83 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 9a88c02 with an empty HOME, started at 14:37
-on this machine of 8 cores: it took 93.6 minutes (GNU time: 1:33:37 wall, 596 CPU-minutes) and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (41 of 41 rows, 4 of 4 planted faults caught) and `signoff/bl_beta.toml`. Every whole-core run simulates the extracted G (`bl_beta`,
-drawn) and the other blocks as schematics with estimated wire loads; rows marked (model) come
-from the real-number model, (RTL) from RTL or gate-level simulation. Limits are the
-specification's unless marked.
+Figures from `.ci/run` on a clean clone of commit f4e1b1d with an empty HOME, started at 23:39
+on this machine of 8 cores: it took 99.7 minutes (GNU time: 1:39:39 wall, 705 CPU-minutes) and
+ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (49 of 49 rows, 4 of 4 planted faults
+caught) and `signoff/bl_beta.toml`. Every whole-core run simulates the extracted G (`bl_beta`, drawn) and the
+other blocks as schematics with estimated wire loads; rows marked (model) come from the
+real-number model, (RTL) from RTL or gate-level simulation. Limits are the specification's
+unless marked.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.12 / -0.07 / +0.00% | -0.12 / -0.05 / +0.04% | -0.15 / -0.11 / -0.00% |
-| bandwidth error (lattice) | within 8% | +0.97 / +0.74 / +0.95% | +1.30 / +1.32 / +1.26% | +0.85 / +0.87 / +0.83% |
-| bandwidth spread (lattice) | at most 5% | 0.23% | 0.06% | 0.03% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.027% | 0.012% | 0.007% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.06 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | -0.06 / -0.06 / -0.07 dB |
-| notch depth (lattice) | at least 35 dB | 42.6 dB | 40.1 dB | 43.5 dB |
-| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 52.7, 44.2, 48.2, 36.7, 42.3, 48.7 dB | - | - |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.10 / -0.01 / -0.01% | -0.13 / -0.05 / +0.08% | -0.15 / -0.12 / +0.08% |
+| bandwidth error (lattice) | within 8% | +0.99 / +1.16 / +0.89% | +1.26 / +1.29 / +1.50% | +0.64 / +0.76 / +0.86% |
+| bandwidth spread (lattice) | at most 5% | 0.27% | 0.24% | 0.22% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.162% | 0.017% | 0.029% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.07 / -0.08 dB | -0.08 / -0.09 / -0.11 dB | -0.05 / -0.06 / -0.08 dB |
+| notch depth (lattice) | at least 35 dB | 43.1 dB | 40.3 dB | 43.2 dB |
+| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 42.7, 45.0, 47.4, 62.7, 38.5, 41.5 dB | - | - |
 | the same, the specification's stretch row (notch) | at least 50 dB (stretch) | not met: 1 of 6 seeds reach 50 dB (`signoff/pending`) | - | - |
-| carrier selection (carrier, the core) | at least 15 dB | 16.88 dB | 16.84 dB | 16.88 dB |
+| output offsets from vref, beta 0 (lattice): vband / vnotch | none | +5.96 / +3.58 mV | +4.56 / +2.86 mV | +7.76 / +4.29 mV |
+| carrier selection (carrier, the core) | at least 15 dB | 16.89 dB | 16.84 dB | 16.89 dB |
 | supply power (carrier, the core) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
-| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.260 V / +0.49% | 0.261 V / -0.06% | 0.228 V / +0.42% |
-| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.248 to 0.276 V / -0.41 to +0.28% | - | - |
+| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.330 V / +0.36% | 0.299 V / +0.88% | 0.342 V / +0.52% |
+| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.295 to 0.339 V / -0.41 to +0.89% | - | - |
+| code +63, vband / vnotch with zero input (topcode) | none | -25.2 / +34.7 mV | -23.7 / +31.2 mV | -23.6 / +35.7 mV |
 | OTA DC gain / phase margin, least of the eight (ota) | 60 dB / 60 deg | 72.8 dB / 68.9 deg | 69.4 dB / 70.7 deg | 72.6 dB / 66.4 deg |
 | start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
-| clock non-overlap / duty (clock; the project's rows) | 5 ns / 45 to 55% | 13.1 ns / 48.5% | 14.1 ns / 48.4% | 12.3 ns / 48.6% |
-| p2r high / lead to p2e's fall (clock; the project's rows) | 60 / 150 ns | 191 / 292 ns | 244 / 238 ns | 145 / 339 ns |
-| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.23 dB (model) | - | - |
+| clock non-overlap / duty (clock; the project's rows, 9 ns at fast_hot) | 5 ns / 45 to 55% | 12.6 ns / 48.5% | 13.7 ns / 48.4% | 11.7 ns / 48.6% |
+| early-to-late fall / late rise after early rise / p2e's fall to p2b's rise (clock; the project's windows) | 2.3 to 3.8 / -0.5 to 1.0 / 2.0 to 3.5 ns | 2.69 to 2.78 / 0.39 to 0.56 / 2.39 ns | 2.94 to 3.04 / 0.60 to 0.77 / 2.72 ns | 2.58 to 2.65 / 0.18 to 0.35 / 2.19 ns |
+| p2r high / lead to p2e's fall / skew to p2rb (clock; the project's rows) | 60 / 150 / 0.3 ns | 191 / 293 / 0.09 ns | 244 / 239 / 0.09 ns | 145 / 340 / 0.10 ns |
+| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.11 dB (model) | - | - |
 | OTA gains that the model takes (modelgain; the project's rows) | 60 dB | 72.8 dB each | - | - |
-| level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.95 / 5.10 ns | 0 / 6.95 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 8.52 / 4.79 ns |
+| level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.73 / 5.10 ns | 0 / 7.00 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 7.95 / 4.79 ns |
 | logic bench failures / unknowns after reset (logic, RTL) | 0 / 0 | 0 / 0 | - | - |
 | flow: violations / slack at slow / fast with 5% derate (flow) | 0 / 0 ns / 0 ns | 0 / +0.369 ns / +0.096 ns | - | - |
-| the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.666 mW | - | - |
+| the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.666 mW (commit 678a29b, four-stage generator) | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
-| bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match (377 devices, 22 ports), 0, 0 | - | - |
+| bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
 
 The beta stage's figures are from the extracted layout (`signoff/bl_beta.toml` in the same
 run). The top bench's figures come from one `signoff sim` run of the top deck at tt (commit
-678a29b, 62 minutes of one core on a shared machine); the circuit it simulates has not changed
-since. In the clean-clone run two runs stopped with "Timestep too small" and were run again at
-once with the next maximum step: the fast_hot lattice run of beta 0 at 0.66 us, in the
-power-up, and the tt level-shifter run at 8.35 us. Whole-core runs now take a first maximum
-step of 10 ns (25 ns before), which kept every run from stopping late at p2r's fall, and at
-most one runs a core (`doc/design.rst`, Time points). Against the clean-clone run of aa6b15f (25 ns
-step, same circuit) the largest change is in code +63's centre, from -0.31, +0.43 and -0.05% to
-+0.49, -0.06 and +0.42% at tt, slow_cold and fast_hot: that figure follows the residue of the
-loop's ringing after clr (`doc/design.rst`, Simulation) and the step sequence moves it; the
-cause of so large a move was not traced. The impulse runs are 122, 90 and 138 clocks, not the specification's 256
-(`doc/design.rst`, Time points).
+678a29b, 62 minutes of one core on a shared machine), with the clock generator before the one
+in this commit; it has not been run with this one.
 
-![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the run of commit 9676881
-(first circuit), and the ideal transfer of each code](doc/plots/response_tt.png)
+The clock generator was rebuilt for the simulator's sake (`doc/design.rst`, Clock and Time
+points): its four-stage non-overlap chain is now one slow edge in the feedback, and the early
+and late lines are driven side by side. A whole-core clock costs about 590 accepted time points
+(566 to 618 over the corners) against 715, and about 9.5 s of one core with eight runs on
+the eight cores. The architecture's budget of 250 points a clock is not met: a clock has at
+least seven instants at which the 1 pF lines switch, about 45 points each, and the 10 ns step
+bound adds about 90, so no generator with early and late lines gets much below 400. Against
+the clean-clone run of 9a88c02 (the four-stage generator), code +63's centre moved to +0.88 %
+at slow_cold and +0.89 % at mismatch seed 6 (about 0.1 points of margin) and S's level with
+zero input rose from about +184 to +249 mV at tt, so Q now integrates about 1.7 mV a clock
+against 1.3 mV, inside its 4 mV budget. The notch over the mismatch seeds cannot be compared
+seed by seed: the kit's mismatch draws follow the order of instantiation, and the generator,
+instantiated first, has fewer devices now (`doc/design.rst`, Clock). No whole-core run of that CI stopped on its time step
+(4,124 whole-core clocks and the level shifters' four runs). The impulse
+runs are 122, 90 and 138 clocks, not the specification's 256 (pending `impulse_length`).
 
-Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over mismatch, the top codes outside CI (`make
-topcode-codes`, not run with the bench as it stands), the shortened impulse runs, the
-datasheet sweep, which is built and not run, and the whole IP with its register, which runs by
-`make demo` and not in CI.
+CI took 99.7 minutes, over its aim of 90 and inside its limit of 120 (134 minutes for the
+clean-clone run of 94269f0): benlat's spec check 5,784 s, its planted faults 146 s (1,128 s
+before, since the model's fault now runs the short bench `modelgain`), and bl_beta beside
+them. The whole-core runs take the time: 38 runs of 4,124 clocks at about 9.5 s a clock,
+some 650 of the 705 CPU-minutes, with the lattice (1,782 clocks) and the top-code runs at
+code +63 (1,170 clocks, of which 780 over mismatch) the largest, then the notch over
+mismatch (732) and the carriers (318). Runs of the crossings (`make crossings`, one simulation
+at a time) shared the machine for its first 33 and last 16 minutes. What would cut the time: fewer whole-core points a clock, which the generator
+can no longer give (see above); fewer top-code clocks over mismatch; or fewer clocks a run,
+which the specification's 256 clocks forbid for the binding rows.
+
+![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the clean-clone run of
+commit f4e1b1d, and the ideal transfer of each code](doc/plots/response_tt.png)
+
+Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over
+mismatch, the top codes outside CI (`make topcode-codes`, not run with the bench as it stands),
+the shortened impulse runs, the datasheet sweep, which is built and not run, and the whole IP
+with its register, which runs by `make demo` and not in CI.
 
 ## Set-up
 
