@@ -44,7 +44,8 @@ clean:
 CROSSINGS := ss_3v0_hot ss_3v0_hot_rbcs ff_3v0_hot ff_3v6_cold ff_3v6_cold_rwcs
 # the level shifters at the fastest crossing with vddd at both ends (1.32 and 1.08 V)
 crossings:
-	@{ for corner in $(CROSSINGS); do for bench in ota clock startup; do \
+	@{ echo "# made by make crossings from runs/crossings.toml; do not edit"; \
+	for corner in $(CROSSINGS); do for bench in ota clock startup; do \
 	    $(SIGNOFF) sim runs/crossings.toml $$bench --corner $$corner | grep -E '^(row|$$bench )' ; \
 	done; done; \
 	for corner in ff_3v6_cold ff_3v6_cold_d108; do \
