@@ -4,6 +4,10 @@
 .include ../cells/benlat_core.sp
 .include bench_power.sp
 
+* KLU in place of Sparse: the matrix factor takes about a quarter less time (eight 24-clock
+* runs side by side at tt, doc/design.rst, Time points), with the same time points
+.option klu
+
 Xcore vin vref clk clr b6 b5 b4 b3 b2 b1 b0 a3 a2 a1 a0 vband vnotch p1 p2 vdd 0 benlat_core
 
 * clr held for the first samples; codes as static levels, risen with the supply

@@ -5,6 +5,9 @@
 .include ../cells/benlat.sp
 .include bench_power.sp
 
+* KLU in place of Sparse, as in the core's bench body (core_bench.sp)
+.option klu
+
 Xtop vin vref clk rst_n ld bin6 bin5 bin4 bin3 bin2 bin1 bin0 ain3 ain2 ain1 ain0 vband vnotch
 + vdd vddd 0 benlat
 

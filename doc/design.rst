@@ -619,8 +619,68 @@ The KLU solver in place of Sparse (``option klu``) gave the same 12-clock run in
 accepted and 3,215 rejected points and 76.4 s of one core, against 91.1 s (the two runs
 under different loads from other simulations, so the time is only a rough guide), with vband and
 vnotch within 0.13 mV of the Sparse run at every instant; but the clock bench's transient
-operating point failed with it at tt (``signoff sim signoff/benlat.toml clock``), so the
-configurations keep Sparse.
+operating point failed with it at tt, when that bench still began from an operating point, so
+the configurations kept Sparse.
+
+With the rebuilt generator, eight 24-clock runs side by side at tt (beta 0, -32, 48 and 63 at
+alpha 12, each once with Sparse and once with KLU, default tolerances, ngspice ``rusage all``
+after 2 us, the eight cores full; scripts outside the project):
+
+.. list-table::
+   :header-rows: 1
+
+   * - solver
+     - accepted points a clock
+     - rejected points a clock
+     - CPU s a clock
+     - matrix load s (whole run)
+     - matrix factor s (whole run)
+   * - Sparse
+     - 589 to 593
+     - 210 to 212
+     - 8.6 to 9.8
+     - 169 to 194
+     - 25.0 to 27.8
+   * - KLU
+     - 589 to 593
+     - 210 to 211
+     - 8.6 to 10.0
+     - 171 to 204
+     - 18.8 to 23.5
+
+The time points are the same; the factor takes about a quarter less with KLU, but the device
+evaluation (matrix load) is some 85 % of the CPU and the spread from the machine's load is
+larger than the factor's saving, so KLU saves a few percent at most. The whole-core bench body
+(``benches/core_bench.sp``) selects it, as does the top's (``benches/top_bench.sp``); the
+clock, OTA, start-up and level-shifter benches keep Sparse. The lattice bench at tt with KLU
+(``signoff sim signoff/benlat.toml lattice --corner tt``, same netlists and header as the
+clean-clone run of f4e1b1d, which used Sparse) moved its figures by the simulator's own
+spread, as a different step bound does (above):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (tt)
+     - Sparse (f4e1b1d, CI)
+     - KLU
+   * - centre error, beta -32 / 0 / 48
+     - -0.099 / -0.015 / -0.007 %
+     - -0.175 / -0.031 / -0.019 %
+   * - bandwidth error, beta -32 / 0 / 48
+     - +0.99 / +1.16 / +0.89 %
+     - +0.70 / +0.90 / +1.04 %
+   * - bandpass gain, beta -32 / 0 / 48
+     - -0.067 / -0.068 / -0.083 dB
+     - -0.062 / -0.066 / -0.078 dB
+   * - centre shift, alpha 8 to 15
+     - 0.162 %
+     - 0.121 %
+   * - notch, beta 0
+     - 43.1 dB
+     - 43.3 dB
+   * - vband / vnotch offset, beta 0
+     - 5.960 / 3.582 mV
+     - 5.967 / 3.572 mV
 
 Simulator slots. The benches of a sign-off run start many whole-core runs at once (the three
 lattice benches five each, the notch over six seeds one each, and so on), and signoff runs
