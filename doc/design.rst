@@ -704,7 +704,19 @@ registration (``runner::waiting``); a registration whose process has ended, or w
 id now names another process, is stale, ignored and removed. A run of no clocks (the model's
 OTA deck, seconds long) takes no slot. The tests ``runner_longest_first_in_a_bench``,
 ``runner_longest_first_across_benches`` and ``runner_stale_registrations_ignored`` show the
-order with the fake simulator; no sign-off run has been made with the ordering yet.
+order with the fake simulator.
+
+The clean-clone run of f4e1b1d was the first with that order. Its spec check took 5,784 s;
+read off its run folders (each command's folder made and its log last written, each run's
+start in ``events.txt`` and its waveform last written), signoff held eight bench commands at
+once and started them in the order of the rows that read them: the three lattice corners and
+five notch samples at once, then the sixth notch sample, the OTA, carrier, start-up and model
+benches, logic and flow, and the project's own rows last (modelgain, lshift, clock, topcode).
+The topcode commands began 58 to 78 minutes into the check; the last of them, mismatch
+sample 6, ran alone for its last 7 minutes and ended the check. A whole-core clock took 9.0
+to 10.6 s of CPU over the runs, and the machine's CPU time (705 minutes) over eight cores is
+88 minutes, so the run could not have ended much before 90 minutes however it was ordered.
+The top-code rows now come first among the project's own, so the short benches end the run.
 
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core
