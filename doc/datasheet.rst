@@ -5,7 +5,7 @@ Main figures
 ------------
 
 Unless a row names another run, the figures come from ``.ci/run`` on a clean clone of commit
-f4e1b1d (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
+1171448 (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
 step (48 at alpha 8 and 96 at alpha 15), not the specification's 256. Every whole-core run
 simulates the extracted beta stage and the other blocks as schematics with estimated wire
 loads ("schematic, G extracted"). Limits are the specification's.
@@ -21,64 +21,64 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - run (bench)
    * - centre error, beta -32, 0 and 48 at alpha 12
      - within 1 %
-     - -0.15 to +0.08 %
+     - -0.17 to +0.06 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (lattice)
+     - 1171448 (lattice)
    * - bandwidth error, the same codes
      - within 8 %
-     - +0.64 to +1.50 %
+     - +0.70 to +1.40 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (lattice)
+     - 1171448 (lattice)
    * - bandwidth spread over beta / centre shift from alpha 8 to 15
      - 5 % / 0.5 %
-     - 0.22 to 0.27 % / 0.017 to 0.162 %
+     - 0.11 to 0.34 % / 0.001 to 0.121 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (lattice)
+     - 1171448 (lattice)
    * - bandpass gain at the centre
      - within 0.5 dB
-     - -0.11 to -0.05 dB
+     - -0.10 to -0.06 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (lattice)
+     - 1171448 (lattice)
    * - notch depth, beta 0, alpha 12
      - at least 35 dB
-     - 40.3 to 43.2 dB
+     - 40.0 to 44.4 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (lattice)
+     - 1171448 (lattice)
    * - notch depth over mismatch seeds 1 to 6
      - at least 35 dB (stretch 50 dB)
-     - 38.5 to 62.7 dB (stretch not met)
+     - 38.3 to 68.9 dB (stretch not met)
      - tt
      - schematic, G extracted
-     - f4e1b1d (notch)
+     - 1171448 (notch)
    * - carrier selection, fs/4 over fs/8, beta 0, alpha 12
      - at least 15 dB
      - 16.84 to 16.89 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (carrier)
+     - 1171448 (carrier)
    * - supply power of the core
      - at most 2.1 mW at tt
      - 1.66 mW at tt (1.11 mW slow_cold, 2.53 mW fast_hot)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (carrier)
+     - 1171448 (carrier)
    * - vband / vnotch offset from vref, beta 0, alpha 12
      - none
-     - +4.56 to +7.76 mV / +2.86 to +4.29 mV (+5.96 / +3.58 mV at tt)
+     - +4.56 to +7.76 mV / +2.86 to +4.28 mV (+5.97 / +3.57 mV at tt)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (lattice, baseline before the input sample)
+     - 1171448 (lattice, baseline before the input sample)
    * - vband / vnotch offset from vref, code +63, alpha 12
      - none
-     - -25.2 to -23.6 mV / +31.2 to +35.7 mV
+     - -24.7 to -23.4 mV / +31.2 to +35.4 mV
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - f4e1b1d (topcode, BP and N levels with zero input)
+     - 1171448 (topcode, BP and N levels with zero input)
    * - largest input for every node within vref +- 0.8 V
      - none
      - 115.3 mV at beta 0, alpha 12; 26.9 mV at alpha 15; 7.1 mV at code -63
@@ -209,7 +209,7 @@ Timing
      - 2.8 ns or more after p1 falls, settled 7.0 ns or more before p2 rises (1.9 and 4.0 ns
        at ff 3.6 V -40 C)
      - lshift bench, schematic, every corner and vdd 3.6 V with vddd 1.08 V at ss -40 C
-       (run f4e1b1d); ``make crossings`` with vddd 1.32 and 1.08 V
+       (run 1171448); ``make crossings`` with vddd 1.32 and 1.08 V
    * - alpha enables and clr's fall
      - the same after p2 falls, before p1 rises
      - lshift bench (as above)
@@ -309,5 +309,5 @@ the extracted beta stage, runs named in that note): largest excursion 0.138,
 
    Bandpass and notch magnitude at tt, alpha 12/16, beta -32, 0 and 48: the DTFT of the
    transistor impulse responses (80 samples) of the lattice bench in the clean-clone run of
-   commit f4e1b1d (schematic, G extracted), with the ideal transfer of each code as dots.
+   commit 1171448 (schematic, G extracted), with the ideal transfer of each code as dots.
    Made by ``doc/plots/response.tcl`` (``make plots``) from that run's folder.

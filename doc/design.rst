@@ -393,6 +393,19 @@ instantiated, and the generator, instantiated ahead of the stages, now has fewer
 every stage draws other values under the same seed (two transistors in a small deck: the
 second one's current moved from 50.037 to 50.007 uA when a device was added ahead of it).
 
+With the KLU solver in the whole-core benches (Time points), the clean-clone run of 1171448
+read code +63's centre at +0.67, +0.95 and +0.59 % (tt, slow_cold, fast_hot; excursions
+0.326, 0.299 and 0.340 V) and over the mismatch seeds -0.23 to +0.67 % (0.295 to 0.338 V),
+where the run of f4e1b1d with Sparse read +0.36, +0.88 and +0.52 % and -0.41 to +0.89 %. The
+circuit is the same; only the solver's rounding, and with it the step sequence, changed. So
+slow_cold's +0.95 % is 0.05 points inside the 1 % limit, and the simulator alone moves this
+figure by more than that: the row is met but has no margin left against the simulator. What
+would give it margin back is the charge that Q integrates each clock (S's level with zero
+input, +227 mV at slow_cold against +193 mV with the four-stage generator), that is, the
+switch edges that the charge cancellation rests on; that change to the generator was not made
+here. The notch over the six seeds read 43.3, 45.6, 47.4, 68.9, 38.3 and 41.8 dB in the same
+run.
+
 The third line, p2r with its complement p2rb, is Q's sampling line: Q's top plate is on its
 summing node while it is high. It rises with phi2 and falls when a PMOS fed from the bias (a
 quarter of the bias branch) has ramped a 9 x 9 um cap_cmim past an inverter's threshold, so
@@ -717,6 +730,10 @@ sample 6, ran alone for its last 7 minutes and ended the check. A whole-core clo
 to 10.6 s of CPU over the runs, and the machine's CPU time (705 minutes) over eight cores is
 88 minutes, so the run could not have ended much before 90 minutes however it was ordered.
 The top-code rows now come first among the project's own, so the short benches end the run.
+In the clean-clone run of 1171448 (the whole-core benches with KLU, nothing else on the
+machine) signoff started the topcode commands 47 to 64 minutes into the check, the level
+shifters' runs ran beside the last of them, and the spec check took 4,752 s; a whole-core
+clock took 7.4 to 8.8 s of one core, and ``.ci/run`` took 82.1 minutes and 598 CPU-minutes.
 
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core

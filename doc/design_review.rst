@@ -234,6 +234,9 @@ Fourth review
        clock has at least seven instants at which lines switch, about 45 points each, and the
        10 ns bound adds about 90, so the floor is near 400 (``doc/design.rst``, Time points).
        The 256-clock plan stays out of CI (pending ``impulse_length``, with its cost).
+       signoff starts bench commands in the order of the rows that read them, so the
+       top-code rows, the longest of the project's own, come first among them; the whole-core
+       benches use KLU (a few percent). The clean-clone run of 1171448 took 82.1 minutes.
      - tests ``runner_queue_longest_first``, ``runner_longest_first_*`` and
        ``runner_stale_registrations_ignored``; bench ``modelgain``;
        CI's time in the README.
@@ -264,7 +267,10 @@ Fourth review
      - The edges that the charge cancellations rest on have rows with stated windows (late
        rise against early rise, early-to-late fall, p2e's fall against p2b's rise, p2r
        against p2rb); the notch over its six seeds and the topcode runs were compared before
-       and after (``doc/design.rst``, Clock).
+       and after (``doc/design.rst``, Clock). Not resolved: code +63's centre at slow_cold
+       read +0.88 % (Sparse) and +0.95 % (KLU, run 1171448) on the same circuit, so the row
+       holds by less than the simulator's own spread; the generator change that would lower
+       the charge Q integrates was not made.
      - clock bench rows ``clock_late_rise_*``, ``clock_dummy_*``, ``clock_reset_skew``;
        notch and topcode benches in CI.
    * - R4.5

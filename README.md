@@ -55,83 +55,83 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit f4e1b1d with an empty HOME, started at 23:39
-on this machine of 8 cores: it took 99.7 minutes (GNU time: 1:39:39 wall, 705 CPU-minutes) and
-ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (49 of 49 rows, 4 of 4 planted faults
-caught) and `signoff/bl_beta.toml`. Every whole-core run simulates the extracted G (`bl_beta`, drawn) and the
-other blocks as schematics with estimated wire loads; rows marked (model) come from the
-real-number model, (RTL) from RTL or gate-level simulation. Limits are the specification's
-unless marked.
+Figures from `.ci/run` on a clean clone of commit 1171448 with an empty HOME, started at 04:49
+on this machine of 8 cores with nothing else running: it took 82.1 minutes (GNU time: 1:22:05
+wall, 598 CPU-minutes) and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (49 of 49
+rows, 4 of 4 planted faults caught) and `signoff/bl_beta.toml`. Every whole-core run simulates
+the extracted G (`bl_beta`, drawn) and the other blocks as schematics with estimated wire loads;
+rows marked (model) come from the real-number model, (RTL) from RTL or gate-level simulation.
+Limits are the specification's unless marked.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.10 / -0.01 / -0.01% | -0.13 / -0.05 / +0.08% | -0.15 / -0.12 / +0.08% |
-| bandwidth error (lattice) | within 8% | +0.99 / +1.16 / +0.89% | +1.26 / +1.29 / +1.50% | +0.64 / +0.76 / +0.86% |
-| bandwidth spread (lattice) | at most 5% | 0.27% | 0.24% | 0.22% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.162% | 0.017% | 0.029% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.07 / -0.07 / -0.08 dB | -0.08 / -0.09 / -0.11 dB | -0.05 / -0.06 / -0.08 dB |
-| notch depth (lattice) | at least 35 dB | 43.1 dB | 40.3 dB | 43.2 dB |
-| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 42.7, 45.0, 47.4, 62.7, 38.5, 41.5 dB | - | - |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.17 / -0.03 / -0.02% | -0.13 / -0.04 / +0.06% | -0.15 / -0.04 / +0.01% |
+| bandwidth error (lattice) | within 8% | +0.70 / +0.90 / +1.04% | +1.40 / +1.30 / +1.29% | +0.76 / +0.71 / +0.84% |
+| bandwidth spread (lattice) | at most 5% | 0.34% | 0.11% | 0.13% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.121% | 0.055% | 0.001% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | -0.06 / -0.07 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | -0.06 / -0.06 / -0.07 dB |
+| notch depth (lattice) | at least 35 dB | 43.3 dB | 40.0 dB | 44.4 dB |
+| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 43.3, 45.6, 47.4, 68.9, 38.3, 41.8 dB | - | - |
 | the same, the specification's stretch row (notch) | at least 50 dB (stretch) | not met: 1 of 6 seeds reach 50 dB (`signoff/pending`) | - | - |
-| output offsets from vref, beta 0 (lattice): vband / vnotch | none | +5.96 / +3.58 mV | +4.56 / +2.86 mV | +7.76 / +4.29 mV |
+| output offsets from vref, beta 0 (lattice): vband / vnotch | none | +5.97 / +3.57 mV | +4.56 / +2.86 mV | +7.76 / +4.28 mV |
 | carrier selection (carrier, the core) | at least 15 dB | 16.89 dB | 16.84 dB | 16.89 dB |
 | supply power (carrier, the core) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
-| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.330 V / +0.36% | 0.299 V / +0.88% | 0.342 V / +0.52% |
-| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.295 to 0.339 V / -0.41 to +0.89% | - | - |
-| code +63, vband / vnotch with zero input (topcode) | none | -25.2 / +34.7 mV | -23.7 / +31.2 mV | -23.6 / +35.7 mV |
+| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.326 V / +0.67% | 0.299 V / +0.95% | 0.340 V / +0.59% |
+| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.295 to 0.338 V / -0.23 to +0.67% | - | - |
+| code +63, vband / vnotch with zero input (topcode) | none | -24.7 / +34.2 mV | -23.7 / +31.2 mV | -23.4 / +35.4 mV |
 | OTA DC gain / phase margin, least of the eight (ota) | 60 dB / 60 deg | 72.8 dB / 68.9 deg | 69.4 dB / 70.7 deg | 72.6 dB / 66.4 deg |
 | start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
 | clock non-overlap / duty (clock; the project's rows, 9 ns at fast_hot) | 5 ns / 45 to 55% | 12.6 ns / 48.5% | 13.7 ns / 48.4% | 11.7 ns / 48.6% |
 | early-to-late fall / late rise after early rise / p2e's fall to p2b's rise (clock; the project's windows) | 2.3 to 3.8 / -0.5 to 1.0 / 2.0 to 3.5 ns | 2.69 to 2.78 / 0.39 to 0.56 / 2.39 ns | 2.94 to 3.04 / 0.60 to 0.77 / 2.72 ns | 2.58 to 2.65 / 0.18 to 0.35 / 2.19 ns |
 | p2r high / lead to p2e's fall / skew to p2rb (clock; the project's rows) | 60 / 150 / 0.3 ns | 191 / 293 / 0.09 ns | 244 / 239 / 0.09 ns | 145 / 340 / 0.10 ns |
-| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.11 dB (model) | - | - |
+| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.21 dB (model) | - | - |
 | OTA gains that the model takes (modelgain; the project's rows) | 60 dB | 72.8 dB each | - | - |
 | level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.73 / 5.10 ns | 0 / 7.00 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 7.95 / 4.79 ns |
 | logic bench failures / unknowns after reset (logic, RTL) | 0 / 0 | 0 / 0 | - | - |
 | flow: violations / slack at slow / fast with 5% derate (flow) | 0 / 0 ns / 0 ns | 0 / +0.369 ns / +0.096 ns | - | - |
-| the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.666 mW (commit 678a29b, four-stage generator) | - | - |
+| the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.665 mW (`make demo` at commit 4189acb) | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
 | bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
 
 The beta stage's figures are from the extracted layout (`signoff/bl_beta.toml` in the same
-run). The top bench's figures come from one `signoff sim` run of the top deck at tt (commit
-678a29b, 62 minutes of one core on a shared machine), with the clock generator before the one
-in this commit; it has not been run with this one.
+run). The top bench's figures come from one `make demo` run at tt (commit 4189acb, the same
+circuit and benches as 1171448), 59 minutes of one core, seven other simulations sharing the
+machine for about half of it.
 
-The clock generator was rebuilt for the simulator's sake (`doc/design.rst`, Clock and Time
-points): its four-stage non-overlap chain is now one slow edge in the feedback, and the early
-and late lines are driven side by side. A whole-core clock costs about 590 accepted time points
-(566 to 618 over the corners) against 715, and about 9.5 s of one core with eight runs on
-the eight cores. The architecture's budget of 250 points a clock is not met: a clock has at
-least seven instants at which the 1 pF lines switch, about 45 points each, and the 10 ns step
-bound adds about 90, so no generator with early and late lines gets much below 400. Against
-the clean-clone run of 9a88c02 (the four-stage generator), code +63's centre moved to +0.88 %
-at slow_cold and +0.89 % at mismatch seed 6 (about 0.1 points of margin) and S's level with
-zero input rose from about +184 to +249 mV at tt, so Q now integrates about 1.7 mV a clock
-against 1.3 mV, inside its 4 mV budget. The notch over the mismatch seeds cannot be compared
-seed by seed: the kit's mismatch draws follow the order of instantiation, and the generator,
-instantiated first, has fewer devices now (`doc/design.rst`, Clock). No whole-core run of that CI stopped on its time step
-(4,124 whole-core clocks and the level shifters' four runs). The impulse
-runs are 122, 90 and 138 clocks, not the specification's 256 (pending `impulse_length`).
+Against the clean-clone run of f4e1b1d (the README's results before), the whole-core benches
+now use the KLU solver (`doc/design.rst`, Time points): the same time points, a quarter less
+matrix-factor time, and figures moved by the simulator's own spread (the lattice at tt: centre
+by up to 0.08 points, bandwidth by up to 0.29 points). Code +63's centre moved from +0.36,
++0.88 and +0.52 % to +0.67, +0.95 and +0.59 % at tt, slow_cold and fast_hot, and over the
+mismatch seeds from -0.41..+0.89 % to -0.23..+0.67 %: slow_cold is now 0.05 points inside
+the 1 % limit, within the spread that a change of solver or step bound gives, so that row has
+no margin against the simulator itself (`doc/design.rst`, Clock). The model row moved from
+0.11 to 0.21 dB with the transistor run it is compared with. No whole-core run of this CI
+stopped on its time step (4,124 whole-core clocks and the level shifters' four runs). The
+impulse runs are 122, 90 and 138 clocks, not the specification's 256 (pending
+`impulse_length`).
 
-CI took 99.7 minutes, over its aim of 90 and inside its limit of 120 (134 minutes for the
-clean-clone run of 94269f0): benlat's spec check 5,784 s, its planted faults 146 s (1,128 s
-before, since the model's fault now runs the short bench `modelgain`), and bl_beta beside
-them. The whole-core runs take the time: 38 runs of 4,124 clocks at about 9.5 s a clock,
-some 650 of the 705 CPU-minutes, with the lattice (1,782 clocks) and the top-code runs at
-code +63 (1,170 clocks, of which 780 over mismatch) the largest, then the notch over
-mismatch (732) and the carriers (318). Runs of the crossings (`make crossings`, one simulation
-at a time) shared the machine for its first 33 and last 16 minutes. What would cut the time: fewer whole-core points a clock, which the generator
-can no longer give (see above); fewer top-code clocks over mismatch; or fewer clocks a run,
-which the specification's 256 clocks forbid for the binding rows.
+CI took 82.1 minutes, inside its aim of 90 (99.7 minutes for the clean-clone run of f4e1b1d,
+134 for 94269f0): benlat's spec check 4,752 s, its planted faults 125 s, and bl_beta beside
+them. A whole-core clock took 7.4 to 8.8 s of one core over the runs, against 9.0 to 10.6 s
+in the run of f4e1b1d, which shared the machine with `make crossings` for 49 of its minutes;
+KLU's share of that is a few percent (an A/B of eight runs side by side), the rest is the
+machine. The whole-core runs take the time: 38 runs of 4,124 clocks, some 550 of the 598
+CPU-minutes, with the lattice (1,782 clocks) and the top-code runs at code +63 (1,170 clocks,
+of which 780 over mismatch) the largest, then the notch over mismatch (732) and the carriers
+(318). The top-code rows now come first among the project's own, so signoff started their
+commands 47 to 64 minutes into the check, against 58 to 78 before, and the level shifters'
+runs, which end in 10 minutes, ran beside the last of them. The specification's 256-clock
+runs would add about 3,700 whole-core clocks, some 500 CPU-minutes at this run's rate, an hour
+more of eight cores (pending `impulse_length`).
 
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the clean-clone run of
-commit f4e1b1d, and the ideal transfer of each code](doc/plots/response_tt.png)
+commit 1171448, and the ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over
-mismatch, the top codes outside CI (`make topcode-codes`, not run with the bench as it stands),
-the shortened impulse runs, the datasheet sweep, which is built and not run, and the whole IP
-with its register, which runs by `make demo` and not in CI.
+mismatch, the top codes +56, +61 and -63 outside CI (`make topcode-codes`, run at 4189acb and
+met at every corner), the shortened impulse runs, the datasheet sweep, which is built and not
+run, and the whole IP with its register, which runs by `make demo` and not in CI.
 
 ## Set-up
 
