@@ -434,8 +434,10 @@ clr and the step let the loop's ringing from its reset state to its offset state
 centre and bandwidth within 0.005 % and its notch above 95 dB (test ``truncation_floor``).
 That is shorter than the specification's 256 clocks, and stays on the open list: about 590
 time points a clock with the rebuilt generator, most of them while its lines switch, make a
-clock cost about 9.5 s of one core with eight runs on eight cores, and CI already takes about
-100 minutes with 21 impulse runs, nine top-code runs and three carrier runs (Time points). One 256-clock
+clock cost 7.4 to 8.8 s of one core with eight runs on eight cores, and CI took 82 minutes
+with 21 impulse runs, nine top-code runs and three carrier runs in the clean-clone run of
+1171448; the 256-clock runs would add some 3,700 clocks, about 500 CPU-minutes, over an hour
+of eight cores (Time points). One 256-clock
 run at tt (beta -32, alpha 12; 214 samples read; 25.6 minutes of one core) gave a centre
 error of -0.11 % and a bandwidth error of +0.44 %, where its first 80 samples give -0.04 %
 and +0.57 %: the tail of the transistor response carries more than the exact biquad's, and
