@@ -112,7 +112,9 @@ impulse runs are 122, 90 and 138 clocks, not the specification's 256 (pending
 `impulse_length`).
 
 CI took 82.1 minutes, inside its aim of 90 (99.7 minutes for the clean-clone run of f4e1b1d,
-134 for 94269f0): benlat's spec check 4,752 s, its planted faults 125 s, and bl_beta beside
+134 for 94269f0; a second clean clone, of a260a26, which changes only documents and the
+wording of `signoff/pending` after 1171448, took 85.6 minutes and 621 CPU-minutes, `SIGNOFF
+PASS` for both configurations with the same figures): benlat's spec check 4,752 s, its planted faults 125 s, and bl_beta beside
 them. A whole-core clock took 7.4 to 8.8 s of one core over the runs, against 9.0 to 10.6 s
 in the run of f4e1b1d, which shared the machine with `make crossings` for 49 of its minutes;
 KLU's share of that is a few percent (an A/B of eight runs side by side), the rest is the
