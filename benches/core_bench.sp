@@ -1,5 +1,5 @@
 * benlat bench core: benlat_core powered up from rest with its clr and code sources, each
-* through its source impedance. Included by the impulse and top-code benches; the including
+* through its source impedance. Included by the impulse, top-code and carrier benches; the including
 * deck gives vdd, the code levels b6v..b0v, a3v..a0v, tclear, and drives vin itself.
 .include ../cells/benlat_core.sp
 .include bench_power.sp
