@@ -62,8 +62,9 @@ topcode-codes: layout
 	done >> runs/topcode_codes.txt
 	cat runs/topcode_codes.txt
 
-# the datasheet's transistor sweep at tt, extracted beta stage: 38 whole-core runs of 115 to
-# 564 clocks (about 6,100 clocks, some 13 hours of one core), one a core at a time
+# the datasheet's transistor sweep at tt, extracted beta stage: 38 impulse runs of 115 to 564
+# clocks and the carrier run of 342 (6,449 clocks, some 14 hours of one core), one a core at
+# a time
 sweeps: layout
 	tclsh runs/sweep_codes.tcl
 	echo "# made by make sweeps from runs/sweeps.toml and runs/sweep_codes.txt; do not edit" > runs/sweeps.txt

@@ -25,6 +25,12 @@ namespace eval ::sweep {
     # sample, which would leave that alpha-14 run about 0.03 % of its response, and the
     # stretch is never shorter than the lattice bench's 37.
     variable residue 1e-4
+    # The carrier run: a sine at the code's centre from the lattice bench's settle count on,
+    # read over a whole number of its periods once the response's start has fallen to 1e-3
+    # of itself (0.01 dB), with the lattice's free ringing (measure::ring_clocks).
+    variable tone_start 40
+    variable tone_left 1e-3
+    variable tone_len 63
 }
 
 # Largest pole magnitude of the code's A(z).
@@ -58,7 +64,61 @@ proc ::sweep::use {beta alpha} {
     set ::topcode::length [samples $beta $alpha]
 }
 
-# "beta alpha amp" lines; returns a list of {beta alpha amp}.
+# The carrier run's tone: its frequency (Hz), its bin in tone_len samples, the window's first
+# sample (clocks) and the run's stop (s).
+proc ::sweep::tone {beta alpha} {
+    variable tone_start
+    variable tone_left
+    variable tone_len
+    set pi [expr {acos(-1.0)}]
+    set cycles [expr {[measure::ideal_w0 [expr {$beta / 64.0}]] / (2.0 * $pi)}]
+    set bin [expr {round($cycles * $tone_len)}]
+    if {abs($cycles * $tone_len - $bin) > 1e-9 || $bin == 0} {
+        error "sweep: the centre of code $beta is not a whole number of periods in $tone_len samples"
+    }
+    set window [expr {$tone_start + [measure::ring_clocks [expr {$beta / 64.0}] [expr {$alpha / 16.0}] $tone_left]}]
+    set stop [expr {($window + $tone_len + 2) * $measure::period}]
+    return [list [expr {$cycles / $measure::period}] $bin $window $stop]
+}
+
+# The carrier run's deck: the tone bench body at the code, with clr released at clear.
+proc ::sweep::tone_deck {beta alpha amp header netlist root corner} {
+    variable clear
+    variable tone_start
+    lassign [tone $beta $alpha] frequency - - stop
+    return [join [list \
+        "* benlat carrier at code $beta, alpha code $alpha, tone of $amp V, corner $corner" \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        [runner::bits $beta $alpha] \
+        ".param amp=$amp ftone=[format %.10g $frequency]" \
+        ".param tmax=[lindex $::runner::steps 0]" \
+        ".param tclear=[format %.10g [expr {$clear * $measure::period}]]" \
+        ".param tstart=[format %.10g [expr {$tone_start * $measure::period}]]" \
+        ".param tstop=[format %.10g $stop]" \
+        ".include \"[file join $root benches tone.sp]\"" \
+        ".end"] \n]\n
+}
+
+# The carrier run's figures: the bandpass gain at the tone and the largest OTA excursion.
+proc ::sweep::tone_run {path beta alpha amp} {
+    variable clear
+    variable tone_len
+    lassign [tone $beta $alpha] - bin window
+    set columns {p1 p2 vin vref}
+    foreach {output phase} $::topcode::outputs { lappend columns [lindex $output 0] }
+    set wave [measure::read_wave $path [lsort -unique $columns]]
+    lassign [::topcode::swing $wave $clear] worst where
+    set s [measure::sample $wave]
+    set k0 [expr {[lsearch -sorted -real -bisect [dict get $s t] [expr {$window * $measure::period}]] + 1}]
+    set have [expr {[llength [dict get $s t]] - $k0}]
+    if {$have < $tone_len} { measure::fail FILE "only $have samples from clock $window on; $tone_len needed" }
+    lassign [measure::tone $s $k0 $tone_len $bin $amp] ax ab
+    return [dict create swing $worst at $where input $ax gain [expr {$ab / $ax}]]
+}
+
+# "beta alpha amp" lines for impulse runs and "carrier beta alpha amp" for the carrier run;
+# returns a list of {kind beta alpha amp}, kind impulse or carrier.
 proc ::sweep::read_list {path} {
     if {![file readable $path]} { error "sweep: no list $path" }
     set chan [open $path r]
@@ -68,13 +128,15 @@ proc ::sweep::read_list {path} {
     foreach line $lines {
         set line [string trim $line]
         if {$line eq {} || [string match "#*" $line]} continue
+        set kind impulse
+        if {[lindex $line 0] eq "carrier"} { set kind carrier; set line [lrange $line 1 end] }
         if {[llength $line] != 3} { error "sweep: '$line' is not 'beta alpha amp'" }
         lassign $line beta alpha amp
         if {![string is integer -strict $beta] || ![string is integer -strict $alpha]
             || ![string is double -strict $amp] || $amp <= 0} {
             error "sweep: '$line' is not 'beta alpha amp'"
         }
-        lappend runs [list $beta $alpha $amp]
+        lappend runs [list $kind $beta $alpha $amp]
     }
     if {![llength $runs]} { error "sweep: $path lists no run" }
     return $runs
@@ -95,6 +157,14 @@ proc ::sweep::line {beta alpha amp r} {
         [measure::db [dict get $response gain]] $swing]
 }
 
+# The carrier run's line.
+proc ::sweep::tone_line {beta alpha amp r} {
+    set head [format "note: carrier at code %d alpha %d, tone of %.1f mV" $beta $alpha [expr {$amp * 1e3}]]
+    if {[dict exists $r failed]} { return "$head: no figures, [dict get $r failed]" }
+    return [format "%s: bandpass gain at the tone %+.3f dB, largest excursion %.3f V at %s" $head \
+        [measure::db [dict get $r gain]] [dict get $r swing] [dict get $r at]]
+}
+
 proc ::sweep::main {list} {
     global root
     lassign [runner::settings] header netlist top corner command
@@ -102,12 +172,20 @@ proc ::sweep::main {list} {
     set decks {}
     set dirs {}
     foreach run $runs {
-        lassign $run beta alpha amp
-        use $beta $alpha
-        set dir [file join $top [::topcode::name $beta $alpha]]
-        lappend decks "$beta $alpha" $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner $::sweep::clear]
+        lassign $run kind beta alpha amp
+        set label "$kind $beta $alpha"
+        if {$kind eq "carrier"} {
+            set dir [file join $top carrier_[::topcode::name $beta $alpha]]
+            lappend decks $label $dir [tone_deck $beta $alpha $amp $header $netlist $root $corner]
+            set stop [lindex [tone $beta $alpha] 3]
+        } else {
+            use $beta $alpha
+            set dir [file join $top [::topcode::name $beta $alpha]]
+            lappend decks $label $dir [::topcode::deck $beta $alpha $amp $header $netlist $root $corner $::sweep::clear]
+            set stop [::topcode::stop_time]
+        }
         lappend dirs $dir
-        dict set clocks "$beta $alpha" [runner::clocks [::topcode::stop_time] $measure::period]
+        dict set clocks $label [runner::clocks $stop $measure::period]
     }
     set result [runner::run_decks sweep $decks $netlist $command $clocks]
     if {[llength [dict get $result decks]]} {
@@ -115,24 +193,47 @@ proc ::sweep::main {list} {
         exit 1
     }
     # A run that failed or can't be measured is listed as such; the others stand.
+    # The carrier run sits at its largest input, where the model puts a stage at 0.8 V, so
+    # its excursion is a figure of its own and not part of swing_v.
     set worst 0.0
     set bad 0
+    set carrier {}
     foreach run $runs dir $dirs {
-        lassign $run beta alpha amp
-        use $beta $alpha
-        if {[dict exists $result runs "$beta $alpha"]} {
-            set r [dict create failed [dict get $result runs "$beta $alpha"]]
+        lassign $run kind beta alpha amp
+        set label "$kind $beta $alpha"
+        set wave [file join $dir wave.txt]
+        if {$kind eq "carrier"} {
+            set measured [catch {tone_run $wave $beta $alpha $amp} r]
+        } else {
+            use $beta $alpha
+            set measured [catch {::topcode::measure_run $wave $amp $::sweep::clear} r]
+        }
+        if {[dict exists $result runs $label]} {
+            set r [dict create failed [dict get $result runs $label]]
             incr bad
-        } elseif {[catch {::topcode::measure_run [file join $dir wave.txt] $amp $::sweep::clear} r]} {
+        } elseif {$measured} {
             set r [dict create failed "can't be measured: $r"]
             incr bad
+        } elseif {$kind eq "carrier"} {
+            set carrier $r
         } else {
             set worst [expr {max($worst, [dict get $r swing])}]
         }
-        puts [line $beta $alpha $amp $r]
+        if {$kind eq "carrier"} {
+            puts [tone_line $beta $alpha $amp $r]
+        } else {
+            puts [line $beta $alpha $amp $r]
+        }
     }
     puts [format "swing_v = %.4f" $worst]
     puts "failed_runs = $bad"
+    if {$carrier ne {}} {
+        puts [format "carrier_gain_db = %.4f" [measure::db [dict get $carrier gain]]]
+        puts [format "carrier_swing_v = %.4f" [dict get $carrier swing]]
+    } elseif {[lsearch -index 0 $runs carrier] >= 0} {
+        puts "carrier_gain_db = nan"
+        puts "carrier_swing_v = nan"
+    }
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

@@ -436,6 +436,19 @@ proc ::measure::bin {seq k} {
     return [expr {hypot($re, $im)}]
 }
 
+# Amplitudes of bin k of len samples from sample k0 on, at the input and the bandpass, of a
+# sampled run (sample); the input must carry about amp there.
+proc ::measure::tone {s k0 len k amp} {
+    set last [expr {$k0 + $len - 1}]
+    set ax [expr {2.0 * [bin [lrange [dict get $s x] $k0 $last] $k] / $len}]
+    set ab [expr {2.0 * [bin [lrange [dict get $s bp] $k0 $last] $k] / $len}]
+    if {$ax < 0.5 * $amp} {
+        fail BENCH "input tone in bin $k of $len is [format %.3g $ax] V, not near $amp V"
+    }
+    if {$ab <= 0.0} { fail INVALID "bandpass output has nothing in bin $k" }
+    return [list $ax $ab]
+}
+
 # Carrier selection from a wave whose window starts at tstart: the carrier_len samples whose
 # p1 falling edge follows tstart. Returns a dict: sel_db and the tone amplitudes.
 proc ::measure::carrier {wave tstart} {
@@ -446,17 +459,9 @@ proc ::measure::carrier {wave tstart} {
     set k0 [expr {[lsearch -sorted -real -bisect [dict get $s t] $tstart] + 1}]
     set have [expr {[llength [dict get $s t]] - $k0}]
     if {$have < $carrier_len} { fail FILE "only $have samples after the window start $tstart s; $carrier_len needed" }
-    set last [expr {$k0 + $carrier_len - 1}]
-    set x [lrange [dict get $s x] $k0 $last]
-    set bp [lrange [dict get $s bp] $k0 $last]
     set out [dict create]
     foreach k $carrier_bins name {carrier tone} {
-        set ax [expr {2.0 * [bin $x $k] / $carrier_len}]
-        set ab [expr {2.0 * [bin $bp $k] / $carrier_len}]
-        if {$ax < 0.5 * $tone_amp} {
-            fail BENCH "input tone in bin $k of $carrier_len is [format %.3g $ax] V, not near $tone_amp V"
-        }
-        if {$ab <= 0.0} { fail INVALID "bandpass output has nothing in bin $k" }
+        lassign [tone $s $k0 $carrier_len $k $tone_amp] ax ab
         dict set out x_$name $ax
         dict set out bp_$name $ab
         set gain($name) [expr {$ab / $ax}]

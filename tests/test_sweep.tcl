@@ -131,9 +131,11 @@ test sweep_measures_at_its_settle {
 
 test sweep_reads_its_list {
     set dir [scratch sweep_list]
-    ::cases::write $dir/good.txt "# codes\n-32 12 0.1\n\n63 12 0.05\n"
-    check {[::sweep::read_list $dir/good.txt] eq {{-32 12 0.1} {63 12 0.05}}} "list: [::sweep::read_list $dir/good.txt]"
-    foreach {name text} {short "-32 12\n" word "-32 twelve 0.1\n" zero "0 12 0\n" empty "# none\n"} {
+    ::cases::write $dir/good.txt "# codes\n-32 12 0.1\n\n63 12 0.05\ncarrier -32 15 0.0155\n"
+    set want {{impulse -32 12 0.1} {impulse 63 12 0.05} {carrier -32 15 0.0155}}
+    check {[::sweep::read_list $dir/good.txt] eq $want} "list: [::sweep::read_list $dir/good.txt]"
+    foreach {name text} {short "-32 12\n" word "-32 twelve 0.1\n" zero "0 12 0\n" empty "# none\n"
+                         carrier "carrier -32 15\n" kind "tone -32 15 0.0155\n"} {
         ::cases::write $dir/$name.txt $text
         check_error [list ::sweep::read_list $dir/$name.txt] {} {sweep: }
     }
@@ -154,4 +156,80 @@ test sweep_line_of_a_known_response {
         check {[regexp "gain [string map {+ \\+ . \\.} $shown] dB," $line]} "gain $gain: $line"
     }
     check {[regexp {no figures, run stopped} [::sweep::line 0 12 0.1 [dict create failed "run stopped"]]]} "failed run"
+}
+
+# The carrier run at code -32 (centre fs/3, 21 periods in 63 samples), alpha 15: the window
+# opens when the lattice's free ringing is down to 1e-3, 237 clocks after the tone starts at 40.
+test sweep_tone_timing {
+    lassign [::sweep::tone -32 15] frequency bin window stop
+    check_close $frequency [expr {1e6 / 3.0}] 1e-6 "tone frequency"
+    check {$bin == 21} "bin $bin"
+    check {$window == 277} "window at $window"
+    check_close $stop 342e-6 1e-12 "stop"
+    check_error {::sweep::tone 0 12} {} {not a whole number of periods}
+    set text [::sweep::tone_deck -32 15 0.0155 /h/header.spice /h/cells.spice /p tt]
+    check {[regexp -line {^\.param amp=0\.0155 ftone=333333\.3333$} $text]} "tone: $text"
+    check {[regexp -line {^\.param tclear=1\.2e-05$} $text]} "clr: $text"
+    check {[regexp -line {^\.param tstart=4e-05$} $text]} "start: $text"
+    check {[regexp -line {^\.param tstop=0\.000342$} $text]} "stop: $text"
+    check {[regexp -line {^\.include "/p/benches/tone\.sp"$} $text]} "body: $text"
+}
+
+# A carrier case of the top-code bench's columns, Q held 0.25 V above vref.
+proc tone_case {path beta alpha amp} {
+    ::cases::carrier $path.lat $beta $alpha [list $amp [expr {64.0 / 3.0}] 0.0] 300
+    set lines [split [string trim [read_file $path.lat]] \n]
+    set out [list "[lindex $lines 0] dout iout gout qout sout vout"]
+    foreach line [lrange $lines 1 end] {
+        set vref [lindex $line end]
+        lappend out "$line $vref $vref $vref [expr {$vref + 0.25}] $vref $vref"
+    }
+    ::cases::write $path [join $out \n]\n
+}
+
+# |(1 - A)/2| of the exact lattice at w.
+proc bandpass_gain {beta alpha w} {
+    set c [expr {$beta * (1.0 + $alpha)}]
+    set nr [expr {$alpha - $c * cos($w) + cos(2 * $w)}]
+    set ni [expr {$c * sin($w) - sin(2 * $w)}]
+    set dr [expr {1.0 - $c * cos($w) + $alpha * cos(2 * $w)}]
+    set di [expr {$c * sin($w) - $alpha * sin(2 * $w)}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    set ar [expr {($nr * $dr + $ni * $di) / $d2}]
+    set ai [expr {($ni * $dr - $nr * $di) / $d2}]
+    return [expr {hypot(1.0 - $ar, -$ai) / 2.0}]
+}
+
+# The exact lattice of the carrier code passes its centre at unity; the lattice of code 0
+# passes fs/3 at its own gain, well under a half; Q's level is the largest excursion.
+test sweep_tone_gain_of_known_lattices {
+    set dir [scratch sweep_tone]
+    tone_case $dir/wave.txt -0.5 0.9375 0.0155
+    set r [::sweep::tone_run $dir/wave.txt -32 15 0.0155]
+    check_close [dict get $r gain] 1.0 1e-4 "gain at the centre"
+    check_close [dict get $r input] 0.0155 1e-6 "input tone"
+    check_close [dict get $r swing] 0.25 1e-6 "swing"
+    check {[dict get $r at] eq "Q"} "at [dict get $r at]"
+    set want [bandpass_gain 0.0 0.9375 [expr {2.0 * acos(-1.0) / 3.0}]]
+    check {$want < 0.1} "code 0 at fs/3: $want"
+    tone_case $dir/zero.txt 0.0 0.9375 0.0155
+    set r [::sweep::tone_run $dir/zero.txt -32 15 0.0155]
+    check_close [dict get $r gain] $want [expr {1e-3 * $want}] "gain of code 0 at fs/3"
+    check_error [list ::sweep::tone_run $dir/wave.txt -32 15 0.1] {MEASURE BENCH} {not near 0.1 V}
+}
+
+test sweep_tone_short_or_missing_wave {
+    set dir [scratch sweep_tone_short]
+    tone_case $dir/full.txt -0.5 0.9375 0.0155
+    set lines [split [string trim [read_file $dir/full.txt]] \n]
+    ::cases::write $dir/short.txt [join [lrange $lines 0 end-400] \n]\n
+    check_error [list ::sweep::tone_run $dir/short.txt -32 15 0.0155] {MEASURE FILE} {samples from clock 277 on}
+    check_error [list ::sweep::tone_run $dir/missing.txt -32 15 0.0155] {MEASURE FILE} {}
+}
+
+test sweep_tone_line {
+    set r [dict create swing 0.812 at Q input 0.0155 gain [expr {10 ** (-0.12 / 20)}]]
+    set line [::sweep::tone_line -32 15 0.0155 $r]
+    check {[regexp {carrier at code -32 alpha 15, tone of 15\.5 mV: bandpass gain at the tone -0\.120 dB, largest excursion 0\.812 V at Q} $line]} $line
+    check {[regexp {no figures, run stopped} [::sweep::tone_line -32 15 0.0155 [dict create failed "run stopped"]]]} "failed run"
 }
