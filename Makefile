@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps noise code-table plots
+.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps noise notch-trace code-table plots
 
 all: cells layout
 
@@ -80,6 +80,12 @@ crossings-topcode: layout
 	cat runs/crossings_topcode.txt
 
 # the datasheet's code table from the model at tt, with the parameters of a model bench run
+# the notch depth of the model with the OTA gains raised stage by stage (seconds of Icarus)
+notch-trace:
+	echo "# made by make notch-trace (model/notch_trace.tcl, model/params_tt.txt); do not edit" > runs/notch_trace.txt
+	tclsh model/notch_trace.tcl model/params_tt.txt >> runs/notch_trace.txt
+	cat runs/notch_trace.txt
+
 code-table:
 	tclsh model/code_table.tcl model/params_tt.txt doc/code_table.rst
 

@@ -300,6 +300,28 @@ rppd with a start-up branch, and it gives the cascode gate voltages. Its current
 1/(mu R^2), so the OTAs draw 0.73x of tt at slow_cold and 1.4x at fast_hot. The four bias
 lines are decoupled by cap_cmim against clock kickback.
 
+Notch depth
+-----------
+
+A ratio error keeps abs(A) = 1, but a finite OTA gain does not: it scales a stage's output
+by a little less than its weights say, and the notch at w0 is what is left of 1 + A. We
+traced the nominal depth with the model (``make notch-trace``, ``runs/notch_trace.txt``),
+which gives 42.6 dB at beta 0, alpha 12 with the gains of ``model/params_tt.txt`` (4361,
+72.8 dB, the least over the output levels of the OTA bench at tt), against 43.3 dB from the
+transistors (notch bench, clean-clone run of 1171448, schematic with the extracted G). With
+every gain at 1e9 the model's notch is 99.9 dB. Raising all gains but one to 1e9 leaves
+46.2 dB when S keeps its gain and 51.7 dB when Q does; every other stage leaves 99.9 dB or
+more. So S and Q alone set the nominal depth, and the stretch row's 50 dB needs their gain
+at about 10,000 (80 dB); 13,000 gives 52.0 dB and 25,000 gives 57.7 dB.
+
+The six mismatch samples read 43.3, 45.6, 47.4, 68.9, 38.3 and 41.8 dB in the same run.
+Read as the nominal error 2/10^(43.3/20) = 1.37 % of the output plus an error of the
+sample's own along the same line, the samples' own parts run from about -1.3 % (sample 4)
+to +1.1 % (sample 5), so with no gain error at all the worst of these samples would still
+read about 44 dB. The notch weights use 400 um2 units, whose mismatch is about 0.05 % a
+unit, far too small for that, so the samples' own part comes from the transistors' draws;
+which of them was not traced.
+
 Clock
 -----
 

@@ -49,10 +49,9 @@ proc ::table::peak {h} {
     return [expr {max($m, $top)}]
 }
 
-# One code: {f0 wb largest_input_v worst_stage}, or {} with a reason.
-proc ::table::code {parameters beta alpha dir} {
+# The model's impulse response of every stage at one code: a dict stage -> samples.
+proc ::table::responses {parameters beta alpha dir} {
     variable samples
-    variable swing
     variable outputs
     global root
     set header [::model::run_header $parameters $beta $alpha [expr {$measure::settle + $samples + 2}]]
@@ -66,6 +65,14 @@ proc ::table::code {parameters beta alpha dir} {
     foreach name $outputs {
         dict set responses $name [lmap v [lrange [dict get $wave $name] $k0 $last] {expr {$v / $amp}}]
     }
+    return $responses
+}
+
+# One code: {f0 wb largest_input_v worst_stage}, or {} with a reason.
+proc ::table::code {parameters beta alpha dir} {
+    variable swing
+    variable outputs
+    set responses [responses $parameters $beta $alpha $dir]
     set worst 0.0
     set where {}
     foreach name $outputs {
