@@ -11,4 +11,10 @@ Rin vins vin 1k
 
 .tran {tmax} {tstop} uic
 
+* At the top codes the inner loop multiplies what Q integrates by 2/gamma (128 at code +63),
+* the simulator's own charge error with it. At reltol 1e-4 code +63's centre at slow_cold
+* read +0.95, -0.33 and +0.60 % with a 10, 2.5 and 1.25 ns step bound, from a slow residue
+* of 6 to 11 uV rms on the response; at 1e-5 the residue is 3.6 uV and the centre +0.28 %.
+.option reltol=1e-5
+
 .include ota_outputs.sp

@@ -420,13 +420,69 @@ read code +63's centre at +0.67, +0.95 and +0.59 % (tt, slow_cold, fast_hot; exc
 0.326, 0.299 and 0.340 V) and over the mismatch seeds -0.23 to +0.67 % (0.295 to 0.338 V),
 where the run of f4e1b1d with Sparse read +0.36, +0.88 and +0.52 % and -0.41 to +0.89 %. The
 circuit is the same; only the solver's rounding, and with it the step sequence, changed. So
-slow_cold's +0.95 % is 0.05 points inside the 1 % limit, and the simulator alone moves this
-figure by more than that: the row is met but has no margin left against the simulator. What
-would give it margin back is the charge that Q integrates each clock (S's level with zero
-input, +227 mV at slow_cold against +193 mV with the four-stage generator), that is, the
-switch edges that the charge cancellation rests on; that change to the generator was not made
-here. The notch over the six seeds read 43.3, 45.6, 47.4, 68.9, 38.3 and 41.8 dB in the same
-run.
+slow_cold's +0.95 % was 0.05 points inside the 1 % limit, and the simulator alone moved it by
+more than that.
+
+We traced that spread to the simulator. The same code +63 run (``signoff sim
+signoff/benlat.toml topcode --corner C --samples 0`` in copies of 9d7390a that differ only in
+the simulator's settings, schematic with the extracted G) was read in two ways: the DTFT's
+peak, as the row reads it, and the exact lattice fitted to the 64 bandpass samples by least
+squares, with gamma's scale, alpha, a gain and an offset free (``benches/lattice_fit.tcl``):
+
+.. list-table:: Code +63's centre error against the simulator's settings
+   :header-rows: 1
+
+   * - corner, settings
+     - DTFT peak (%)
+     - fitted lattice (%)
+     - residue (uV rms)
+   * - slow_cold, reltol 1e-4, 10 ns bound
+     - +0.953
+     - +0.247
+     - 10.8
+   * - slow_cold, reltol 1e-4, 2.5 ns
+     - -0.327
+     - -0.047
+     - 7.7
+   * - slow_cold, reltol 1e-4, 1.25 ns
+     - +0.598
+     - +0.307
+     - 6.4
+   * - slow_cold, reltol 1e-5, 10 ns
+     - +0.276
+     - +0.240
+     - 3.6
+   * - tt, reltol 1e-4, 2.5 ns
+     - +0.002
+     - +0.180
+     - 6.3
+   * - tt, reltol 1e-5, 10 ns
+     - +0.178
+     - +0.234
+     - 6.5
+   * - fast_hot, reltol 1e-4, 2.5 ns
+     - -0.427
+     - -0.007
+     - 10.7
+   * - fast_hot, reltol 1e-5, 10 ns
+     - +0.473
+     - +0.254
+     - 10.9
+
+The fitted lattice stays within -0.05 and +0.31 % in every run, while the DTFT's peak moved
+by 1.3 points at slow_cold. At code +63 the centre lies at 0.177 rad, 1.8 periods in 64
+samples, and the peak follows any slow part of the response: a constant 5 uV on every
+bandpass sample (whose first samples are about 12 mV) moves it by 0.1 points. The zero-input
+levels were the same in every slow_cold run (S +226.8 to +227.1 mV), so the charge that Q
+integrates from the switches did not change; the residue that did is the simulator's charge
+error on the response, which the inner loop multiplies by 2/gamma = 128. At reltol 1e-5 it
+fell from 10.8 to 3.6 uV at slow_cold, and the peak and the fit agree within 0.04 points.
+At fast_hot the residue stays near 11 uV at either setting, so part of it is the circuit's
+own there, and the peak reads +0.47 %. The top-code bench body (``benches/topcode.sp``) runs
+at reltol 1e-5, which costs about 1.7 times the CPU of a run (166,000 against 81,000 time
+points at slow_cold, 30 against 18 minutes with the same load on the machine); the other
+benches keep 1e-4, since at their codes the inner loop's gain is 1.3 to 8. The notch over the
+six seeds read 43.3, 45.6, 47.4, 68.9, 38.3 and 41.8 dB in the run of 1171448.
 
 The third line, p2r with its complement p2rb, is Q's sampling line: Q's top plate is on its
 summing node while it is high. It rises with phi2 and falls when a PMOS fed from the bias (a

@@ -267,12 +267,17 @@ Fourth review
      - The edges that the charge cancellations rest on have rows with stated windows (late
        rise against early rise, early-to-late fall, p2e's fall against p2b's rise, p2r
        against p2rb); the notch over its six seeds and the topcode runs were compared before
-       and after (``doc/design.rst``, Clock). Not resolved: code +63's centre at slow_cold
-       read +0.88 % (Sparse) and +0.95 % (KLU, run 1171448) on the same circuit, so the row
-       holds by less than the simulator's own spread; the generator change that would lower
-       the charge Q integrates was not made.
+       and after (``doc/design.rst``, Clock). Code +63's centre at slow_cold read +0.88 %
+       (Sparse) and +0.95 % (KLU, run 1171448) on the same circuit. That closeness to the
+       limit was the simulator's: with only its settings changed the DTFT's peak read -0.33
+       to +0.95 % at slow_cold, while the exact lattice fitted to the same samples stayed at
+       -0.05 to +0.31 %; a few uV of slow charge error on the response, multiplied by the
+       inner loop's 128, moved the peak. The top-code bench runs at reltol 1e-5, where the
+       peak and the fit agree within 0.04 points at slow_cold (+0.28 %); at fast_hot about
+       11 uV of residue stays at either setting and the peak reads +0.47 %.
      - clock bench rows ``clock_late_rise_*``, ``clock_dummy_*``, ``clock_reset_skew``;
-       notch and topcode benches in CI.
+       notch and topcode benches in CI; ``benches/lattice_fit.tcl`` and its tests
+       (``fit_*``); the settings' runs in ``doc/design.rst``, Clock.
    * - R4.5
      - A p2r timer with fewer stages after its ramp brings back the stop at p2r's fall, about
        one in 1,400 clocks, which short pricing runs don't see.
