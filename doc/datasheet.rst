@@ -261,14 +261,35 @@ bandwidth and largest input. A few of its rows at alpha 12:
 .. figure:: plots/code_table.png
 
    Centre error of every beta code at alpha 12 and bandwidth error of every alpha code at
-   beta 0, with each code's largest input: the model at tt (``doc/code_table.rst``). Made by
-   ``make plots`` (``doc/plots/code_table.tcl``).
+   beta 0, with each code's largest input: the model at tt (``doc/code_table.rst``), and
+   the codes of the transistor sweep (``runs/sweeps.txt``, schematic with the extracted beta
+   stage). Made by ``make plots`` (``doc/plots/code_table.tcl``).
 
 The model leaves out offsets; at the top codes the stages sit up to 0.2 V from vref with no
-input (``doc/design.rst``, Offset storage), and that comes off the swing. Transistor runs of
-the table (every 8th beta code at alpha 12, every alpha code at beta 0, codes +56 to +63)
-are made by ``make sweeps`` (``runs/sweeps.toml``, ``runs/sweep_codes.txt``), with results in
-``runs/sweeps.txt``.
+input (``doc/design.rst``, Offset storage), and that comes off the swing.
+
+The transistor sweep (``make sweeps``, ``runs/sweeps.toml``; results in ``runs/sweeps.txt``)
+ran at tt on commit 9d7390a: 38 impulse runs, every 8th beta code, code -63 and codes +57 to
++63 at alpha 12, and every alpha code at beta 0, each with an input sample of half the
+code's largest input or 100 mV, whichever is less, and its quiet stretch and length from the
+code's poles (6,107 clocks; 1 h 49 min, with up to six other runs on the eight cores).
+Every impulse run finished. Over the
+beta codes the centre error was -0.33 to +0.57 % (+0.57 % at +63, +0.44 % at +61) and the
+bandwidth error -0.57 to +1.53 %, and +3.99 % at code -63 (+0.86 % in the model). Over the
+alpha codes the bandwidth error was -0.15 to +2.35 % (+2.35 % at alpha 15, +4.4 % in the
+model) and the centre error -0.08 to +0.41 %, except at alpha 0, where the band spans half of
+the Nyquist range and the peak is flat: +1.31 %. The bandpass gain at w0 stayed within
+-0.33 dB (alpha 15) and +0.003 dB, and the largest OTA excursion was 0.309 V (S, code +63).
+These runs took the top-code bench body at reltol 1e-4; it now runs at 1e-5, since at the top
+codes that setting moved the centre by up to 1.3 points (``doc/design.rst``, Clock), so the
+figures of codes +57 to +63 here carry that spread.
+
+The carrier at beta -32, alpha 15 at its largest input (15.5 mV at 333.3 kHz, where the
+model puts Q at vref +- 0.8 V) did not finish: the run stopped on its time step at each of
+the four maximum steps, the last two at 177.566 and 246.566 us, each 47 ns into phi2, as the
+tone approached its full size (after 137 and 206 clocks of the tone). Its cause was not
+traced, and the row ``sweep_carrier_gain`` stays unmeasured (``signoff/pending``, key
+``sweeps``).
 
 Noise
 -----

@@ -26,8 +26,10 @@ First review
      - G carries g/2 over a 128-unit feedback cap. The largest input of each code is given
        in the datasheet, and code sweeps scale their stimulus by it.
      - the model's code table (``doc/code_table.rst``: largest input of every code); the
-       datasheet sweep ``make sweeps`` at those inputs, built and not run, and the carrier at
-       beta = -32, alpha = 15, not built (pending key ``sweeps``).
+       datasheet sweep ``make sweeps`` at those inputs (``runs/sweeps.txt``, 9d7390a: 38
+       impulse runs, largest OTA excursion 0.309 V). The carrier at beta = -32, alpha = 15
+       at its largest input stopped on its time step at every maximum step, so this case has
+       no transistor figure yet (pending key ``sweeps``).
    * - DR2
      - Code +63 with the seven-stage plan: one 0.07% weight error moved the centre 1.9%,
        because Q integrated G + D.
