@@ -322,6 +322,24 @@ read about 44 dB. The notch weights use 400 um2 units, whose mismatch is about 0
 unit, far too small for that, so the samples' own part comes from the transistors' draws;
 which of them was not traced.
 
+A high-gain OTA for S and Q is drawn up as ``cells/bl_ota_hg.sp`` but not yet placed in the
+core: S and Q still use ``bl_ota``. It is bl_ota's branch device for device with its two
+output cascodes gain-boosted, each by a small replica of the diode side's cascode that senses
+the output cascode's source, a 1:1 mirror and a load of about 0.6 uA from the bias lines, with
+54 fF on the cascode's gate. A booster of the usual kind, an amplifier from the cascode's
+source to its gate, has no room at 3.0 V, since fold2 and sink2 sit less than a threshold
+from the rails. In S's and Q's fixtures of the OTA bench (``signoff sim signoff/benlat.toml
+ota --corner C``, schematic, on a branch whose S and Q fixtures take bl_ota_hg) its least gain
+over the output levels is 89.1, 90.7 and 89.6 dB at tt, slow_cold and fast_hot (bl_ota 72.8,
+69.4 and 72.6 dB), S's reset loop keeps 69.9, 70.9 and 68.0 deg (70.3, 72.0 and 68.1), and no
+loop's crossover falls by more than 5 %. At ff 3.6 V -40 C the gain at vref + 0.8 V falls to
+81 to 82 dB, where the output NMOS cascode's avalanche current sets it. The model, with S's
+and Q's gains at 28,500 (89.1 dB) and the others as they are, gives a notch of 58.8 dB
+(``runs/notch_trace.txt``). Longer
+channels, a recycling folded cascode, a lead network at the output and a first, faster
+booster failed on the way (``doc/failures/bl_ota_hg-*.rst``). Its whole-core runs (lattice,
+notch over the seeds, top codes, carrier and power, model) have not been made.
+
 Clock
 -----
 

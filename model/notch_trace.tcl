@@ -8,7 +8,7 @@ source [file join $root model code_table.tcl]
 namespace eval ::trace {
     variable stages {D I G Q S V BP N}
     variable ideal 1e9
-    variable gains {8000 10000 13000 17000 25000}
+    variable gains {8000 10000 13000 17000 25000 28500}
 }
 
 proc ::trace::line {what parameters dir} {
