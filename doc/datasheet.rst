@@ -312,10 +312,11 @@ the shifters add about 6 uW to the core's 1.660 mW. The measured codes are beta 
 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner and
 over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre within
 1 %). Codes +56, +61 and -63 are run by ``make topcode-codes`` (``runs/topcode_codes.txt``,
-commit 4189acb, schematic with the extracted beta stage, outside CI): at tt, slow_cold and
-fast_hot the largest OTA excursion was 0.233, 0.216 and 0.257 V at +56, 0.195, 0.181 and
-0.218 V at +61 and 0.125, 0.160 and 0.123 V at -63 (at its table input), and the centre error
-+0.13, +0.09 and +0.09 %, +0.37, +0.32 and +0.50 %, and -0.33, -0.35 and -0.11 %.
+commit 23d827c, schematic with the extracted beta stage, reltol 1e-5, outside CI): at tt,
+slow_cold and fast_hot the largest OTA excursion was 0.233, 0.216 and 0.257 V at +56, 0.194,
+0.180 and 0.218 V at +61 and 0.125, 0.160 and 0.123 V at -63 (at its table input), and the
+centre error +0.11, +0.05 and +0.09 %, +0.31, +0.19 and +0.31 %, and -0.36, -0.44 and
+-0.38 %.
 
 At code -63 (and near it) the lattice's two poles sit close together near z = -0.86, so the
 state that the outer section holds when clr falls comes back in G and Q some five times

@@ -335,9 +335,8 @@ over the output levels is 89.1, 90.7 and 89.6 dB at tt, slow_cold and fast_hot (
 loop's crossover falls by more than 5 %. At ff 3.6 V -40 C the gain at vref + 0.8 V falls to
 81 to 82 dB, where the output NMOS cascode's avalanche current sets it. The model, with S's
 and Q's gains at 28,500 (89.1 dB) and the others as they are, gives a notch of 58.8 dB
-(``runs/notch_trace.txt``). Longer
-channels, a recycling folded cascode, a lead network at the output and a first, faster
-booster failed on the way (``doc/failures/bl_ota_hg-*.rst``). Its whole-core runs (lattice,
+(``runs/notch_trace.txt``). Longer channels, a recycling folded cascode, a lead network at
+the output and a first, faster booster failed on the way (``doc/failures/bl_ota_hg-*.rst``). Its whole-core runs (lattice,
 notch over the seeds, top codes, carrier and power, model) have not been made.
 
 Clock

@@ -131,9 +131,10 @@ more of eight cores (pending `impulse_length`).
 commit 1171448, and the ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over
-mismatch, the top codes +56, +61 and -63 outside CI (`make topcode-codes`, run at 4189acb and
-met at every corner), the shortened impulse runs, the datasheet sweep, which is built and not
-run, and the whole IP with its register, which runs by `make demo` and not in CI.
+mismatch, the top codes +56, +61 and -63 outside CI (`make topcode-codes`, run at 23d827c and
+met at every corner), the shortened impulse runs, the datasheet sweep (`make sweeps`, run at
+9d7390a: its 38 impulse runs finished, its carrier run at the largest input stopped on its
+time step), and the whole IP with its register, which runs by `make demo` and not in CI.
 
 ## Set-up
 
