@@ -187,18 +187,6 @@ proc tone_case {path beta alpha amp} {
     ::cases::write $path [join $out \n]\n
 }
 
-# |(1 - A)/2| of the exact lattice at w.
-proc bandpass_gain {beta alpha w} {
-    set c [expr {$beta * (1.0 + $alpha)}]
-    set nr [expr {$alpha - $c * cos($w) + cos(2 * $w)}]
-    set ni [expr {$c * sin($w) - sin(2 * $w)}]
-    set dr [expr {1.0 - $c * cos($w) + $alpha * cos(2 * $w)}]
-    set di [expr {$c * sin($w) - $alpha * sin(2 * $w)}]
-    set d2 [expr {$dr * $dr + $di * $di}]
-    set ar [expr {($nr * $dr + $ni * $di) / $d2}]
-    set ai [expr {($ni * $dr - $nr * $di) / $d2}]
-    return [expr {hypot(1.0 - $ar, -$ai) / 2.0}]
-}
 
 # The exact lattice of the carrier code passes its centre at unity; the lattice of code 0
 # passes fs/3 at its own gain, well under a half; Q's level is the largest excursion.
@@ -210,7 +198,7 @@ test sweep_tone_gain_of_known_lattices {
     check_close [dict get $r input] 0.0155 1e-6 "input tone"
     check_close [dict get $r swing] 0.25 1e-6 "swing"
     check {[dict get $r at] eq "Q"} "at [dict get $r at]"
-    set want [bandpass_gain 0.0 0.9375 [expr {2.0 * acos(-1.0) / 3.0}]]
+    set want [exact_bp 0.0 0.9375 1.0 [expr {2.0 * acos(-1.0) / 3.0}]]
     check {$want < 0.1} "code 0 at fs/3: $want"
     tone_case $dir/zero.txt 0.0 0.9375 0.0155
     set r [::sweep::tone_run $dir/zero.txt -32 15 0.0155]
