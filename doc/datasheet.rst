@@ -5,7 +5,7 @@ Main figures
 ------------
 
 Unless a row names another run, the figures come from ``.ci/run`` on a clean clone of commit
-1171448 (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
+48df3c3 (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
 step (48 at alpha 8 and 96 at alpha 15), not the specification's 256. Every whole-core run
 simulates the extracted beta stage and the other blocks as schematics with estimated wire
 loads ("schematic, G extracted"). Limits are the specification's.
@@ -24,61 +24,61 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - -0.17 to +0.06 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (lattice)
+     - 48df3c3 (lattice)
    * - bandwidth error, the same codes
      - within 8 %
      - +0.70 to +1.40 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (lattice)
+     - 48df3c3 (lattice)
    * - bandwidth spread over beta / centre shift from alpha 8 to 15
      - 5 % / 0.5 %
      - 0.11 to 0.34 % / 0.001 to 0.121 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (lattice)
+     - 48df3c3 (lattice)
    * - bandpass gain at the centre
      - within 0.5 dB
      - -0.10 to -0.06 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (lattice)
+     - 48df3c3 (lattice)
    * - notch depth, beta 0, alpha 12
      - at least 35 dB
      - 40.0 to 44.4 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (lattice)
+     - 48df3c3 (lattice)
    * - notch depth over mismatch seeds 1 to 6
      - at least 35 dB (stretch 50 dB)
      - 38.3 to 68.9 dB (stretch not met)
      - tt
      - schematic, G extracted
-     - 1171448 (notch)
+     - 48df3c3 (notch)
    * - carrier selection, fs/4 over fs/8, beta 0, alpha 12
      - at least 15 dB
      - 16.84 to 16.89 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (carrier)
+     - 48df3c3 (carrier)
    * - supply power of the core
      - at most 2.1 mW at tt
      - 1.66 mW at tt (1.11 mW slow_cold, 2.53 mW fast_hot)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (carrier)
+     - 48df3c3 (carrier)
    * - vband / vnotch offset from vref, beta 0, alpha 12
      - none
      - +4.56 to +7.76 mV / +2.86 to +4.28 mV (+5.97 / +3.57 mV at tt)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (lattice, baseline before the input sample)
+     - 48df3c3 (lattice, baseline before the input sample)
    * - vband / vnotch offset from vref, code +63, alpha 12
      - none
-     - -24.7 to -23.4 mV / +31.2 to +35.4 mV
+     - -24.8 to -23.4 mV / +31.2 to +35.4 mV
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 1171448 (topcode, BP and N levels with zero input)
+     - 48df3c3 (topcode, BP and N levels with zero input)
    * - largest input for every node within vref +- 0.8 V
      - none
      - 115.3 mV at beta 0, alpha 12; 26.9 mV at alpha 15; 7.1 mV at code -63
@@ -209,7 +209,7 @@ Timing
      - 2.8 ns or more after p1 falls, settled 7.0 ns or more before p2 rises (1.9 and 4.0 ns
        at ff 3.6 V -40 C)
      - lshift bench, schematic, every corner and vdd 3.6 V with vddd 1.08 V at ss -40 C
-       (run 1171448); ``make crossings`` with vddd 1.32 and 1.08 V
+       (run 48df3c3); ``make crossings`` with vddd 1.32 and 1.08 V
    * - alpha enables and clr's fall
      - the same after p2 falls, before p1 rises
      - lshift bench (as above)
@@ -311,7 +311,8 @@ of the top deck on commit 678a29b, schematic with the extracted beta stage); the
 the shifters add about 6 uW to the core's 1.660 mW. The measured codes are beta -32, 0 and 48
 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner and
 over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre within
-1 %). Codes +56, +61 and -63 are run by ``make topcode-codes`` (``runs/topcode_codes.txt``,
+1 %; run 48df3c3: centre +0.18, +0.28 and +0.47 % at tt, slow_cold and fast_hot, +0.02 to
++0.83 % over the samples, largest excursion 0.296 to 0.340 V). Codes +56, +61 and -63 are run by ``make topcode-codes`` (``runs/topcode_codes.txt``,
 commit 23d827c, schematic with the extracted beta stage, reltol 1e-5, outside CI): at tt,
 slow_cold and fast_hot the largest OTA excursion was 0.233, 0.216 and 0.257 V at +56, 0.194,
 0.180 and 0.218 V at +61 and 0.125, 0.160 and 0.123 V at -63 (at its table input), and the
@@ -331,5 +332,5 @@ the extracted beta stage, runs named in that note): largest excursion 0.138,
 
    Bandpass and notch magnitude at tt, alpha 12/16, beta -32, 0 and 48: the DTFT of the
    transistor impulse responses (80 samples) of the lattice bench in the clean-clone run of
-   commit 1171448 (schematic, G extracted), with the ideal transfer of each code as dots.
+   commit 48df3c3 (schematic, G extracted), with the ideal transfer of each code as dots.
    Made by ``doc/plots/response.tcl`` (``make plots``) from that run's folder.

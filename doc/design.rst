@@ -501,6 +501,14 @@ points at slow_cold, 30 against 18 minutes with the same load on the machine); t
 benches keep 1e-4, since at their codes the inner loop's gain is 1.3 to 8. The notch over the
 six seeds read 43.3, 45.6, 47.4, 68.9, 38.3 and 41.8 dB in the run of 1171448.
 
+The clean-clone run of 48df3c3, the first with the top-code body at 1e-5, read code +63's
+centre at +0.18, +0.28 and +0.47 % (tt, slow_cold, fast_hot) and +0.28, +0.29, +0.22, +0.14,
++0.02 and +0.83 % over the six seeds at tt. Seed 6's figure is the sample's own: its fitted
+lattice has gamma 1.7 % large and a centre of +0.85 %, with 5.9 uV of residue. At code +63
+gamma is one 5.15 fF unit over the 128-unit feedback cap, and a ratio error of 2 % moves the
+centre by 1 %, so the top code keeps about 0.2 points against mismatch in that sample; the
+binding codes, where gamma is 16 to 96 units, are far less sensitive.
+
 The third line, p2r with its complement p2rb, is Q's sampling line: Q's top plate is on its
 summing node while it is high. It rises with phi2 and falls when a PMOS fed from the bias (a
 quarter of the bias branch) has ramped a 9 x 9 um cap_cmim past an inverter's threshold, so
@@ -511,7 +519,8 @@ top-plate pair as p2r's load, ``signoff sim signoff/benlat.toml clock``, schemat
 Simulation
 ----------
 
-Runs use ngspice 45 on one thread with ``method=trap reltol=1e-4``. Schematic nets carry
+Runs use ngspice 45 on one thread with ``method=trap reltol=1e-4``; the top-code bench body
+takes reltol 1e-5 (Clock). Schematic nets carry
 estimated wire loads (the kit's ``cparasitic``), and every MOS has its junction areas and
 perimeters. Each bench powers the chip up: every source rises from 0 over 1 us and the run
 starts from rest (``uic``), because a DC operating point of the whole core failed at
@@ -831,6 +840,11 @@ In the clean-clone run of 1171448 (the whole-core benches with KLU, nothing else
 machine) signoff started the topcode commands 47 to 64 minutes into the check, the level
 shifters' runs ran beside the last of them, and the spec check took 4,752 s; a whole-core
 clock took 7.4 to 8.8 s of one core, and ``.ci/run`` took 82.1 minutes and 598 CPU-minutes.
+In the clean-clone run of 48df3c3, with the top-code body at reltol 1e-5, the topcode commands
+began 30 to 50 minutes into the check, a whole-core clock took 4.7 to 5.6 s at reltol 1e-4
+where the runs had the machine to themselves and 8.9 to 9.7 s at 1e-5, the spec check took
+4,195 s, and ``.ci/run`` took 72.1 minutes and 471 CPU-minutes. The machine was faster that
+day: the same notch runs took 4.7 to 5.1 s a clock against 7.4 to 8.8 s in 1171448's run.
 
 The same 90-clock run at tt (beta 0, alpha 8, 48 samples, the first G and Q) with the first
 and the reworked generator gave 651 and 653 points a clock, and 652 and 688 s of one core

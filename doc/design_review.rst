@@ -238,7 +238,8 @@ Fourth review
        The 256-clock plan stays out of CI (pending ``impulse_length``, with its cost).
        signoff starts bench commands in the order of the rows that read them, so the
        top-code rows, the longest of the project's own, come first among them; the whole-core
-       benches use KLU (a few percent). The clean-clone run of 1171448 took 82.1 minutes.
+       benches use KLU (a few percent). The clean-clone run of 1171448 took 82.1 minutes,
+       that of 48df3c3 (top-code body at reltol 1e-5) 72.1 minutes on a faster day.
      - tests ``runner_queue_longest_first``, ``runner_longest_first_*`` and
        ``runner_stale_registrations_ignored``; bench ``modelgain``;
        CI's time in the README.
@@ -276,7 +277,9 @@ Fourth review
        -0.05 to +0.31 %; a few uV of slow charge error on the response, multiplied by the
        inner loop's 128, moved the peak. The top-code bench runs at reltol 1e-5, where the
        peak and the fit agree within 0.04 points at slow_cold (+0.28 %); at fast_hot about
-       11 uV of residue stays at either setting and the peak reads +0.47 %.
+       11 uV of residue stays at either setting and the peak reads +0.47 %. In CI (run
+       48df3c3) the seeds read +0.02 to +0.83 %; seed 6's +0.83 % is a real ratio error of
+       that sample (fit +0.85 %), so mismatch leaves the top code about 0.2 points there.
      - clock bench rows ``clock_late_rise_*``, ``clock_dummy_*``, ``clock_reset_skew``;
        notch and topcode benches in CI; ``benches/lattice_fit.tcl`` and its tests
        (``fit_*``); the settings' runs in ``doc/design.rst``, Clock.

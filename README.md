@@ -55,9 +55,9 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 1171448 with an empty HOME, started at 04:49
-on this machine of 8 cores with nothing else running: it took 82.1 minutes (GNU time: 1:22:05
-wall, 598 CPU-minutes) and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (49 of 49
+Figures from `.ci/run` on a clean clone of commit 48df3c3 with an empty HOME, started at 11:34
+on this machine of 8 cores with nothing else running: it took 72.1 minutes (GNU time: 1:12:08
+wall, 471 CPU-minutes) and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (49 of 49
 rows, 4 of 4 planted faults caught) and `signoff/bl_beta.toml`. Every whole-core run simulates
 the extracted G (`bl_beta`, drawn) and the other blocks as schematics with estimated wire loads;
 rows marked (model) come from the real-number model, (RTL) from RTL or gate-level simulation.
@@ -76,9 +76,9 @@ Limits are the specification's unless marked.
 | output offsets from vref, beta 0 (lattice): vband / vnotch | none | +5.97 / +3.57 mV | +4.56 / +2.86 mV | +7.76 / +4.28 mV |
 | carrier selection (carrier, the core) | at least 15 dB | 16.89 dB | 16.84 dB | 16.89 dB |
 | supply power (carrier, the core) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
-| code +63: largest OTA excursion / centre error (topcode) | 0.8 V / within 1% | 0.326 V / +0.67% | 0.299 V / +0.95% | 0.340 V / +0.59% |
-| code +63 over mismatch seeds 1 to 6 (topcode) | 0.8 V / within 1% | 0.295 to 0.338 V / -0.23 to +0.67% | - | - |
-| code +63, vband / vnotch with zero input (topcode) | none | -24.7 / +34.2 mV | -23.7 / +31.2 mV | -23.4 / +35.4 mV |
+| code +63: largest OTA excursion / centre error (topcode, reltol 1e-5) | 0.8 V / within 1% | 0.327 V / +0.18% | 0.299 V / +0.28% | 0.340 V / +0.47% |
+| code +63 over mismatch seeds 1 to 6 (topcode, reltol 1e-5) | 0.8 V / within 1% | 0.296 to 0.339 V / +0.02 to +0.83% | - | - |
+| code +63, vband / vnotch with zero input (topcode) | none | -24.8 / +34.3 mV | -23.8 / +31.2 mV | -23.4 / +35.4 mV |
 | OTA DC gain / phase margin, least of the eight (ota) | 60 dB / 60 deg | 72.8 dB / 68.9 deg | 69.4 dB / 70.7 deg | 72.6 dB / 66.4 deg |
 | start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
 | clock non-overlap / duty (clock; the project's rows, 9 ns at fast_hot) | 5 ns / 45 to 55% | 12.6 ns / 48.5% | 13.7 ns / 48.4% | 11.7 ns / 48.6% |
@@ -95,40 +95,39 @@ Limits are the specification's unless marked.
 
 The beta stage's figures are from the extracted layout (`signoff/bl_beta.toml` in the same
 run). The top bench's figures come from one `make demo` run at tt (commit 4189acb, the same
-circuit and benches as 1171448), 59 minutes of one core, seven other simulations sharing the
-machine for about half of it.
+circuit as 48df3c3), 59 minutes of one core, seven other simulations sharing the machine for
+about half of it.
 
-Against the clean-clone run of f4e1b1d (the README's results before), the whole-core benches
-now use the KLU solver (`doc/design.rst`, Time points): the same time points, a quarter less
-matrix-factor time, and figures moved by the simulator's own spread (the lattice at tt: centre
-by up to 0.08 points, bandwidth by up to 0.29 points). Code +63's centre moved from +0.36,
-+0.88 and +0.52 % to +0.67, +0.95 and +0.59 % at tt, slow_cold and fast_hot, and over the
-mismatch seeds from -0.41..+0.89 % to -0.23..+0.67 %: slow_cold is now 0.05 points inside
-the 1 % limit, within the spread that a change of solver or step bound gives, so that row has
-no margin against the simulator itself (`doc/design.rst`, Clock). The model row moved from
-0.11 to 0.21 dB with the transistor run it is compared with. No whole-core run of this CI
-stopped on its time step (4,124 whole-core clocks and the level shifters' four runs). The
-impulse runs are 122, 90 and 138 clocks, not the specification's 256 (pending
+Against the clean-clone run of 1171448 (the README's results before), of the benches that CI
+runs only the top-code bench changed: its body now runs at reltol 1e-5 (`benches/topcode.sp`). Its code +63 centre
+had read +0.67, +0.95 and +0.59 % at tt, slow_cold and fast_hot, slow_cold 0.05 points inside
+the limit, and runs that changed only the simulator's step bound or tolerance moved it from
+-0.33 to +0.95 % at slow_cold while the exact lattice fitted to the same samples stayed within
+-0.05 and +0.31 % (`benches/lattice_fit.tcl`; `doc/design.rst`, Clock): a few uV of the
+simulator's charge error on the response, multiplied by the inner loop's 128 at that code,
+moved the DTFT's peak. At reltol 1e-5 the peak and the fit agree within 0.04 points at
+slow_cold. Over the mismatch seeds code +63 now reads +0.02 to +0.83 %; seed 6's +0.83 % is
+that sample's own (the fit gives +0.85 %, gamma 1.7 % large), so at the top code mismatch
+leaves about 0.2 points. Every other figure is the same as in 1171448's run. No whole-core run
+of this CI stopped on its time step (4,124 whole-core clocks and the level shifters' four
+runs). The impulse runs are 122, 90 and 138 clocks, not the specification's 256 (pending
 `impulse_length`).
 
-CI took 82.1 minutes, inside its aim of 90 (99.7 minutes for the clean-clone run of f4e1b1d,
-134 for 94269f0; a second clean clone, of a260a26, which changes only documents and the
-wording of `signoff/pending` after 1171448, took 85.6 minutes and 621 CPU-minutes, `SIGNOFF
-PASS` for both configurations with the same figures): benlat's spec check 4,752 s, its planted faults 125 s, and bl_beta beside
-them. A whole-core clock took 7.4 to 8.8 s of one core over the runs, against 9.0 to 10.6 s
-in the run of f4e1b1d, which shared the machine with `make crossings` for 49 of its minutes;
-KLU's share of that is a few percent (an A/B of eight runs side by side), the rest is the
-machine. The whole-core runs take the time: 38 runs of 4,124 clocks, some 550 of the 598
-CPU-minutes, with the lattice (1,782 clocks) and the top-code runs at code +63 (1,170 clocks,
-of which 780 over mismatch) the largest, then the notch over mismatch (732) and the carriers
-(318). The top-code rows now come first among the project's own, so signoff started their
-commands 47 to 64 minutes into the check, against 58 to 78 before, and the level shifters'
-runs, which end in 10 minutes, ran beside the last of them. The specification's 256-clock
-runs would add about 3,700 whole-core clocks, some 500 CPU-minutes at this run's rate, an hour
-more of eight cores (pending `impulse_length`).
+CI took 72.1 minutes, inside its aim of 90 (82.1 minutes and 598 CPU-minutes for the
+clean-clone run of 1171448, 99.7 for f4e1b1d, 134 for 94269f0): benlat's spec check 4,195 s,
+its planted faults 88 s, and bl_beta beside them. The machine was faster than in the run of
+1171448: a whole-core clock at reltol 1e-4 took 4.7 to 5.6 s of one core where the runs had
+the machine to themselves (7.4 to 8.8 s in 1171448) and 8 to 16 s while the clock, OTA and
+start-up benches, which take no slot, ran beside them; a top-code clock at reltol 1e-5 took
+8.9 to 9.7 s. The whole-core runs take the time: 38 runs of 4,124 clocks, with the lattice
+(1,782 clocks) and the top-code runs at code +63 (1,170 clocks, of which 780 over mismatch,
+now at 1.8 to 1.9 times the cost of a clock) the largest, then the notch over mismatch (732)
+and the carriers (318). signoff started the top-code commands 30 to 50 minutes into the
+check. The specification's 256-clock runs would add about 3,700 whole-core clocks, some 300
+to 500 CPU-minutes at the rates of these two runs (pending `impulse_length`).
 
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the clean-clone run of
-commit 1171448, and the ideal transfer of each code](doc/plots/response_tt.png)
+commit 48df3c3, and the ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over
 mismatch, the top codes +56, +61 and -63 outside CI (`make topcode-codes`, run at 23d827c and
@@ -159,7 +158,7 @@ list of open items, `signoff/pending`, which CI prints.
 
 Other targets: `make netlist` (the register's gate netlist from a fresh flow run),
 `make code-table` and `make noise` (the datasheet's code table from the model and its noise
-estimate), `make sweeps`, `make topcode-codes`, `make crossings` and `make crossings-topcode`
+estimate), `make notch-trace` (the model's notch with the OTA gains raised stage by stage), `make sweeps`, `make topcode-codes`, `make crossings` and `make crossings-topcode`
 (recorded transistor runs outside CI, results in `runs/`), `make plots`.
 
 ## Layout of the repository
