@@ -6,8 +6,8 @@ What was seen
    vss, and 0.25 pF in series with an rppd of 1u/19u (about 5 kOhm). On a long-channel OTA
    (input 112u/0.8u, fold sources 54u/2u, PMOS cascodes 30u/0.8u, NMOS cascodes 40u/2u, mirror
    6u/0.8u), S's reset fixture of benches/ota.sp read 78.7 / 83.5 / 86.7 deg at fast_hot / tt /
-   slow_cold, with 80.8 dB of least gain. A 10 mV step into that loop (a deck run by hand)
-   overshot 29.5 % at fast_hot, where bl_ota overshoots 11.0 %.
+   slow_cold, with 80.8 dB of least gain. A 10 mV step into that loop (a scratch deck, not
+   committed) overshot 29.5 % at fast_hot, where bl_ota overshoots 11.0 %.
 
 Cause
    Above the zero the output sees the resistor, not the cap, so the loop gain stays at -2 to

@@ -8,8 +8,8 @@ What was seen
    device long (fold sources 48u/2u, PMOS cascodes 32u/1.2u, NMOS cascodes 16u/2u, mirror
    12u/2u) and the input pair at 1.4u, the gain reached 82.5 to 83.6 dB, but S's reset loop
    had 37.8 to 47.8 deg and the crossovers fell 24 to 45 %. A search over the output-branch
-   lengths and widths, the input pair and the output cap (S's and Q's fixtures alone, run by
-   hand) found at most 79.7 dB with 60 deg and the crossovers 15 % down, and 78.9 dB with
+   lengths and widths, the input pair and the output cap (S's and Q's fixtures alone, in
+   scratch decks not committed) found at most 79.7 dB with 60 deg and the crossovers 15 % down, and 78.9 dB with
    65 deg. On the way, 48u/2u fold sources carried 36.7 uA against bl_ota's 41.1 uA at
    fast_hot, less than the 44 uA tail; 54u/2u gave the same current as 24u/1u at every corner.
 

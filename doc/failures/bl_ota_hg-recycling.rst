@@ -9,7 +9,8 @@ What was seen
    but S's reset loop had 29.0 / 27.5 / 25.0 deg; with the mirrors at L = 0.5u, 35 / 33 /
    30 deg. A 0.94 pF output cap gave 65.3 / 63.6 / 60.8 deg with S's reset crossover 39 to 43 %
    below bl_ota's and the gain down to 77.7 dB; a search over the sizes with that crossover
-   left free found at most 76.6 dB at 62 deg (runs by hand on S's and Q's fixtures).
+   left free found at most 76.6 dB at 62 deg (scratch decks of S's and Q's fixtures, not
+   committed).
 
 Cause
    The cross mirrors' diode nodes put a pole and a zero below S's reset crossover (110 to
