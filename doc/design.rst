@@ -336,8 +336,19 @@ loop's crossover falls by more than 5 %. At ff 3.6 V -40 C the gain at vref + 0.
 81 to 82 dB, where the output NMOS cascode's avalanche current sets it. The model, with S's
 and Q's gains at 28,500 (89.1 dB) and the others as they are, gives a notch of 58.8 dB
 (``runs/notch_trace.txt``). Longer channels, a recycling folded cascode, a lead network at
-the output and a first, faster booster failed on the way (``doc/failures/bl_ota_hg-*.rst``). Its whole-core runs (lattice,
-notch over the seeds, top codes, carrier and power, model) have not been made.
+the output and a first, faster booster failed on the way (``doc/failures/bl_ota_hg-*.rst``).
+
+With S and Q instantiating bl_ota_hg in a copy of the project (``cells/bl_sum.sp``,
+``cells/bl_integ.sp`` and the configuration's cell lists changed; ``signoff sim
+signoff/benlat.toml lattice --corner tt --samples 0`` and ``notch --corner tt``, schematic with
+the extracted G), the lattice at tt gave a notch of 59.5 dB (model 58.8 dB), centre errors
+-0.12 to +0.04 %, bandwidth errors +0.06 to +0.72 % and a bandpass gain of -0.04 to +0.01 dB.
+The six mismatch samples gave 42.9, 54.7, 43.3, 57.8, 43.6 and 49.2 dB: two of six reach the
+stretch row's 50 dB, and the worst, near 43 dB, is where the samples' own errors alone were
+estimated to leave it. (The seeds draw other samples than with bl_ota, since the draws follow
+the order of instantiation.) The top codes, the other corners, the carrier and power, the
+model and the start-up with bl_ota_hg in the core have not been run, so it is not in the
+core yet.
 
 Clock
 -----
