@@ -287,9 +287,15 @@ figures of codes +57 to +63 here carry that spread.
 The carrier at beta -32, alpha 15 at its largest input (15.5 mV at 333.3 kHz, where the
 model puts Q at vref +- 0.8 V) did not finish: the run stopped on its time step at each of
 the four maximum steps, the last two at 177.566 and 246.566 us, each 47 ns into phi2, as the
-tone approached its full size (after 137 and 206 clocks of the tone). Its cause was not
-traced, and the row ``sweep_carrier_gain`` stays unmeasured (``signoff/pending``, key
-``sweeps``).
+tone approached its full size (after 137 and 206 clocks of the tone), and the row
+``sweep_carrier_gain`` stays unmeasured (``signoff/pending``, key ``sweeps``). The same run
+at 0.75 of that input (11.6 mV, ``signoff sim runs/sweeps.toml sweep`` in a copy whose list
+holds only this line) finished: bandpass gain at the tone -0.30 dB, largest excursion 0.672 V
+at Q, where the model puts Q at 0.60 V. So at this code Q swings about 12 % more than the
+model says, and at the full input it would pass vref + 0.8 V; that is the likeliest cause of
+the stops, not yet shown. Scaled from this run, Q reaches vref + 0.8 V at about 13.8 mV,
+so until the table's largest input covers it, keep the carrier at code -32, alpha 15 below
+that.
 
 Noise
 -----
