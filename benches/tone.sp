@@ -9,4 +9,8 @@ Vinm vinm 0 PWL(0 0 {tramp} {vdd/2})
 Rin vins vin 1k
 
 .tran {tmax} {tstop} uic
+
+* At the carrier's largest input (code -32, alpha 15) runs at reltol 1e-4 stopped on their
+* time step at every maximum step; at 1e-5 the run finishes.
+.option reltol=1e-5
 .include ota_outputs.sp

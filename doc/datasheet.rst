@@ -291,11 +291,12 @@ tone approached its full size (after 137 and 206 clocks of the tone), and the ro
 ``sweep_carrier_gain`` stays unmeasured (``signoff/pending``, key ``sweeps``). The same run
 at 0.75 of that input (11.6 mV, ``signoff sim runs/sweeps.toml sweep`` in a copy whose list
 holds only this line) finished: bandpass gain at the tone -0.30 dB, largest excursion 0.672 V
-at Q, where the model puts Q at 0.60 V. So at this code Q swings about 12 % more than the
-model says, and at the full input it would pass vref + 0.8 V; that is the likeliest cause of
-the stops, not yet shown. Scaled from this run, Q reaches vref + 0.8 V at about 13.8 mV,
-so until the table's largest input covers it, keep the carrier at code -32, alpha 15 below
-that.
+at Q, where the model puts Q at 0.60 V. The full input ran through at reltol 1e-5 (the same
+copy with that option in the tone body, which ``benches/tone.sp`` now holds): bandpass gain
+at the tone -0.32 dB, within the row's 0.5 dB, but Q's largest excursion was 0.875 V. So at
+this code Q swings about 12 % more than the model says, and the model's largest input takes
+Q past vref + 0.8 V. Scaled from these runs, Q reaches 0.8 V at about 13.8 mV, so until the
+table's largest input covers it, keep the carrier at code -32, alpha 15 below that.
 
 Noise
 -----
