@@ -28,8 +28,9 @@ First review
      - the model's code table (``doc/code_table.rst``: largest input of every code); the
        datasheet sweep ``make sweeps`` at those inputs (``runs/sweeps.txt``, 9d7390a: 38
        impulse runs, largest OTA excursion 0.309 V). The carrier at beta = -32, alpha = 15
-       at its largest input stopped on its time step at every maximum step, so this case has
-       no transistor figure yet (pending key ``sweeps``).
+       at its largest input (15.5 mV) stopped on its time step at every maximum step at
+       reltol 1e-4; at 1e-5, in a copy, it ran through with Q at 0.875 V, so the model's
+       largest input is about 12 % high at this code (pending key ``sweeps``; datasheet).
    * - DR2
      - Code +63 with the seven-stage plan: one 0.07% weight error moved the centre 1.9%,
        because Q integrated G + D.
