@@ -133,7 +133,8 @@ Open items, each with its reason, are in `signoff/pending`: the notch's stretch 
 mismatch, the top codes +56, +61 and -63 outside CI (`make topcode-codes`, run at 23d827c and
 met at every corner), the shortened impulse runs, the datasheet sweep (`make sweeps`, run at
 9d7390a: its 38 impulse runs finished, its carrier run at the largest input stopped on its
-time step), and the whole IP with its register, which runs by `make demo` and not in CI.
+time step; at reltol 1e-5, now the tone body's setting, it ran through with Q at 0.875 V, past
+vref + 0.8 V), and the whole IP with its register, which runs by `make demo` and not in CI.
 
 ## Set-up
 
