@@ -157,6 +157,14 @@ proc ::sweep::line {beta alpha amp r} {
         [measure::db [dict get $response gain]] $swing]
 }
 
+# Figures of one finished run of either kind.
+proc ::sweep::measure_run {kind path beta alpha amp} {
+    variable clear
+    if {$kind eq "carrier"} { return [tone_run $path $beta $alpha $amp] }
+    use $beta $alpha
+    return [::topcode::measure_run $path $amp $clear]
+}
+
 # The carrier run's line.
 proc ::sweep::tone_line {beta alpha amp r} {
     set head [format "note: carrier at code %d alpha %d, tone of %.1f mV" $beta $alpha [expr {$amp * 1e3}]]
@@ -202,16 +210,10 @@ proc ::sweep::main {list} {
         lassign $run kind beta alpha amp
         set label "$kind $beta $alpha"
         set wave [file join $dir wave.txt]
-        if {$kind eq "carrier"} {
-            set measured [catch {tone_run $wave $beta $alpha $amp} r]
-        } else {
-            use $beta $alpha
-            set measured [catch {::topcode::measure_run $wave $amp $::sweep::clear} r]
-        }
         if {[dict exists $result runs $label]} {
             set r [dict create failed [dict get $result runs $label]]
             incr bad
-        } elseif {$measured} {
+        } elseif {[catch {measure_run $kind $wave $beta $alpha $amp} r]} {
             set r [dict create failed "can't be measured: $r"]
             incr bad
         } elseif {$kind eq "carrier"} {
