@@ -133,10 +133,10 @@ Pins of benlat
      - 1.2 V; alpha code, alpha = code/16
    * - vband
      - out
-     - bandpass (1 - A)/2, valid at the end of phi2; drives 1 pF
+     - bandpass (1 - A)/2, valid at the end of phi2; needs a 1 pF load
    * - vnotch
      - out
-     - notch (1 + A)/2, valid at the end of the next phi1; drives 1 pF
+     - notch (1 + A)/2, valid at the end of the next phi1; needs a 1 pF load
    * - vdd, vss
      - supply
      - 3.0 to 3.6 V, the analog core and the level shifters
