@@ -7,6 +7,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
 source [file join $root benches lattice.tcl]
+source [file join $root lib loop.tcl]
 
 namespace eval ::model {
     # Code of the comparison: beta -0.5 puts the inner loop's G at its largest weight of the
@@ -42,74 +43,14 @@ proc ::model::fail {kind message} {
     return -code error -errorcode [list MODEL $kind] $message
 }
 
-# The OTA deck: benches/ota.sp's fixtures in their positions, with the cells from the netlist
-# that signoff hands over, printing each stage's DC gain as ota.sp reads it (the least over
-# three output levels, loop closed at DC) and the loop's crossover at mid-rail.
-proc ::model::ota_deck {header netlist root corner} {
-    set chan [open [file join $root benches ota.sp] r]
-    set text [read $chan]
-    close $chan
-    set body {}
-    set control 0
-    foreach line [lrange [split $text \n] 1 end] {
-        set key [string tolower [lindex [regexp -all -inline {\S+} $line] 0]]
-        if {$key eq ".control"} { set control 1 }
-        if {!$control && $key ni {.include .inc .end}} { lappend body $line }
-        if {$key eq ".endc"} { set control 0 }
-    }
-    set fixtures [lmap {stage suffix window} $::model::stages {set stage}]
-    set saved [lmap stage $fixtures {format "db(-v(%sm_x)/v(%sm_inn))" $stage $stage}]
-    return [join [list \
-        "* benlat model: OTA gains and loop crossovers in their positions, corner $corner" \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        {*}$body \
-        ".control" \
-        "set wr_vecnames" \
-        "run" \
-        "foreach stage $fixtures" \
-        "  let worst = 1e9" \
-        "  foreach level m l h" \
-        "    let t = -v({\$stage}{\$level}_x)/v({\$stage}{\$level}_inn)" \
-        "    let a = 20*log10(abs(t\[0\]))" \
-        "    if a < worst" \
-        "      let worst = a" \
-        "    end" \
-        "  end" \
-        "  echo \"gain_db_\$stage = \$&worst\"" \
-        "  let t = -v({\$stage}m_x)/v({\$stage}m_inn)" \
-        "  let tdb = db(t)" \
-        "  let crossover = -1" \
-        "  meas ac crossover when tdb=0 fall=1" \
-        "  echo \"fc_hz_\$stage = \$&crossover\"" \
-        "end" \
-        "wrdata wave.txt [join $saved]" \
-        ".endc" \
-        ".end"] \n]\n
-}
-
-# Gains (dB) and crossovers (Hz) from the OTA deck's log: a dict stage -> {gain_db fc_hz}.
-# A crossover that the deck could not find prints as -1, since a failed meas would keep the
-# previous stage's value.
+# Gains (dB) and crossovers (Hz) from the OTA deck's data (benches/ota.sp's fixtures, read as
+# the ota bench reads them): a dict stage -> {gain_db fc_hz}, the gain the least over three
+# output levels with the loop closed at DC, the crossover that of the mid-rail loop.
 proc ::model::ota_figures {path} {
-    if {![file exists $path]} { fail FILE "no OTA log $path" }
-    set chan [open $path r]
-    set text [read $chan]
-    close $chan
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set out [dict create]
-    foreach {stage suffix window} $::model::stages {
-        set pair {}
-        foreach name {gain_db fc_hz} {
-            set found [regexp -all -inline -line "^${name}_$stage = (\\S*)\\s*\$" $text]
-            if {[llength $found] != 2} { fail FILE "$path: [expr {[llength $found] / 2}] lines of ${name}_$stage, not 1" }
-            set value [lindex $found 1]
-            if {![regexp "^$number\$" $value]} { fail FILE "$path: ${name}_$stage is '$value', not a number" }
-            lappend pair $value
-        }
-        lassign $pair gain fc
-        if {$fc <= 0.0} { fail FILE "$path: crossover of $stage is $fc Hz" }
-        dict set out $stage $pair
+    dict for {stage entry} [loop::stages [loop::all [loop::data $path]]] {
+        lassign $entry gain pm fc
+        dict set out $stage [list $gain $fc]
     }
     return $out
 }
@@ -366,10 +307,10 @@ proc ::model::bp_error {model transistors lo hi points} {
     return [dict create err_db $worst signed_db $signed at $at]
 }
 
-# The model's parameters from the OTA deck's log and the extracted gamma array: a dict with
+# The model's parameters from the OTA deck's data and the extracted gamma array: a dict with
 # ota (the figures of ota_figures) and parameters.
-proc ::model::block_parameters {ota_log header netlist} {
-    set ota [ota_figures $ota_log]
+proc ::model::block_parameters {ota_wave header netlist} {
+    set ota [ota_figures $ota_wave]
     set parameters [parameters $ota [gamma_caps $netlist [carea $header]]]
     return [dict create ota $ota parameters $parameters]
 }
@@ -427,10 +368,10 @@ proc ::model::gains {} {
     global root
     lassign [runner::settings] header netlist top corner command
     set ota_dir [file join $top ota]
-    runner::run_or_exit modelgain [list ota $ota_dir [ota_deck $header $netlist $root $corner]] \
+    runner::run_or_exit modelgain [list ota $ota_dir [loop::deck $header $netlist $root "model, corner $corner"]] \
         $netlist $command [dict create ota 0]
     if {[catch {
-        set blocks [block_parameters [file join $ota_dir ngspice.log] $header $netlist]
+        set blocks [block_parameters [file join $ota_dir wave.txt] $header $netlist]
         set parameters [dict get $blocks parameters]
         lassign [both $top $root $parameters] model differ
     } message]} {
@@ -468,13 +409,13 @@ proc ::model::compare {} {
     set ota_dir [file join $top ota]
     set core_dir [file join $top [lattice::name $beta $alpha]]
     set decks [list \
-        ota $ota_dir [ota_deck $header $netlist $root $corner] \
+        ota $ota_dir [loop::deck $header $netlist $root "model, corner $corner"] \
         core $core_dir [lattice::deck $beta $alpha $samples $header $netlist $root $corner]]
     set clocks [dict create ota 0 core [runner::clocks [measure::stop_time $samples] $measure::period]]
     runner::run_or_exit model $decks $netlist $command $clocks
 
     if {[catch {
-        set blocks [block_parameters [file join $ota_dir ngspice.log] $header $netlist]
+        set blocks [block_parameters [file join $ota_dir wave.txt] $header $netlist]
         set ota [dict get $blocks ota]
         set parameters [dict get $blocks parameters]
         set core [measure::impulse [measure::sample [measure::read_wave [file join $core_dir wave.txt]]] \

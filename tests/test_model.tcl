@@ -80,28 +80,27 @@ test model_read_output {
     }
 }
 
-# The OTA deck's log: every stage's gain and crossover, once each, as numbers.
+# The OTA deck's data: every stage's gain and crossover, read as the ota bench reads them.
 test model_ota_figures {
     set dir [scratch model_ota]
-    set lines {}
-    foreach stage {d i g q s v b n} {
-        lappend lines "gain_db_$stage = 72.7923" "crossover           =  1.0e+07" "fc_hz_$stage = 1.0E+07"
-    }
-    set chan [open $dir/good.log w]; puts $chan [join $lines \n]; close $chan
-    set f [::model::ota_figures $dir/good.log]
-    check {[dict get $f q] eq {72.7923 1.0E+07}} "q: [dict get $f q]"
-    check_error {::model::ota_figures $dir/none.log} {MODEL FILE} {no OTA log}
-    set chan [open $dir/missing.log w]; puts $chan [join [lrange $lines 3 end] \n]; close $chan
-    check_error {::model::ota_figures $dir/missing.log} {MODEL FILE} {0 lines of gain_db_d}
-    set chan [open $dir/garbled.log w]; puts $chan [join [lreplace $lines 2 2 "fc_hz_d = 1.0E+0x"] \n]; close $chan
-    check_error {::model::ota_figures $dir/garbled.log} {MODEL FILE} {not a number}
-    set chan [open $dir/twice.log w]; puts $chan [join [concat $lines [list "gain_db_s = 40.0"]] \n]; close $chan
-    check_error {::model::ota_figures $dir/twice.log} {MODEL FILE} {2 lines of gain_db_s}
+    set freqs [::cases::loop_freqs]
+    set pi [expr {acos(-1.0)}]
+    set wt [expr {2.0 * $pi * 4361.29e3}]
+    set pz [expr {2.0 * $pi * 1e10}]
+    lassign [::cases::known_loop $wt $pz $freqs] tv ti
+    set loops [dict create]
+    foreach fixture [loop::fixtures] { dict set loops $fixture [list $tv $ti] }
+    ::cases::loop_wave $dir/wave.txt $freqs [loop::fixtures] loop::vectors $loops
+    set f [::model::ota_figures $dir/wave.txt]
+    lassign [dict get $f q] gain fc
+    check_close $gain 72.7923 0.001 "Q's gain (dB)"
+    check_close [expr {$fc / [lindex [::cases::known_margin $wt $pz] 0]}] 1.0 0.01 "Q's crossover over the exact one"
+    check_error {::model::ota_figures $dir/none.txt} {LOOP FILE} {no loop data}
     # a gain of 72.79 dB is 4361 V/V; the crossover sets the residue exp(-2 pi fc t)
     set caps [dict create one 5e-15 e0 5e-15 e1 10e-15 e2 20e-15 e3 40e-15 e4 80e-15 e5 160e-15 e6 320e-15 fb 640e-15 other 0.0]
     set p [::model::parameters $f $caps]
-    check_close [dict get $p GAIN_Q] 4361.29 0.01 "Q's gain"
-    check_close [dict get $p RES_Q] [expr {exp(-2.0 * acos(-1.0) * 1e7 * 191e-9)}] 1e-15 "Q's residue"
+    check_close [dict get $p GAIN_Q] 4361.29 0.1 "Q's gain"
+    check_close [dict get $p RES_Q] [expr {exp(-2.0 * acos(-1.0) * $fc * 191e-9)}] 1e-15 "Q's residue"
     check_close [dict get $p CG_6] 320.0 1e-9 "group 6 (fF)"
     check_close [dict get $p FB_G] [expr {640.0 / (640.0 + 640.0 + 20.0)}] 1e-12 "G's feedback factor"
     # gamma = 1 - code/64 with exact units
@@ -160,17 +159,6 @@ test model_gamma_caps {
     check_error {::model::gamma_caps $dir/none.spice 1.5e-15} {MODEL NETLIST} {0 definitions}
 }
 
-# The OTA deck takes ota.sp's fixtures without its includes, and the cells from the netlist.
-test model_ota_deck {
-    set text [::model::ota_deck /h/header.spice /h/cells.spice $root tt]
-    set lines [split $text \n]
-    check {[string match {\* *} [lindex $lines 0]]} "title: [lindex $lines 0]"
-    check {[llength [lsearch -all -regexp $lines {^\.include}]] == 2} "includes: [lsearch -all -inline -regexp $lines {^\.include}]"
-    check {[lsearch $lines {XSm vref *}] >= 0} "S's fixture is missing"
-    check {[llength [lsearch -all $lines {.control}]] == 1} "one control section"
-    check {[lsearch $lines {wrdata wave.txt *}] >= 0} "no wave.txt"
-}
-
 # The model with ideal OTAs and exact ratios is the lattice: its impulse response equals the
 # difference equation's, at two codes (group 6 on and off).
 test model_known_biquad {
@@ -218,31 +206,38 @@ test model_gain_lines {
     check {$lines eq {{gain_d_db = 70.11} {gain_i_db = 70.22} {gain_g_db = 70.33} {gain_q_db = 70.44} {gain_s_db = 70.56} {gain_v_db = 70.67} {gain_bp_db = 70.78} {gain_n_db = 70.89}}} "lines: $lines"
 }
 
-# The short bench of the model's gains, as signoff runs it, with the fake simulator's OTA log,
-# an extracted beta stage and a kit corner file of its own: the gains that the log gives,
-# the model run in Icarus and Verilator. A garbled or cut log, or a netlist without the
-# beta stage, fails the bench with no figure.
-proc modelgain_run {dir log {netlist {}}} {
+# The short bench of the model's gains, as signoff runs it, with the fake simulator's OTA loop
+# data, an extracted beta stage and a kit corner file of its own: the gains that the data
+# give, the model run in Icarus and Verilator. Garbled or cut data, or a netlist without the
+# beta stage, fail the bench with no figure.
+proc modelgain_run {dir data {netlist {}}} {
     global root
     ::cases::write $dir/cornerCAP.lib "* caps\n.LIB cap_typ\n.param cap_carea = 1.5E-15\n.ENDL cap_typ\n"
     ::cases::write $dir/header.spice "* tt\n.lib $dir/cornerCAP.lib cap_typ\n.param vdd=3.3\n"
     if {$netlist eq {}} { model_beta_netlist $dir/cells.spice {x x} } else { ::cases::write $dir/cells.spice $netlist }
-    ::cases::write $dir/ota.log $log
+    ::cases::write $dir/loops.txt $data
     set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
         SIGNOFF_CORNER tt BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
-        BENLAT_FAKE_OTA $dir/ota.log BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS 1]
+        BENLAT_FAKE_OTA $dir/loops.txt BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS 1]
     set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches model.tcl] gains 2>@1} out options]
     return [list $code $out]
 }
 
 test modelgain_bench {
-    set lines {}
+    set freqs [::cases::loop_freqs]
+    set pi [expr {acos(-1.0)}]
+    set pz [expr {2.0 * $pi * 1e10}]
+    set loops [dict create]
     set k 0
-    foreach stage {d i g q s v b n} {
-        lappend lines "gain_db_$stage = [expr {70.0 + [incr k] * 0.5}]" "fc_hz_$stage = 2.0e+07"
+    foreach stage $loop::stages {
+        set wt [expr {2.0 * $pi * 1e3 * pow(10.0, (70.0 + [incr k] * 0.5) / 20.0)}]
+        foreach level $loop::levels {
+            dict set loops $stage$level [lrange [::cases::known_loop $wt $pz $freqs] 0 1]
+        }
     }
     set dir [scratch modelgain]
-    lassign [modelgain_run $dir [join $lines \n]\n] code out
+    ::cases::loop_wave $dir/loops.txt $freqs [loop::fixtures] loop::vectors $loops
+    lassign [modelgain_run $dir [read_file $dir/loops.txt]] code out
     check {$code == 0} "exit $code: $out"
     set figures [lsearch -all -inline -regexp [split $out \n] { = }]
     check {$figures eq {{gain_d_db = 70.50} {gain_i_db = 71.00} {gain_g_db = 71.50} {gain_q_db = 72.00} {gain_s_db = 72.50} {gain_v_db = 73.00} {gain_bp_db = 73.50} {gain_n_db = 74.00}}} "figures: $figures"
@@ -250,13 +245,16 @@ test modelgain_bench {
     foreach simulator {icarus verilator} {
         check {[llength [split [string trim [read_file $dir/$simulator/model.txt]] \n]] == 122} "$simulator wrote no run of 121 samples"
     }
-    check {[regexp -line {^GAIN_Q = 3981.07} [read_file $dir/params.txt]]} "params.txt: [read_file $dir/params.txt]"
+    check {[regexp -line {^GAIN_Q = 3981.0} [read_file $dir/params.txt]]} "params.txt: [read_file $dir/params.txt]"
+    set dir [scratch modelgain_data]
+    ::cases::loop_wave $dir/garbled.txt $freqs [loop::fixtures] loop::vectors $loops {} 7x.0
+    ::cases::loop_wave $dir/cut.txt $freqs [lrange [loop::fixtures] 0 end-1] loop::vectors $loops
     foreach {name text netlist pattern} [list \
-        garbled [string map {"gain_db_q = 72.0" "gain_db_q = 7x.0"} [join $lines \n]] {} {gain_db_q is '7x.0', not a number} \
-        cut [join [lrange $lines 0 end-2] \n] {} {0 lines of gain_db_n} \
-        nobeta [join $lines \n] "* cells\n" {no .subckt bl_beta}] {
+        garbled [read_file $dir/garbled.txt] {} {'7x.0' is not a number} \
+        cut [read_file $dir/cut.txt] {} {column \d+ is} \
+        nobeta [read_file $dir/garbled.txt] "* cells\n" {no .subckt bl_beta}] {
         set dir [scratch modelgain_$name]
-        lassign [modelgain_run $dir $text\n $netlist] code out
+        lassign [modelgain_run $dir $text $netlist] code out
         check {$code == 1} "$name: exit $code: $out"
         check {[regexp -- $pattern $out]} "$name: $out"
         check {![regexp -line {^\S+ = } $out]} "$name: figures printed: $out"

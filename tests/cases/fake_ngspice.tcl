@@ -1,5 +1,5 @@
 # Stand-in for ngspice in the tests of the whole-core benches and the runner: copies a case to
-# wave.txt. For the model bench's OTA deck it prints the log that BENLAT_FAKE_OTA names.
+# wave.txt. For an OTA loop deck it copies the data file that BENLAT_FAKE_OTA names.
 # Called as the bench calls ngspice (-b deck.sp), in the run's folder. BENLAT_FAKE_CASES
 # holds lat_<beta code>_<alpha code>.txt (m for minus); BENLAT_FAKE_FAIL "BETA ALPHA HOW"
 # makes that run fail: HOW is exit (exit code 1), error (an error line, exit 0), nowave,
@@ -11,14 +11,9 @@ if {$flag ne "-b" || ![file exists $deck]} { puts "fake: called as $argv"; exit 
 set chan [open $deck r]
 set text [read $chan]
 close $chan
-if {[string match "\\* benlat model: OTA gains*" $text]} {
-    if {![info exists env(BENLAT_FAKE_OTA)] || ![file readable $env(BENLAT_FAKE_OTA)]} { puts "fake: no OTA log"; exit 2 }
-    set chan [open $env(BENLAT_FAKE_OTA) r]
-    puts -nonewline [read $chan]
-    close $chan
-    set chan [open wave.txt w]
-    puts $chan "frequency db(-v(dm_x)/v(dm_inn))\n1 72.79"
-    close $chan
+if {[string match "\\* benlat OTA loops*" $text]} {
+    if {![info exists env(BENLAT_FAKE_OTA)] || ![file readable $env(BENLAT_FAKE_OTA)]} { puts "fake: no OTA data"; exit 2 }
+    file copy -force $env(BENLAT_FAKE_OTA) wave.txt
     exit 0
 }
 if {![regexp -line {^\.param (b6v=.*a0v=\S+)$} $text -> words]} { puts "fake: no code bits in $deck"; exit 2 }

@@ -230,6 +230,80 @@ proc ::cases::edit {from to row script} {
     write $to [join $lines \n]
 }
 
+# OTA loop data as benches/ota.tcl's deck writes it (wave.txt of the AC run).
+
+# Complex quotient of {re im} pairs.
+proc ::cases::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# 20 points a decade from 1 kHz to 10 GHz.
+proc ::cases::loop_freqs {} {
+    set out {}
+    for {set k 0} {$k <= 140} {incr k} { lappend out [expr {1e3 * pow(10.0, $k / 20.0)}] }
+    return $out
+}
+
+# A known loop broken at the gate: the return side is a Thevenin source e = -K vg behind
+# Rs, the gate side a capacitance Cg, and K = wt/s. The loop gain is T = K Zg/(Zs + Zg) =
+# wt/(s (1 + s/pz)) with pz = 1/(Rs Cg); the voltage injection alone reads Tv = K + Zs/Zg and
+# the current injection Ti = (1 + K) Zg/Zs. Returns {tv ti t}, each a list of {re im}.
+proc ::cases::known_loop {wt pz freqs} {
+    set tv {}
+    set ti {}
+    set t {}
+    foreach f $freqs {
+        set w [expr {2.0 * acos(-1.0) * $f}]
+        # K = -j wt/w, Zs/Zg = j w/pz
+        set k [expr {-$wt / $w}]
+        set r [expr {$w / $pz}]
+        lappend tv [list 0.0 [expr {$k + $r}]]
+        lappend ti [cdiv [list 1.0 $k] [list 0.0 $r]]
+        lappend t [cdiv [list 0.0 $k] [list 1.0 $r]]
+    }
+    return [list $tv $ti $t]
+}
+
+# Crossover (Hz) and margin (deg) of wt/(s (1 + s/pz)) in closed form: wc^2 (1 + wc^2/pz^2) =
+# wt^2, and the margin is 90 deg less the pole's lag at wc.
+proc ::cases::known_margin {wt pz} {
+    set u [expr {$pz * $pz / 2.0 * (-1.0 + sqrt(1.0 + 4.0 * $wt * $wt / ($pz * $pz)))}]
+    set wc [expr {sqrt($u)}]
+    return [list [expr {$wc / (2.0 * acos(-1.0))}] [expr {90.0 - atan($wc / $pz) * 180.0 / acos(-1.0)}]]
+}
+
+# wave.txt with every fixture of fixtures: loops gives each fixture {tv ti}. The voltage copy
+# has 1 V from its summing node to its gate, the current copy 1 uA injected at the break.
+# skip leaves a vector's columns out; bad replaces a field of the third row.
+proc ::cases::loop_wave {path freqs fixtures vectors loops {skip {}} {bad {}}} {
+    set header frequency
+    foreach fixture $fixtures {
+        foreach name [{*}$vectors $fixture] {
+            if {$name ne $skip} { lappend header $name $name }
+        }
+    }
+    set lines [list [join $header { }]]
+    set row 0
+    foreach f $freqs {
+        set fields [list $f]
+        foreach fixture $fixtures {
+            lassign [dict get $loops $fixture] tv ti
+            set a [lindex $tv $row]
+            set b [lindex $ti $row]
+            lassign [cdiv {-1.0 0.0} [list [expr {1.0 + [lindex $a 0]}] [lindex $a 1]]] nr ni
+            lassign [cdiv {1e-6 0.0} [list [expr {1.0 + [lindex $b 0]}] [lindex $b 1]]] gr gi
+            lappend fields [expr {1.0 + $nr}] $ni $nr $ni [expr {1e-6 - $gr}] [expr {-$gi}] $gr $gi
+        }
+        if {$bad ne {} && $row == 2} { lset fields 5 $bad }
+        lappend lines [join $fields { }]
+        incr row
+    }
+    write $path [join $lines \n]\n
+}
+
 proc ::cases::main {dir} {
     # Known biquads (codes: beta*64, alpha*16).
     impulse $dir/lat_m32_12.txt -0.5 0.75 10 64
