@@ -91,16 +91,16 @@ Xwx x 0 cparasitic c=25f
 .ends fixture_beta_reset
 
 * D: delay, phi1 transfer into I's input cap; phi2 reset
-XDm 0 fixture_transfer cf=152f cin=152f cl=152f shift=0
-XDl 0 fixture_transfer cf=152f cin=152f cl=152f shift=0.8
-XDh 0 fixture_transfer cf=152f cin=152f cl=152f shift=-0.8
-XDr 0 fixture_reset cf=152f cl=20f
+XDm 0 fixture_transfer cf=152f cin=152f cl=152f shift=0 co=1
+XDl 0 fixture_transfer cf=152f cin=152f cl=152f shift=0.8 co=1
+XDh 0 fixture_transfer cf=152f cin=152f cl=152f shift=-0.8 co=1
+XDr 0 fixture_reset cf=152f cl=20f co=1
 
 * I: negator, phi1 into S's I cap; phi2 reset
-XIm 0 fixture_transfer cf=152f cin=152f cl=603f shift=0
-XIl 0 fixture_transfer cf=152f cin=152f cl=603f shift=0.8
-XIh 0 fixture_transfer cf=152f cin=152f cl=603f shift=-0.8
-XIr 0 fixture_reset cf=152f cl=20f
+XIm 0 fixture_transfer cf=152f cin=152f cl=603f shift=0 co=1
+XIl 0 fixture_transfer cf=152f cin=152f cl=603f shift=0.8 co=1
+XIh 0 fixture_transfer cf=152f cin=152f cl=603f shift=-0.8 co=1
+XIr 0 fixture_reset cf=152f cl=20f co=1
 
 * G: beta stage, phi1 into Q's and S's 2G caps. All 128 array units stay on x at every code
 * (a disabled group's bottom plates sit at vref), so G's feedback factor is about 0.5; this
@@ -120,16 +120,16 @@ XQh 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=-0.8
 XQr 0 fixture_transfer cf=603f cin=1f cl=1.86p shift=0
 
 * S: summer, phi2 into V's alpha array (alpha 15/16), N's and BP's S caps; phi1 reset
-XSm 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0
-XSl 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0.8
-XSh 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=-0.8
-XSr 0 fixture_reset cf=603f cl=30f
+XSm 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0 co=1
+XSl 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0.8 co=1
+XSh 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=-0.8 co=1
+XSr 0 fixture_reset cf=603f cl=30f co=1
 
 * V: alpha stage at alpha 15/16, phi2 into D, G's array, N and BP; phi1 reset
-XVm 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=0
-XVl 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=0.8
-XVh 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=-0.8
-XVr 0 fixture_reset cf=394f cl=40f
+XVm 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=0 co=1
+XVl 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=0.8 co=1
+XVh 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=-0.8 co=1
+XVr 0 fixture_reset cf=394f cl=40f co=1
 
 * BP: bandpass output, phi2 into the 1 pF next stage; phi1 reset, still loaded
 XBm 0 fixture_transfer cf=303f cin=606f cl=1p shift=0

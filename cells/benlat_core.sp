@@ -38,4 +38,13 @@ Xwp2eb p2eb vss cparasitic c=60f
 Xwp2r p2r vss cparasitic c=30f
 Xwp2rb p2rb vss cparasitic c=30f
 Xwvref vref vss cparasitic c=80f
+
+* output caps of D, I, S and V, 0.25 pF each
+* In reset each of these OTAs drives only wire and open switches, where the OTA's own 0.25 pF
+* alone leaves too little phase margin. They are placed last, so that every other device keeps
+* its mismatch draw.
+XCop p vss cap_cmim w=13u l=13u
+XCoi i vss cap_cmim w=13u l=13u
+XCos s vss cap_cmim w=13u l=13u
+XCov v vss cap_cmim w=13u l=13u
 .ends benlat_core

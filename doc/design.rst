@@ -295,7 +295,21 @@ OTA and bias
 
 `bl_ota` is an NMOS-input folded cascode with a low-voltage cascode mirror, about 58 uA at
 tt, with 0.25 pF at its output. The reset phase is its worst loop (unity feedback, only wire
-load), which is where the phase margin is read. `bl_bias` is a beta multiplier on a 17 kOhm
+load), which is where the phase margin is read. In that phase D, I, S and V drive nothing but
+wire and open switches, and with 0.25 pF alone their crossover rises to 100 to 170 MHz, where
+the fold and mirror poles and the reset switch against the input pair's gate take too much
+phase. The core therefore hangs another 0.25 pF (a 13 um cap_cmim) on each of those four
+outputs, which gives D's reset loop, the worst, 70.6 deg at tt and 67.1 deg at ff 3.6 V
+-40 C (``signoff sim`` of the ota bench, schematic). G keeps the drawn OTA alone: its reset loop carries the whole
+gamma array on its summing node and has 75 to 78 deg. Q's and the output stages' loops carry
+their loads in both phases.
+
+The ota bench (``benches/ota.tcl``) breaks each loop at the OTA's inverting input and reads
+it twice, once with a voltage injected in series and once with a current injected at the
+break, and takes T = (Tv Ti - 1)/(Tv + Ti + 2). The voltage ratio alone reads the reset loops
+about 10 deg high, because near the crossover the summing node's impedance is a fair fraction
+of the gate's. Every fixture has its own bias and supply, so that no injection reaches another
+fixture's loop. `bl_bias` is a beta multiplier on a 17 kOhm
 rppd with a start-up branch, and it gives the cascode gate voltages. Its current goes as
 1/(mu R^2), so the OTAs draw 0.73x of tt at slow_cold and 1.4x at fast_hot. The four bias
 lines are decoupled by cap_cmim against clock kickback.

@@ -291,3 +291,9 @@ Fourth review
      - The timer keeps its two sharpening stages and drops only its pre-drivers. Stops are
        counted over CI's whole-core runs, which the runner notes.
      - the runner's notes in the CI log (README); ``doc/failures/bl_clkgen-quiet-gap-stop.rst``.
+   * - R4.6
+     - D's reset loop: 55.2 deg at fast_hot, 54.1 at ff 3.6 V -40 C; the voltage-only break
+       read 10 deg high.
+     - minor
+     - 0.25 pF more on D, I, S and V outputs; both injections.
+     - rows ``ota_pm``, ``ota_pm_d_reset_cold``; tests ``loop_*``.

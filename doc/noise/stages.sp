@@ -28,11 +28,11 @@ Xbias nbias pbias ncas pcas vdd 0 bl_bias
 Vsupply vdd 0 {vdd}
 Vref vref 0 {vdd/2}
 
-* valid-phase loads at beta 0, alpha 12
+* valid-phase loads at beta 0, alpha 12; D's, I's, S's and V's include the core's 0.25 pF output caps
 Vd vref inp_d 0 AC 1
-Xd inp_d out_d nbias pbias ncas pcas vdd noise_stage cf=152f cin=152f cl=152f cx=13f co=20f
+Xd inp_d out_d nbias pbias ncas pcas vdd noise_stage cf=152f cin=152f cl=407f cx=13f co=20f
 Vi vref inp_i 0 AC 1
-Xi inp_i out_i nbias pbias ncas pcas vdd noise_stage cf=152f cin=152f cl=603f cx=13f co=20f
+Xi inp_i out_i nbias pbias ncas pcas vdd noise_stage cf=152f cin=152f cl=858f cx=13f co=20f
 * G in phi1: all 128 array units on x; Q's and S's 2G caps on g
 Vg1 vref inp_g1 0 AC 1
 Xg1 inp_g1 out_g1 nbias pbias ncas pcas vdd noise_stage cf=659f cin=659f cl=2.41p cx=25f co=25f
@@ -44,9 +44,9 @@ Xqh inp_qh out_qh nbias pbias ncas pcas vdd noise_stage cf=603f cin=603f cl=1.53
 Vqs vref inp_qs 0 AC 1
 Xqs inp_qs out_qs nbias pbias ncas pcas vdd noise_stage cf=603f cin=1.21p cl=5f cx=20f co=30f
 Vs vref inp_s 0 AC 1
-Xs inp_s out_s nbias pbias ncas pcas vdd noise_stage cf=603f cin=3.02p cl=1.05p cx=30f co=30f
+Xs inp_s out_s nbias pbias ncas pcas vdd noise_stage cf=603f cin=3.02p cl=1.305p cx=30f co=30f
 Vv vref inp_v 0 AC 1
-Xv inp_v out_v nbias pbias ncas pcas vdd noise_stage cf=394f cin=764f cl=1.23p cx=20f co=40f
+Xv inp_v out_v nbias pbias ncas pcas vdd noise_stage cf=394f cin=764f cl=1.485p cx=20f co=40f
 Vbp vref inp_bp 0 AC 1
 Xbp inp_bp out_bp nbias pbias ncas pcas vdd noise_stage cf=303f cin=606f cl=1p cx=18f co=30f
 Vn vref inp_n 0 AC 1
