@@ -87,10 +87,10 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - model bench parameters, source ad78507 (``doc/code_table.rst``)
    * - output noise, beta 0, alpha 12, vband / vnotch
      - none
-     - 398 / 285 uV rms
+     - 395 / 281 uV rms
      - tt
      - estimate from schematic ``.noise`` and kT/C
-     - ``make noise``, tree d9b3d0d (``doc/noise.rst``)
+     - ``make noise``, tree 1112806 (``doc/noise.rst``)
 
 Description
 -----------
@@ -304,8 +304,8 @@ Noise
 ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of every sampling
 capacitor and a bound for the switches by hand, and each OTA's noise from ``.noise`` with the
 kit's devices, carried to the outputs through the ideal lattice (``doc/noise.rst``, made by
-``make noise``, schematic, tt). At beta 0, alpha 12 it gives 398 uV rms at vband and 285 uV
-rms at vnotch, 46.1 and 49.0 dB below the plan's largest input there, 114 mV (the model's is 115 mV).
+``make noise``, schematic, tt). At beta 0, alpha 12 it gives 395 uV rms at vband and 281 uV
+rms at vnotch, 46.2 and 49.2 dB below the plan's largest input there, 114 mV (the model's is 115 mV).
 
 Measured figures
 ----------------
