@@ -2,7 +2,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps noise notch-trace code-table plots
+.PHONY: all cells layout netlist test demo signoff clean crossings crossings-topcode topcode-codes sweeps noise notch-trace notch-corners code-table plots
 
 all: cells layout
 
@@ -71,6 +71,15 @@ sweeps: layout
 	$(SIGNOFF) sim runs/sweeps.toml sweep 2>&1 | grep -E '^(row|sweep )' >> runs/sweeps.txt
 	grep -E '^(note|runner)' build/signoff/sweeps.sim.sweep/spec/sweep/tt/command.log >> runs/sweeps.txt
 	cat runs/sweeps.txt
+
+# the notch over the six mismatch samples at slow_cold and fast_hot, read over 256 samples
+# (twelve whole-core runs of 298 clocks, one a core at a time), and the worst of them again at
+# half the step bound
+notch-corners: layout
+	echo "# made by make notch-corners from runs/notch_corners.toml and runs/notch_fine.tcl; do not edit" > runs/notch_corners.txt
+	$(SIGNOFF) sim runs/notch_corners.toml notch --corner slow_cold,fast_hot 2>&1 | grep -E '^(row|notch )' >> runs/notch_corners.txt
+	tclsh runs/notch_fine.tcl >> runs/notch_corners.txt
+	cat runs/notch_corners.txt
 
 # the top codes at ss 3.0 V 105 C, the extracted beta stage (about 20 minutes of four cores)
 crossings-topcode: layout

@@ -1,5 +1,7 @@
 # benlat notch and carrier benches: one whole-core run each, restarted as the lattice's are.
 # Usage: tclsh benches/single.tcl notch|carrier|top  (a signoff command bench)
+#        tclsh benches/single.tcl notch SAMPLES [STEP]  (the notch read over SAMPLES samples,
+#        and with STEP the run's one maximum time step, not restarted with another)
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root lib measure.tcl]
 source [file join $root lib runner.tcl]
@@ -13,7 +15,7 @@ namespace eval ::single {
         top [list top_carrier.sp carrier_post.tcl [list [::runner::bits 0 12 vddd] {*}[measure::carrier_params]]]]
 }
 
-proc ::single::main {bench} {
+proc ::single::main {bench {samples {}} {step {}}} {
     variable benches
     global root
     if {![dict exists $benches $bench]} {
@@ -21,6 +23,22 @@ proc ::single::main {bench} {
         exit 1
     }
     lassign [dict get $benches $bench] body post parameters
+    set post_args {}
+    if {$samples ne {}} {
+        if {$bench ne "notch" || ![string is integer -strict $samples] || $samples < 16} {
+            puts stderr "single: a length of '$samples' samples is for the notch alone, 16 or more"
+            exit 1
+        }
+        set parameters [list [::runner::bits 0 12] {*}[measure::impulse_params $samples]]
+        set post_args [list $samples]
+    }
+    if {$step ne {}} {
+        if {![regexp {^[0-9.]+n$} $step]} {
+            puts stderr "single: a maximum step of '$step', not a number of ns such as 5n"
+            exit 1
+        }
+        set ::runner::steps [list $step]
+    }
     lassign [::runner::settings] header netlist top corner command
     set dir [file join $top run_$bench]
     set text [join [list "* benlat $bench, corner $corner" \
@@ -38,7 +56,7 @@ proc ::single::main {bench} {
     }
     close $chan
     set ::env(SIGNOFF_DIR) $dir
-    if {[catch {exec [info nameofexecutable] [file join $root benches $post] 2>@ stderr} out]} {
+    if {[catch {exec [info nameofexecutable] [file join $root benches $post] {*}$post_args 2>@ stderr} out]} {
         puts stderr "single: $post failed: $out"
         exit 1
     }
@@ -46,5 +64,5 @@ proc ::single::main {bench} {
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
-    ::single::main [lindex $::argv 0]
+    ::single::main {*}$::argv
 }

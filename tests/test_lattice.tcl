@@ -314,3 +314,41 @@ test notch_bench_single_run {
     check {[regexp {run_notch stopped .*maximum step of 13.5n} $out]} "restart note: $out"
     check {[regexp -line {^depth_db = (\S+)$} $out -> depth] && $depth > 60} "depth: $out"
 }
+
+# The notch read over a length of its own, and with a step bound of its own, which a run that
+# stops does not trade for another.
+test notch_bench_length_and_step {
+    global root
+    foreach {name args fail want} {
+        long {notch 128} {} ok
+        fine {notch 128 5n} {0 12 stall} ok
+        stopped {notch 128 5n} {0 12 stallall} failed
+        short {notch 8} {} length
+        step {notch 128 5} {} step
+        beyond {notch 200} {} beyond
+    } {
+        set dir [scratch single_notch_$name]
+        ::cases::write $dir/header.spice "* header\n"
+        ::cases::write $dir/cells.spice "* cells\n.subckt bl_beta v q g\nC0 v q 1f\n.ends bl_beta\n"
+        set pairs [list SIGNOFF_HEADER $dir/header.spice SIGNOFF_NETLIST $dir/cells.spice SIGNOFF_DIR $dir \
+                     SIGNOFF_VDD 3.3 SIGNOFF_CORNER tt \
+                     BENLAT_NGSPICE [list [info nameofexecutable] [file join $root tests cases fake_ngspice.tcl]] \
+                     BENLAT_FAKE_CASES [full_cases] BENLAT_FAKE_FAIL $fail \
+                     BENLAT_SLOT_DIR $dir/slots BENLAT_SLOTS 8]
+        set code [with_env $pairs {exec [info nameofexecutable] [file join $root benches single.tcl] {*}$args 2>@1} out options]
+        switch -- $want {
+            ok {
+                check {$code == 0} "$name: exit $code: $out"
+                check {[regexp -line {^depth_db = (\S+)$} $out -> depth] && $depth > 60} "$name: depth: $out"
+                check {[regexp -line {^\.param tstop=0\.00017$} [read_file $dir/run_notch/deck.sp]]} "$name: stop time of 40 + 128 + 2 clocks"
+            }
+            failed {
+                check {$code != 0 && ![regexp {run again} $out]} "$name: exit $code: $out"
+                check {[regexp -line {^\.param tmax=5n$} [read_file $dir/run_notch/deck.sp]]} "$name: step"
+            }
+            length { check {$code != 0 && [regexp {for the notch alone, 16 or more} $out]} "$name: exit $code: $out" }
+            step { check {$code != 0 && [regexp {not a number of ns} $out]} "$name: exit $code: $out" }
+            beyond { check {$code != 0 && ![regexp -line {^depth_db = } $out]} "$name: exit $code: $out" }
+        }
+    }
+}
