@@ -1,5 +1,6 @@
 * benlat OTA loops: every OTA of the lattice in its own position, loads and phases
 .include ../cells/bl_ota.sp
+.include ../cells/bl_ota_hg.sp
 .include ../cells/bl_bias.sp
 .include ../cells/bl_tg.sp
 
@@ -23,9 +24,13 @@ Vref vrefs 0 {vdd/2}
 Rref vrefs vref 20
 .ends fixture_supply
 
-.subckt fixture_transfer vss params: cf=600f cin=600f cl=1p shift=0 co=0 vac=0 iac=0
+.subckt fixture_transfer vss params: cf=600f cin=600f cl=1p shift=0 co=0 vac=0 iac=0 hg=0
 Xsupply vref nbias pbias ncas pcas vdd fixture_supply
+.if (hg == 1)
+Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota_hg
+.else
 Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota
+.endif
 Vg j inn DC 0 AC {vac}
 Vx j x DC 0
 Iinj 0 j DC 0 AC {iac}
@@ -43,9 +48,13 @@ Lbias out dc 1e9
 Vshift dc x {shift}
 .ends fixture_transfer
 
-.subckt fixture_reset vss params: cf=600f cl=30f co=0 vac=0 iac=0
+.subckt fixture_reset vss params: cf=600f cl=30f co=0 vac=0 iac=0 hg=0
 Xsupply vref nbias pbias ncas pcas vdd fixture_supply
+.if (hg == 1)
+Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota_hg
+.else
 Xota vref inn out nbias pbias ncas pcas vdd 0 bl_ota
+.endif
 Vg j inn DC 0 AC {vac}
 Vx j x DC 0
 Iinj 0 j DC 0 AC {iac}
@@ -114,16 +123,16 @@ XGr 0 fixture_beta_reset cgamma=659f cl=25f
 * Q: integrator, phi2 update with its output unloaded; phi1 hold into G's bus and S's 2Q caps.
 * Q stores its offset on a 600 fF cap in series with its input: its loop's feedback factor is
 * about 0.31 in phi2 (0.33 here) and 0.48 in phi1, where the hold fixture takes 1, the worse.
-XQm 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=0
-XQl 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=0.8
-XQh 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=-0.8
-XQr 0 fixture_transfer cf=603f cin=1f cl=1.86p shift=0
+XQm 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=0 hg=1
+XQl 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=0.8 hg=1
+XQh 0 fixture_transfer cf=603f cin=1.21p cl=5f shift=-0.8 hg=1
+XQr 0 fixture_transfer cf=603f cin=1f cl=1.86p shift=0 hg=1
 
 * S: summer, phi2 into V's alpha array (alpha 15/16), N's and BP's S caps; phi1 reset
-XSm 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0 co=1
-XSl 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0.8 co=1
-XSh 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=-0.8 co=1
-XSr 0 fixture_reset cf=603f cl=30f co=1
+XSm 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0 co=1 hg=1
+XSl 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=0.8 co=1 hg=1
+XSh 0 fixture_transfer cf=603f cin=3.02p cl=1.12p shift=-0.8 co=1 hg=1
+XSr 0 fixture_reset cf=603f cl=30f co=1 hg=1
 
 * V: alpha stage at alpha 15/16, phi2 into D, G's array, N and BP; phi1 reset
 XVm 0 fixture_transfer cf=394f cin=764f cl=1.57p shift=0 co=1

@@ -11,12 +11,12 @@ rmid midsource vref 1k
 
 xbias nbias pbias ncas pcas vdd 0 bl_bias
 
-* eight OTAs in unity feedback, 2 pF each
+* the core's eight OTAs in unity feedback, 2 pF each: six bl_ota, and S's and Q's bl_ota_hg
 xota1 vref out1 out1 nbias pbias ncas pcas vdd 0 bl_ota
 xota2 vref out2 out2 nbias pbias ncas pcas vdd 0 bl_ota
 xota3 vref out3 out3 nbias pbias ncas pcas vdd 0 bl_ota
-xota4 vref out4 out4 nbias pbias ncas pcas vdd 0 bl_ota
-xota5 vref out5 out5 nbias pbias ncas pcas vdd 0 bl_ota
+xota4 vref out4 out4 nbias pbias ncas pcas vdd 0 bl_ota_hg
+xota5 vref out5 out5 nbias pbias ncas pcas vdd 0 bl_ota_hg
 xota6 vref out6 out6 nbias pbias ncas pcas vdd 0 bl_ota
 xota7 vref out7 out7 nbias pbias ncas pcas vdd 0 bl_ota
 xota8 vref out8 out8 nbias pbias ncas pcas vdd 0 bl_ota

@@ -1,6 +1,7 @@
 * bl_integ: Q, the allpass integrator, q+ = q + g, updates in phi2 and holds in phi1
 .subckt bl_integ g q clr p1 p1b p1e p1eb p2 p2b p2r p2rb vref nbias pbias ncas pcas vdd vss
-Xota vref n q nbias pbias ncas pcas vdd vss bl_ota
+* gain-boosted OTA: S's and Q's gain sets the notch's depth
+Xota vref n q nbias pbias ncas pcas vdd vss bl_ota_hg
 
 * The OTA's offset is stored on Cs: in phi1 x sits at vref and the feedback cap closes the
 * loop straight onto the OTA's input, in phi2 Cs stands in series with that input, so the

@@ -1,6 +1,7 @@
 * bl_sum: S, the summer, s2 = 2q + g - p, valid in phi2 and reset in phi1
 .subckt bl_sum q g i s p1 p1b p1e p1eb p2 p2b p2e p2eb vref nbias pbias ncas pcas vdd vss
-Xota vref x s nbias pbias ncas pcas vdd vss bl_ota
+* gain-boosted OTA: S's and Q's gain sets the notch's depth
+Xota vref x s nbias pbias ncas pcas vdd vss bl_ota_hg
 
 * feedback and reset
 * 20 um units (600 fF): the 2q weight is the notch's most sensitive ratio

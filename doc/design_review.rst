@@ -209,8 +209,8 @@ Third review
      - The OTA gains that the model takes have rows of their own, read from a short bench
        (``modelgain``: the model's block runs and the model in Icarus and Verilator, without
        the whole-core run), which the fault fails.
-     - rows ``model_gain_d`` .. ``model_gain_n``; fault ``ota_cascode_bias_model`` (every gain
-       44.2 dB under the fault, ``doc/model.rst``).
+     - rows ``model_gain_d`` .. ``model_gain_n``; fault ``ota_cascode_bias_model`` on D's
+       gain (every bl_ota's gain 44.2 dB under the fault, ``doc/model.rst``).
 
 Fourth review
 -------------

@@ -36,8 +36,10 @@ through level shifters.
             and p2r/p2rb, Q's sampling line from a bias-tracking delay
 ```
 
-Each stage is one single-ended folded-cascode OTA (`bl_ota`) with its transmission gates
-(`bl_tg`) and caps. gamma = 1 - beta is one 128-unit common-centroid array (`bl_cbeta`) over
+Each stage is one single-ended folded-cascode OTA with its transmission gates (`bl_tg`) and
+caps: `bl_ota`, or for S and Q, whose gain sets the notch's depth, `bl_ota_hg`, the same OTA
+with its two output cascodes gain-boosted. D, I, S and V carry 0.25 pF more on their outputs
+for their reset loops' phase margin. gamma = 1 - beta is one 128-unit common-centroid array (`bl_cbeta`) over
 a 128-unit feedback cap, and alpha is a 16-unit array (`bl_calpha`). G (`bl_beta`) is drawn
 in Magic (`layout/bl_beta.tcl`, `doc/layout.rst`) and every whole-core run simulates its
 extraction. G keeps its array on its summing node and resets through phi2; Q is an
