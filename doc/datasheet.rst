@@ -81,10 +81,10 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - 48df3c3 (topcode, BP and N levels with zero input)
    * - largest input for every node within vref +- 0.8 V
      - none
-     - 115.3 mV at beta 0, alpha 12; 26.9 mV at alpha 15; 7.1 mV at code -63
+     - 114.7 mV at beta 0, alpha 12; 26.2 mV at alpha 15; 7.0 mV at code -63
      - tt
      - model
-     - model bench parameters, source ad78507 (``doc/code_table.rst``)
+     - model bench parameters, source 5d15f74 (``doc/code_table.rst``)
    * - output noise, beta 0, alpha 12, vband / vnotch
      - none
      - 395 / 281 uV rms
@@ -305,7 +305,7 @@ ngspice has no periodic noise analysis, so the noise is an estimate: kT/C of eve
 capacitor and a bound for the switches by hand, and each OTA's noise from ``.noise`` with the
 kit's devices, carried to the outputs through the ideal lattice (``doc/noise.rst``, made by
 ``make noise``, schematic, tt). At beta 0, alpha 12 it gives 395 uV rms at vband and 281 uV
-rms at vnotch, 46.2 and 49.2 dB below the plan's largest input there, 114 mV (the model's is 115 mV).
+rms at vnotch, 46.2 and 49.2 dB below the plan's largest input there, 114 mV (the model's is 114.7 mV).
 
 Measured figures
 ----------------

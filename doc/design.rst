@@ -318,51 +318,30 @@ Notch depth
 -----------
 
 A ratio error keeps abs(A) = 1, but a finite OTA gain does not: it scales a stage's output
-by a little less than its weights say, and the notch at w0 is what is left of 1 + A. We
-traced the nominal depth with the model (``make notch-trace``, ``runs/notch_trace.txt``),
-which gives 42.6 dB at beta 0, alpha 12 with the gains of ``model/params_tt.txt`` (4361,
-72.8 dB, the least over the output levels of the OTA bench at tt), against 43.3 dB from the
-transistors (notch bench, clean-clone run of 1171448, schematic with the extracted G). With
-every gain at 1e9 the model's notch is 99.9 dB. Raising all gains but one to 1e9 leaves
-46.2 dB when S keeps its gain and 51.7 dB when Q does; every other stage leaves 99.9 dB or
-more. So S and Q alone set the nominal depth, and the stretch row's 50 dB needs their gain
-at about 10,000 (80 dB); 13,000 gives 52.0 dB and 25,000 gives 57.7 dB.
+by a little less than its weights say, and the notch at w0 is what is left of 1 + A. The
+model traces the nominal depth stage by stage (``make notch-trace``, ``runs/notch_trace.txt``,
+from ``model/params_tt.txt``): with every gain at 1e9 it gives 88.0 dB at beta 0, alpha 12,
+and with one stage at its own gain and the rest at 1e9, every stage but S and Q leaves 88 dB.
+S and Q alone set the depth, and at bl_ota's 72.8 dB they held it near 43 dB at tt and 40 dB
+at slow_cold, where bl_ota has 73.0 dB at mid-rail against 75.8 dB at tt. With the stretch
+row's 50 dB in view, the trace asks for about 10,000 (80 dB) on both.
 
-The six mismatch samples read 43.3, 45.6, 47.4, 68.9, 38.3 and 41.8 dB in the same run.
-Read as the nominal error 2/10^(43.3/20) = 1.37 % of the output plus an error of the
-sample's own along the same line, the samples' own parts run from about -1.3 % (sample 4)
-to +1.1 % (sample 5), so with no gain error at all the worst of these samples would still
-read about 44 dB. The notch weights use 400 um2 units, whose mismatch is about 0.05 % a
-unit, far too small for that, so the samples' own part comes from the transistors' draws;
-which of them was not traced.
-
-A high-gain OTA for S and Q is drawn up as ``cells/bl_ota_hg.sp`` but not yet placed in the
-core: S and Q still use ``bl_ota``. It is bl_ota's branch device for device with its two
-output cascodes gain-boosted, each by a small replica of the diode side's cascode that senses
+S and Q therefore use ``cells/bl_ota_hg.sp``: bl_ota's branch device for device, so the bias
+lines, the tail, the fold and mirror poles and the swing stay as they are, with its two output
+cascodes gain-boosted. Each booster is a small replica of the diode side's cascode that senses
 the output cascode's source, a 1:1 mirror and a load of about 0.6 uA from the bias lines, with
 54 fF on the cascode's gate. A booster of the usual kind, an amplifier from the cascode's
 source to its gate, has no room at 3.0 V, since fold2 and sink2 sit less than a threshold
-from the rails. In S's and Q's fixtures of the OTA bench (``signoff sim signoff/benlat.toml
-ota --corner C``, schematic, on a branch whose S and Q fixtures take bl_ota_hg) its least gain
-over the output levels is 89.1, 90.7 and 89.6 dB at tt, slow_cold and fast_hot (bl_ota 72.8,
-69.4 and 72.6 dB), S's reset loop keeps 69.9, 70.9 and 68.0 deg (70.3, 72.0 and 68.1), and no
-loop's crossover falls by more than 5 %. At ff 3.6 V -40 C the gain at vref + 0.8 V falls to
-81 to 82 dB, where the output NMOS cascode's avalanche current sets it. The model, with S's
-and Q's gains at 28,500 (89.1 dB) and the others as they are, gives a notch of 58.8 dB
-(``runs/notch_trace.txt``). Longer channels, a recycling folded cascode, a lead network at
-the output and a first, faster booster failed on the way (``doc/failures/bl_ota_hg-*.rst``).
+from the rails. In S's and Q's fixtures of the ota bench its least gain over the output
+levels is 89.1, 90.7 and 89.7 dB at tt, slow_cold and fast_hot, and 82 dB at ff 3.6 V
+-40 C, where the output NMOS cascode's avalanche current sets it at vref + 0.8 V. The model
+with these gains gives 58.6 dB (62.1 dB with S alone at its gain, 67.2 dB with Q alone).
+Longer channels, a recycling folded cascode, a lead network at the output and a first,
+faster booster failed on the way (``doc/failures/bl_ota_hg-*.rst``).
 
-With S and Q instantiating bl_ota_hg in a copy of the project (``cells/bl_sum.sp``,
-``cells/bl_integ.sp`` and the configuration's cell lists changed; ``signoff sim
-signoff/benlat.toml lattice --corner tt --samples 0`` and ``notch --corner tt``, schematic with
-the extracted G), the lattice at tt gave a notch of 59.5 dB (model 58.8 dB), centre errors
--0.12 to +0.04 %, bandwidth errors +0.06 to +0.72 % and a bandpass gain of -0.04 to +0.01 dB.
-The six mismatch samples gave 42.9, 54.7, 43.3, 57.8, 43.6 and 49.2 dB: two of six reach the
-stretch row's 50 dB, and the worst, near 43 dB, is where the samples' own errors alone were
-estimated to leave it. (The seeds draw other samples than with bl_ota, since the draws follow
-the order of instantiation.) The top codes, the other corners, the carrier and power, the
-model and the start-up with bl_ota_hg in the core have not been run, so it is not in the
-core yet.
+What is left is each mismatch sample's own error. The notch weights use 400 um2 units, whose
+mismatch is about 0.05 % a unit, far too small for the spread seen, so the samples' own part
+comes from the transistors' draws; which of them was not traced.
 
 Clock
 -----

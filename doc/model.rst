@@ -110,8 +110,8 @@ is -36.5 dB at 0.05 pi and -26.8 dB at 0.95 pi.
 Results at tt
 -------------
 
-One run of the model bench at tt (``signoff sim CONFIG model --corner tt`` on commit ad78507
-with the bench added, the extracted bl_beta and the other cells as schematic) printed:
+One run of the model bench at tt (``signoff sim CONFIG model --corner tt`` on the circuit of
+commit 5d15f74, the extracted bl_beta and the other cells as schematic) printed:
 
 .. list-table::
    :header-rows: 1
@@ -119,20 +119,19 @@ with the bench added, the extracted bl_beta and the other cells as schematic) pr
    * - figure
      - value
    * - bp_err_db
-     - 0.2119 dB, at 0.059 pi, model below the transistors
+     - 0.106 dB, at 0.063 pi, model below the transistors
    * - gain_d_db .. gain_n_db
-     - 72.79 dB for each of the eight OTAs (75.8 dB at mid-rail)
+     - 72.82 dB for the six bl_ota (75.8 dB at mid-rail), 89.13 dB for S's and Q's bl_ota_hg
    * - Icarus against Verilator
      - identical to the last digit printed (relative difference 0)
    * - gamma of code -32
      - 1.49938 from the extraction, 1.5 drawn
 
-The transistor run took 15.4 minutes of one core for its 122 clocks. The loop crossovers
-in the fixtures were 42.4 (D), 24.3 (I), 17.3 (G), 23.4 (Q), 4.27 (S), 7.81 (V), 10.8 (BP)
-and 12.9 MHz (N), so the largest residue is S's, 2.9e-6: settling is not what separates the
-model from the transistors at this corner. The extracted gamma array carries about 0.31 fF
-of wiring on each 5.15 fF unit and its feedback cap about the same, so the ratio stays within
-0.04 % of the drawn one.
+The loop crossovers in the fixtures were 23.4 (D), 15.1 (I), 15.3 (G), 21.4 (Q), 3.81 (S),
+6.50 (V), 9.86 (BP) and 12.4 MHz (N), so the largest residue is S's, 1.1e-5: settling is not
+what separates the model from the transistors at this corner. The extracted gamma array
+carries about 0.31 fF of wiring on each 5.15 fF unit and its feedback cap about the same, so
+the ratio stays within 0.04 % of the drawn one.
 
 The same responses, read by the lattice bench's figures and at a few frequencies (dB):
 
@@ -144,67 +143,59 @@ The same responses, read by the lattice bench's figures and at a few frequencies
      - model
      - ideal lattice
    * - centre error
-     - -0.132 %
-     - -0.078 %
+     - -0.124 %
+     - -0.060 %
      - 0
    * - bandwidth error
-     - +0.959 %
-     - +0.913 %
+     - +0.028 %
+     - +0.198 %
      - 0
    * - bandpass gain
-     - -0.071
-     - -0.067
+     - +0.005
+     - -0.003
      - 0
    * - 0.05 pi
-     - -36.31
+     - -36.51
      - -36.44
      - -36.47
    * - 0.06 pi
-     - -34.63
-     - -34.84
+     - -34.75
+     - -34.85
      - -34.87
    * - 0.30 pi
-     - -19.50
+     - -19.49
      - -19.50
      - -19.52
    * - 0.70 pi
-     - -2.10
-     - -2.07
+     - -2.05
+     - -2.01
      - -1.98
    * - 0.95 pi
-     - -26.83
-     - -26.80
+     - -26.81
+     - -26.79
      - -26.79
 
-The finite gains account for the bandwidth error and the loss at the centre. What the model
-lacks is at the low skirt: the transistors' bandpass response sums to -0.0037 (its value at
-DC), the model's to +0.0004, and at -35 dB that leak is worth 0.2 dB. Charge injection and the
-parasitics of the real switches are not in the model. The ideal lattice itself would stand
-within 0.24 dB of these transistors, so the row is not hard to meet at this code.
+What the model lacks is at the low skirt: the transistors' bandpass response sums to -0.0017
+(its value at DC), the model's to +0.0003, and at -35 dB that leak is worth 0.1 dB. Charge
+injection and the parasitics of the real switches are not in the model. The ideal lattice
+itself would stand within 0.13 dB of these transistors, so the row is not hard to meet at
+this code.
 
 The code table of the datasheet, ``doc/code_table.rst``, is written from these parameters by
 ``model/code_table.tcl`` (``model/params_tt.txt``). It runs the model in Icarus for all 128
 beta codes at alpha code 12 and all 16 alpha codes at beta code 0, with 512 samples.
 
-The short bench at tt (``signoff sim CONFIG modelgain --corner tt``, extracted bl_beta, the
-other cells as schematic) printed 72.79 dB for each of the eight OTAs, Icarus and Verilator
-identical (relative difference 0), and the model's centre error -0.078 %, bandwidth error
-+0.913 % and bandpass gain -0.067 dB, as in the table above. It took 24 s of wall time: 5 s
-for the OTA deck, most of the rest for Verilator's build.
+The short bench at tt (``signoff sim CONFIG modelgain --corner tt``, same circuit) printed
+the same gains, Icarus and Verilator identical (relative difference 0), and the model's
+centre error -0.060 %, bandwidth error +0.198 % and bandpass gain -0.003 dB, as in the table
+above.
 
 Planted fault
 -------------
 
 With ``tests/faults/ota_cascode_bias.patch`` (the NMOS cascode gates of bl_ota on nbias), the
-short bench at tt, in a copy of the project with the patch applied, printed a gain of
-44.18 dB for each of the eight OTAs, which fails the rows on the gains that the model takes
-(at least 60 dB); Icarus and Verilator still agreed (difference 0), and the model's own
-response no longer counted (its notch gain at DC -87.96 dB). It took 19 s. Before the short
-bench, the model bench printed the same gains under the fault, and bp_err_db = 34.93 dB. The second
-figure moves only because V's fixture then crosses 0 dB at 7.9 Hz, so that the model's V
-keeps 0.99998 of its step. The fault entry names a gain row. The core run of the faulted copy
-stopped on its time step with the 25 ns bound and completed with 20.5 ns. The clean copy
-that signoff runs beside it stopped there too, and with 20.5 ns it printed bp_err_db =
-0.1779 dB (at 0.062 pi) with the same gains, against 0.2119 dB with 25 ns above: that is the
-simulator's own spread. The fault check (``signoff run CONFIG --only faults``) passed and
-took 38 minutes for the two copies.
+short bench at tt, in a copy of the circuit of commit 5d15f74 with the patch applied, printed
+a gain of 44.18 dB for each of the six bl_ota (S's and Q's bl_ota_hg kept 89.13 dB), which
+fails the rows on the gains that the model takes (at least 60 dB); Icarus and Verilator
+still agreed (difference 0), and the model's own response no longer counted (its notch gain
+at DC -87.78 dB). The fault entry names D's gain row.

@@ -161,8 +161,8 @@ list of open items, `signoff/pending`, which CI prints.
 
 Other targets: `make netlist` (the register's gate netlist from a fresh flow run),
 `make code-table` and `make noise` (the datasheet's code table from the model and its noise
-estimate), `make notch-trace` (the model's notch with the OTA gains raised stage by stage), `make sweeps`, `make topcode-codes`, `make crossings` and `make crossings-topcode`
-(recorded transistor runs outside CI, results in `runs/`), `make plots`.
+estimate), `make notch-trace` (the model's notch with the OTA gains raised stage by stage), `make sweeps`, `make topcode-codes`, `make notch-corners`, `make crossings` and
+`make crossings-topcode` (recorded transistor runs outside CI, results in `runs/`), `make plots`.
 
 ## Layout of the repository
 
@@ -174,7 +174,7 @@ estimate), `make notch-trace` (the model's notch with the OTA gains raised stage
 | `model/` | the real-number model, its harness and the code-table generator |
 | `benches/` | ngspice decks and the Tcl command benches: lattice, notch, carrier, top, topcode, ota, startup, clock, lshift, model (and modelgain, its short bench of the gains that the model takes), logic, flow, stage, rules, sweep |
 | `layout/` | the Magic Tcl script that draws bl_beta (`make layout`), and the own check of LU.b and the wide-metal spacing |
-| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection) and the process runner of the whole-core benches, which runs at most one simulation a core on the machine (`BENLAT_SLOTS` sets another number), starts the longest waiting run on the machine first, and restarts a run that stopped on its time step |
+| `lib/` | the measurement code (sampling, impulse response, DTFT figures, carrier selection, the OTA loops' gain and margin from both injections) and the process runner of the whole-core benches, which runs at most one simulation a core on the machine (`BENLAT_SLOTS` sets another number), starts the longest waiting run on the machine first, and restarts a run that stopped on its time step |
 | `tests/` | tests of the measurement code, their generated cases, and the planted faults |
 | `signoff/` | the configurations, the locked limits and the list of open items |
 | `runs/` | configurations and results of the recorded runs outside CI |
