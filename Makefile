@@ -76,8 +76,9 @@ sweeps: layout
 # (twelve whole-core runs of 298 clocks, one a core at a time), and the worst of them again at
 # half the step bound
 notch-corners: layout
-	echo "# made by make notch-corners from runs/notch_corners.toml and runs/notch_fine.tcl; do not edit" > runs/notch_corners.txt
+	echo "# made by make notch-corners at commit $$(git rev-parse --short HEAD) from runs/notch_corners.toml and runs/notch_fine.tcl; do not edit" > runs/notch_corners.txt
 	$(SIGNOFF) sim runs/notch_corners.toml notch --corner slow_cold,fast_hot 2>&1 | grep -E '^(row|notch )' >> runs/notch_corners.txt
+	grep -E '^notch_mismatch_256,' build/signoff/notch_corners.sim.notch/spec/values.csv >> runs/notch_corners.txt
 	tclsh runs/notch_fine.tcl >> runs/notch_corners.txt
 	cat runs/notch_corners.txt
 

@@ -339,6 +339,11 @@ with these gains gives 58.6 dB (62.1 dB with S alone at its gain, 67.2 dB with Q
 Longer channels, a recycling folded cascode, a lead network at the output and a first,
 faster booster failed on the way (``doc/failures/bl_ota_hg-*.rst``).
 
+Over the six fixed-seed mismatch samples the notch then reads 41.3 to 66.7 dB at slow_cold
+and 41.4 to 59.4 dB at fast_hot over the specification's 256 samples (``make notch-corners``
+at commit 5d15f74, ``runs/notch_corners.txt``), and the worst, sample 5 at slow_cold, reads
+42.18 dB at half the step bound (5 ns). CI's notch bench runs the same samples at tt over 80.
+
 What is left is each mismatch sample's own error. The notch weights use 400 um2 units, whose
 mismatch is about 0.05 % a unit, far too small for the spread seen, so the samples' own part
 comes from the transistors' draws; which of them was not traced.

@@ -297,3 +297,9 @@ Fourth review
      - minor
      - 0.25 pF more on D, I, S and V outputs; both injections.
      - rows ``ota_pm``, ``ota_pm_d_reset_cold``; tests ``loop_*``.
+   * - R4.7
+     - The six samples ran at tt alone; at slow_cold over 256 samples sample 5 read 35.6 dB,
+       35.0 dB at a 5 ns step bound.
+     - minor
+     - S and Q on bl_ota_hg (89 dB).
+     - ``make notch-corners`` (``runs/notch_corners.txt``).
