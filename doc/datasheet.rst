@@ -5,7 +5,7 @@ Main figures
 ------------
 
 Unless a row names another run, the figures come from ``.ci/run`` on a clean clone of commit
-48df3c3 (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
+3182b8d (``SIGNOFF PASS``, the README's results), whose impulse runs read 80 samples after the
 step (48 at alpha 8 and 96 at alpha 15), not the specification's 256. Every whole-core run
 simulates the extracted beta stage and the other blocks as schematics with estimated wire
 loads ("schematic, G extracted"). Limits are the specification's.
@@ -21,64 +21,65 @@ loads ("schematic, G extracted"). Limits are the specification's.
      - run (bench)
    * - centre error, beta -32, 0 and 48 at alpha 12
      - within 1 %
-     - -0.17 to +0.06 %
+     - -0.13 to +0.11 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (lattice)
+     - 3182b8d (lattice)
    * - bandwidth error, the same codes
      - within 8 %
-     - +0.70 to +1.40 %
+     - +0.00 to +0.72 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (lattice)
+     - 3182b8d (lattice)
    * - bandwidth spread over beta / centre shift from alpha 8 to 15
      - 5 % / 0.5 %
-     - 0.11 to 0.34 % / 0.001 to 0.121 %
+     - 0.38 to 0.63 % / 0.002 to 0.117 %
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (lattice)
+     - 3182b8d (lattice)
    * - bandpass gain at the centre
      - within 0.5 dB
-     - -0.10 to -0.06 dB
+     - -0.05 to +0.01 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (lattice)
+     - 3182b8d (lattice)
    * - notch depth, beta 0, alpha 12
      - at least 35 dB
-     - 40.0 to 44.4 dB
+     - 57.3 to 63.8 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (lattice)
+     - 3182b8d (lattice)
    * - notch depth over mismatch seeds 1 to 6
      - at least 35 dB (stretch 50 dB)
-     - 38.3 to 68.9 dB (stretch not met)
-     - tt
+     - 42.5 to 59.5 dB (stretch not met); 41.3 to 66.7 dB at slow_cold and 41.4 to 59.4 dB
+       at fast_hot over 256 samples
+     - tt; slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (notch)
+     - 3182b8d (notch); ``make notch-corners`` at 5d15f74 (``runs/notch_corners.txt``)
    * - carrier selection, fs/4 over fs/8, beta 0, alpha 12
      - at least 15 dB
-     - 16.84 to 16.89 dB
+     - 16.92 to 16.94 dB
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (carrier)
+     - 3182b8d (carrier)
    * - supply power of the core
      - at most 2.1 mW at tt
-     - 1.66 mW at tt (1.11 mW slow_cold, 2.53 mW fast_hot)
+     - 1.67 mW at tt (1.12 mW slow_cold, 2.55 mW fast_hot)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (carrier)
+     - 3182b8d (carrier)
    * - vband / vnotch offset from vref, beta 0, alpha 12
      - none
-     - +4.56 to +7.76 mV / +2.86 to +4.28 mV (+5.97 / +3.57 mV at tt)
+     - +4.66 to +7.72 mV / +2.73 to +4.27 mV (+5.96 / +3.54 mV at tt)
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (lattice, baseline before the input sample)
+     - 3182b8d (lattice, baseline before the input sample)
    * - vband / vnotch offset from vref, code +63, alpha 12
      - none
-     - -24.8 to -23.4 mV / +31.2 to +35.4 mV
+     - -24.7 to -23.5 mV / +31.0 to +35.5 mV
      - tt, slow_cold, fast_hot
      - schematic, G extracted
-     - 48df3c3 (topcode, BP and N levels with zero input)
+     - 3182b8d (topcode, BP and N levels with zero input)
    * - largest input for every node within vref +- 0.8 V
      - none
      - 114.7 mV at beta 0, alpha 12; 26.2 mV at alpha 15; 7.0 mV at code -63
@@ -209,7 +210,7 @@ Timing
      - 2.8 ns or more after p1 falls, settled 7.0 ns or more before p2 rises (1.9 and 4.0 ns
        at ff 3.6 V -40 C)
      - lshift bench, schematic, every corner and vdd 3.6 V with vddd 1.08 V at ss -40 C
-       (run 48df3c3); ``make crossings`` with vddd 1.32 and 1.08 V
+       (run 3182b8d); ``make crossings`` with vddd 1.32 and 1.08 V
    * - alpha enables and clr's fall
      - the same after p2 falls, before p1 rises
      - lshift bench (as above)
@@ -318,9 +319,9 @@ of the top deck on commit 678a29b, schematic with the extracted beta stage); the
 the shifters add about 6 uW to the core's 1.660 mW. The measured codes are beta -32, 0 and 48
 at alpha 12, beta 0 at alpha 8 and 15, and the top code +63 at alpha 12 at every corner and
 over six mismatch samples (topcode bench: every OTA output within vref +- 0.8 V, centre within
-1 %; run 48df3c3: centre +0.18, +0.28 and +0.47 % at tt, slow_cold and fast_hot, +0.02 to
-+0.83 % over the samples, largest excursion 0.296 to 0.340 V). Codes +56, +61 and -63 are run by ``make topcode-codes`` (``runs/topcode_codes.txt``,
-commit 23d827c, schematic with the extracted beta stage, reltol 1e-5, outside CI): at tt,
+1 %; run 3182b8d: centre +0.29, +0.25 and +0.38 % at tt, slow_cold and fast_hot, -0.11 to
++0.84 % over the samples, largest excursion 0.289 to 0.337 V). Codes +56, +61 and -63 are run by ``make topcode-codes`` (``runs/topcode_codes.txt``,
+commit 23d827c, before S and Q took bl_ota_hg, schematic with the extracted beta stage, reltol 1e-5, outside CI): at tt,
 slow_cold and fast_hot the largest OTA excursion was 0.233, 0.216 and 0.257 V at +56, 0.194,
 0.180 and 0.218 V at +61 and 0.125, 0.160 and 0.123 V at -63 (at its table input), and the
 centre error +0.11, +0.05 and +0.09 %, +0.31, +0.19 and +0.31 %, and -0.36, -0.44 and
@@ -339,5 +340,5 @@ the extracted beta stage, runs named in that note): largest excursion 0.138,
 
    Bandpass and notch magnitude at tt, alpha 12/16, beta -32, 0 and 48: the DTFT of the
    transistor impulse responses (80 samples) of the lattice bench in the clean-clone run of
-   commit 48df3c3 (schematic, G extracted), with the ideal transfer of each code as dots.
+   commit 3182b8d (schematic, G extracted), with the ideal transfer of each code as dots.
    Made by ``doc/plots/response.tcl`` (``make plots``) from that run's folder.

@@ -57,83 +57,73 @@ in common centroid with a ring of dummies on the right, code switches below](doc
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 48df3c3 with an empty HOME, started at 11:34
-on this machine of 8 cores with nothing else running: it took 72.1 minutes (GNU time: 1:12:08
-wall, 471 CPU-minutes) and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (49 of 49
-rows, 4 of 4 planted faults caught) and `signoff/bl_beta.toml`. Every whole-core run simulates
+Figures from `.ci/run` on a clean clone of commit 3182b8d with an empty HOME, started at 06:26
+on this machine of 8 cores: it took 119.1 minutes (GNU time: 1:59:07 wall, 636 CPU-minutes)
+and ended with `SIGNOFF PASS` for both `signoff/benlat.toml` (50 of 50 rows, 4 of 4 planted
+faults caught) and `signoff/bl_beta.toml`. The machine was not free: for its first 25 to 40
+minutes the twelve whole-core runs of `make notch-corners` held the simulator slots, so CI's
+whole-core runs started 15 to 42 minutes late and its top-code runs last; no run of CI on a
+free machine has been timed since (72.1 minutes for 48df3c3). Every whole-core run simulates
 the extracted G (`bl_beta`, drawn) and the other blocks as schematics with estimated wire loads;
 rows marked (model) come from the real-number model, (RTL) from RTL or gate-level simulation.
 Limits are the specification's unless marked.
 
 | figure (bench) | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| centre error, beta -32/0/48 (lattice) | within 1% | -0.17 / -0.03 / -0.02% | -0.13 / -0.04 / +0.06% | -0.15 / -0.04 / +0.01% |
-| bandwidth error (lattice) | within 8% | +0.70 / +0.90 / +1.04% | +1.40 / +1.30 / +1.29% | +0.76 / +0.71 / +0.84% |
-| bandwidth spread (lattice) | at most 5% | 0.34% | 0.11% | 0.13% |
-| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.121% | 0.055% | 0.001% |
-| bandpass gain at w0 (lattice) | within 0.5 dB | -0.06 / -0.07 / -0.08 dB | -0.09 / -0.09 / -0.10 dB | -0.06 / -0.06 / -0.07 dB |
-| notch depth (lattice) | at least 35 dB | 43.3 dB | 40.0 dB | 44.4 dB |
-| notch depth, mismatch seeds 1 to 6 (notch) | at least 35 dB | 43.3, 45.6, 47.4, 68.9, 38.3, 41.8 dB | - | - |
-| the same, the specification's stretch row (notch) | at least 50 dB (stretch) | not met: 1 of 6 seeds reach 50 dB (`signoff/pending`) | - | - |
-| output offsets from vref, beta 0 (lattice): vband / vnotch | none | +5.97 / +3.57 mV | +4.56 / +2.86 mV | +7.76 / +4.28 mV |
-| carrier selection (carrier, the core) | at least 15 dB | 16.89 dB | 16.84 dB | 16.89 dB |
-| supply power (carrier, the core) | at most 2.1 mW at tt | 1.66 mW | 1.11 mW (no limit there) | 2.53 mW (no limit there) |
-| code +63: largest OTA excursion / centre error (topcode, reltol 1e-5) | 0.8 V / within 1% | 0.327 V / +0.18% | 0.299 V / +0.28% | 0.340 V / +0.47% |
-| code +63 over mismatch seeds 1 to 6 (topcode, reltol 1e-5) | 0.8 V / within 1% | 0.296 to 0.339 V / +0.02 to +0.83% | - | - |
-| code +63, vband / vnotch with zero input (topcode) | none | -24.8 / +34.3 mV | -23.8 / +31.2 mV | -23.4 / +35.4 mV |
-| OTA DC gain / phase margin, least of the eight (ota) | 60 dB / 60 deg | 72.8 dB / 68.9 deg | 69.4 dB / 70.7 deg | 72.6 dB / 66.4 deg |
-| start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.42 / 0.00 us | 0.22 / 0.00 us |
+| centre error, beta -32/0/48 (lattice) | within 1% | -0.12 / -0.04 / +0.09% | -0.11 / -0.05 / +0.03% | -0.13 / -0.05 / +0.11% |
+| bandwidth error (lattice) | within 8% | +0.03 / +0.26 / +0.52% | +0.44 / +0.34 / +0.72% | +0.00 / +0.44 / +0.63% |
+| bandwidth spread (lattice) | at most 5% | 0.49% | 0.38% | 0.63% |
+| centre shift, alpha 8 to 15 (lattice) | at most 0.5% | 0.117% | 0.033% | 0.002% |
+| bandpass gain at w0 (lattice) | within 0.5 dB | +0.01 / -0.01 / -0.04 dB | +0.01 / -0.01 / -0.05 dB | +0.00 / -0.02 / -0.05 dB |
+| notch depth (lattice) | at least 35 dB | 60.8 dB | 63.8 dB | 57.3 dB |
+| notch depth, mismatch seeds 1 to 6 (notch, 80 samples) | at least 35 dB | 42.5, 54.4, 42.9, 59.5, 43.3, 52.8 dB | - | - |
+| the same over 256 samples (`make notch-corners` at 5d15f74, outside CI) | at least 35 dB | - | 42.9, 49.7, 44.2, 66.7, 41.3, 50.9 dB (sample 5: 42.2 dB at a 5 ns step bound) | 45.2, 50.6, 41.4, 59.4, 47.0, 49.2 dB |
+| the specification's stretch row over seeds 1 to 6 (notch) | at least 50 dB (stretch) | not met: 3 of 6 seeds reach 50 dB (`signoff/pending`) | - | - |
+| output offsets from vref, beta 0 (lattice): vband / vnotch | none | +5.96 / +3.54 mV | +4.66 / +2.73 mV | +7.72 / +4.27 mV |
+| carrier selection (carrier, the core) | at least 15 dB | 16.94 dB | 16.92 dB | 16.94 dB |
+| supply power (carrier, the core) | at most 2.1 mW at tt | 1.67 mW | 1.12 mW (no limit there) | 2.55 mW (no limit there) |
+| code +63: largest OTA excursion / centre error (topcode, reltol 1e-5) | 0.8 V / within 1% | 0.316 V / +0.29% | 0.289 V / +0.25% | 0.329 V / +0.38% |
+| code +63 over mismatch seeds 1 to 6 (topcode, reltol 1e-5) | 0.8 V / within 1% | 0.297 to 0.337 V / -0.11 to +0.84% | - | - |
+| code +63, vband / vnotch with zero input (topcode) | none | -24.7 / +34.2 mV | -23.6 / +31.0 mV | -23.5 / +35.5 mV |
+| OTA DC gain, least of the six bl_ota / of S's and Q's bl_ota_hg (ota) | 60 dB | 72.8 / 89.1 dB | 69.4 / 90.7 dB | 72.6 / 89.7 dB |
+| OTA phase margin, least of the eight loops, both injections (ota) | 60 deg | 70.6 deg (D, I) | 72.4 deg (D, I) | 67.8 deg (D, I) |
+| D's reset loop at ff 3.6 V -40 C (ota; the project's row) | 60 deg | - | - | 67.1 deg |
+| start-up, 1 us and 1 ms ramps (startup) | at most 20 us | 0.32 / 0.00 us | 0.44 / 0.00 us | 0.22 / 0.00 us |
 | clock non-overlap / duty (clock; the project's rows, 9 ns at fast_hot) | 5 ns / 45 to 55% | 12.6 ns / 48.5% | 13.7 ns / 48.4% | 11.7 ns / 48.6% |
 | early-to-late fall / late rise after early rise / p2e's fall to p2b's rise (clock; the project's windows) | 2.3 to 3.8 / -0.5 to 1.0 / 2.0 to 3.5 ns | 2.69 to 2.78 / 0.39 to 0.56 / 2.39 ns | 2.94 to 3.04 / 0.60 to 0.77 / 2.72 ns | 2.58 to 2.65 / 0.18 to 0.35 / 2.19 ns |
 | p2r high / lead to p2e's fall / skew to p2rb (clock; the project's rows) | 60 / 150 / 0.3 ns | 191 / 293 / 0.09 ns | 244 / 239 / 0.09 ns | 145 / 340 / 0.10 ns |
-| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.21 dB (model) | - | - |
-| OTA gains that the model takes (modelgain; the project's rows) | 60 dB | 72.8 dB each | - | - |
+| model against transistors, bandpass 0.05 pi to 0.95 pi (model) | at most 0.5 dB | 0.11 dB (model) | - | - |
+| OTA gains that the model takes (modelgain; the project's rows) | 60 dB | 72.8 dB, S and Q 89.1 dB | - | - |
 | level shifters: enables wrong / least margin / largest delay (lshift; the project's rows) | 0 / 2 ns / 10 ns | 0 / 8.73 / 5.10 ns | 0 / 7.00 / 5.78 ns, over vdd 3.0 and 3.6 V with vddd 1.08 V | 0 / 7.95 / 4.79 ns |
 | logic bench failures / unknowns after reset (logic, RTL) | 0 / 0 | 0 / 0 | - | - |
 | flow: violations / slack at slow / fast with 5% derate (flow) | 0 / 0 ns / 0 ns | 0 / +0.369 ns / +0.096 ns | - | - |
-| the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.665 mW (`make demo` at commit 4189acb) | - | - |
+| the IP with its register: carrier selection / power of vdd and vddd (top, `make demo`, outside CI) | 15 dB / 2.1 mW | 16.89 dB / 1.665 mW (`make demo` at commit 4189acb, before S and Q took bl_ota_hg) | - | - |
 | beta stage, drawn and extracted (stage, `signoff/bl_beta.toml`) | 60 dB / 60 deg | 77.4 dB / 93.6 deg | 75.1 dB / 94.8 deg | 78.0 dB / 92.1 deg |
 | bl_beta DRC, LVS, own LU.b and wide-metal check | 0, match, 0, 0 | 0 errors, match, 0, 0 | - | - |
 
 The beta stage's figures are from the extracted layout (`signoff/bl_beta.toml` in the same
-run). The top bench's figures come from one `make demo` run at tt (commit 4189acb, the same
-circuit as 48df3c3), 59 minutes of one core, seven other simulations sharing the machine for
-about half of it.
+run). The top bench's figures come from one `make demo` run at tt (commit 4189acb), 59 minutes
+of one core, before S and Q took bl_ota_hg and D, I, S and V their output caps; it has not been
+run since.
 
-Against the clean-clone run of 1171448 (the README's results before), of the benches that CI
-runs only the top-code bench changed: its body now runs at reltol 1e-5 (`benches/topcode.sp`). Its code +63 centre
-had read +0.67, +0.95 and +0.59 % at tt, slow_cold and fast_hot, slow_cold 0.05 points inside
-the limit, and runs that changed only the simulator's step bound or tolerance moved it from
--0.33 to +0.95 % at slow_cold while the exact lattice fitted to the same samples stayed within
--0.05 and +0.31 % (`benches/lattice_fit.tcl`; `doc/design.rst`, Clock): a few uV of the
-simulator's charge error on the response, multiplied by the inner loop's 128 at that code,
-moved the DTFT's peak. At reltol 1e-5 the peak and the fit agree within 0.04 points at
-slow_cold. Over the mismatch seeds code +63 now reads +0.02 to +0.83 %; seed 6's +0.83 % is
-that sample's own (the fit gives +0.85 %, gamma 1.7 % large), so at the top code mismatch
-leaves about 0.2 points. Every other figure is the same as in 1171448's run. No whole-core run
-of this CI stopped on its time step (4,124 whole-core clocks and the level shifters' four
-runs). The impulse runs are 122, 90 and 138 clocks, not the specification's 256 (pending
-`impulse_length`).
-
-CI took 72.1 minutes, inside its aim of 90 (82.1 minutes and 598 CPU-minutes for the
-clean-clone run of 1171448, 99.7 for f4e1b1d, 134 for 94269f0): benlat's spec check 4,195 s,
-its planted faults 88 s, and bl_beta beside them. The machine was faster than in the run of
-1171448: a whole-core clock at reltol 1e-4 took 4.7 to 5.6 s of one core where the runs had
-the machine to themselves (7.4 to 8.8 s in 1171448) and 8 to 16 s while the clock, OTA and
-start-up benches, which take no slot, ran beside them; a top-code clock at reltol 1e-5 took
-8.9 to 9.7 s. The whole-core runs take the time: 38 runs of 4,124 clocks, with the lattice
-(1,782 clocks) and the top-code runs at code +63 (1,170 clocks, of which 780 over mismatch,
-now at 1.8 to 1.9 times the cost of a clock) the largest, then the notch over mismatch (732)
-and the carriers (318). signoff started the top-code commands 30 to 50 minutes into the
-check. The specification's 256-clock runs would add about 3,700 whole-core clocks, some 300
-to 500 CPU-minutes at the rates of these two runs (pending `impulse_length`).
+Against the clean-clone run of 48df3c3 (the README's results before), two changes to the
+circuit moved the figures. D, I, S and V carry 0.25 pF more on their outputs, and the ota bench
+now reads each loop with both a voltage and a current injected: the voltage alone had read the
+reset loops about 10 deg high, and with the right reading and without the caps D's reset loop
+had 55.2 deg at fast_hot and 54.0 deg at ff 3.6 V -40 C (`doc/failures/bl_ota-reset-margin-voltage-break.rst`).
+S and Q use the gain-boosted bl_ota_hg, which moved the lattice's notch from 40 to 44 dB to 57
+to 64 dB and the worst mismatch sample at slow_cold over 256 samples from 35.6 dB to 41.3 dB
+(`doc/failures/notch-mismatch-slow-cold.rst`). The seeds now draw other samples, since the draws
+follow the order of instantiation. The impulse runs are 122, 90 and 138 clocks in CI, not the
+specification's 256 (pending `impulse_length`); `make notch-corners` runs the notch's samples
+over 256 at slow_cold and fast_hot.
 
 ![Bandpass and notch at tt, alpha 12/16: transistor impulse runs of the clean-clone run of
-commit 48df3c3, and the ideal transfer of each code](doc/plots/response_tt.png)
+commit 3182b8d, and the ideal transfer of each code](doc/plots/response_tt.png)
 
 Open items, each with its reason, are in `signoff/pending`: the notch's stretch row over
 mismatch, the top codes +56, +61 and -63 outside CI (`make topcode-codes`, run at 23d827c and
-met at every corner), the shortened impulse runs, the datasheet sweep (`make sweeps`, run at
+met at every corner, before S and Q took bl_ota_hg), the shortened impulse runs, the datasheet sweep (`make sweeps`, run at
 9d7390a: its 38 impulse runs finished, its carrier run at the largest input stopped on its
 time step; at reltol 1e-5, now the tone body's setting, it ran through with Q at 0.875 V, past
 vref + 0.8 V), and the whole IP with its register, which runs by `make demo` and not in CI.
