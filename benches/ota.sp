@@ -12,7 +12,8 @@
 * impedance is a fair part of the gate's. A phase with no DC path gets a bench-only DC loop:
 * a 1 GH inductor, open above a few Hz, with a source in series that puts the output at
 * vref + shift. The loop is then closed at DC with no resistive load on the output. co=1 adds
-* the 0.25 pF that benlat_core hangs on D's, I's, S's and V's outputs.
+* the 0.25 pF that benlat_core hangs on D's, I's, S's and V's outputs; hg=1 takes S's and Q's
+* bl_ota_hg.
 
 * Each fixture has its own bias, supply and vref, so that no fixture's injection reaches
 * another's loop through shared lines.
